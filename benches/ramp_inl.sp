@@ -1,4 +1,7 @@
 poiram ramp INL, endpoint fit, preamplifier load
+.include ip/poiram_preamp.spice
+.include ip/poiram_ls_up.spice
+.include ip/poiram_bias.spice
 
 * supplies and references
 Vavdd avdd 0 {vdd}
@@ -36,11 +39,6 @@ Cmid mid 0 4p
 xpre ramp mid outp outn ibias_preamp avdd 0 poiram_preamp
 Coutp outp 0 15f
 Coutn outn 0 15f
-
-* wire loads
-Cw_ramp ramp 0 40f
-Cw_vctrl vctrl 0 20f
-Cw_vcas vcas 0 10f
 
 .control
 set num_threads=1

@@ -1,0 +1,296 @@
+#!/usr/bin/env python3
+"""Ramp core layout"""
+import os
+import sys
+
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+os.environ.setdefault("KLAYOUT_PATH", KIT)
+sys.path += [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+OUTPUT = os.path.join(ROOT, "build", "layout", "poiram_ramp.gds")
+PORTS = ["ramp", "vctrl", "vcas", "src_en", "src_en_b", "rst", "vrt", "vrb", "avdd", "avss"]
+
+# Mirror row order: D dummy, A reference unit, B source unit
+MIRROR = "DAABAAAABAAD"
+UNIT_PITCH = 5.6
+
+# Metal3 track heights: one for each net in each channel band
+BAND_A = {"ramp": 56.4, "src_c": 57.2, "dump": 58.0, "avss": 58.8, "rst_b": 59.6, "avdd": 60.4, "vrb": 61.2, "tap2": 62.0}
+BAND_B = {"rst": 67.0, "rst_b": 67.8, "src_en": 68.6, "src_en_b": 69.4}
+BAND_C = {"ref_m": 71.0, "src_m": 71.8, "ref_c": 72.6, "src_c": 73.4, "vi_s": 74.2}
+BAND_D = {"ref_c": 81.5, "vcas": 82.3, "vctrl": 83.1}
+ROW_RESET = 63.5
+RAIL = 75.0
+ROW_MIRROR = 77.5
+BANK = 85.0
+BANK_LEFT = 8.0
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("poiram_ramp")
+if db.Library.library_by_name("SG13_dev") is None:
+    sys.exit("poiram_ramp: the SG13_dev PCell library did not load")
+
+LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0),
+          "via2": (29, 0), "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0),
+          "topvia1": (125, 0), "topmetal1": (126, 0), "nwell": (31, 0), "thickox": (44, 0)}
+METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1"]
+VIAS = ["via1", "via2", "via3", "via4", "topvia1"]
+
+
+def rect(name, x1, y1, x2, y2):
+    top.shapes(layout.layer(*LAYERS[name])).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def place(pcell, x, y, rotate=False, **params):
+    cell = layout.create_cell(pcell, "SG13_dev", {key: str(value) for key, value in params.items()})
+    if cell is None:
+        sys.exit(f"poiram_ramp: no PCell {pcell}")
+    turn = db.DTrans(db.DTrans.R90, db.DVector(x, y)) if rotate else db.DTrans(db.DVector(x, y))
+    return top.insert(db.DCellInstArray(cell.cell_index(), turn))
+
+
+def via(name, x, y, size=0.19):
+    rect(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def stack(x, y, low, high):
+    """Stacked vias from Metal<low> to Metal<high>, with pads."""
+    for level in range(low, high):
+        via(VIAS[level - 1], x, y)
+    for level in range(low, high + 1):
+        rect(METALS[level - 1], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+# Track registry: (y, net) to the x positions that land on it
+tracks = {}
+
+
+def land(band, net, x):
+    y = band[net]
+    tracks.setdefault((y, net), []).append(x)
+    return y
+
+
+def drop(band, net, x, y):
+    """A Metal2 drop from a Metal1 point to the net's track, with Via1 and Via2."""
+    target = land(band, net, x)
+    stack(x, y, 1, 2)
+    rect("metal2", x - 0.15, y, x + 0.15, target)
+    stack(x, target, 2, 3)
+
+
+def link(x, band_low, net, band_high=None, y_high=None):
+    """A Metal4 link from the net's track in one band to a track in another, or to Metal1 at y_high."""
+    low = land(band_low, net, x)
+    stack(x, low, 3, 4)
+    high = land(band_high, net, x) if band_high else y_high
+    stack(x, high, 3 if band_high else 1, 4)
+    rect("metal4", x - 0.15, low, x + 0.15, high)
+
+
+def contacts(x1, x2, y):
+    """One row of contacts centred at y between x1 and x2."""
+    count = max(1, int((x2 - x1 - 0.14 + 0.2) / 0.36))
+    start = (x1 + x2) / 2 - (count - 1) * 0.18
+    for index in range(count):
+        via("cont", start + index * 0.36, y, 0.16)
+
+
+def mos(kind, x, y, w, l, nets, gate, fingers=1, gate_below=False, down=None, up=None):
+    """A MOS PCell with its strips (nets, left to right) dropped to a band and its gate contacted.
+
+    gate is a net, or the index of the strip it is tied to on Metal1. A strip on "rail" runs down to the
+    mirror's well tie on Metal1.
+    """
+    instance = place(kind, x, y, w=f"{w}u", l=f"{l}u", ng=fingers)
+    height = w / fingers
+    pitch = l + 0.38
+    left, right = x + 0.34, x + 0.34 + (fingers - 1) * pitch + l
+    sign, edge = (-1, y) if gate_below else (1, y + height)
+    rect("poly", left, edge + sign * 0.18, right, edge + sign * 0.64)
+    contacts(left, right, edge + sign * 0.41)
+    strips = [x + 0.15 + index * pitch for index in range(fingers + 1)]
+    if isinstance(gate, int):
+        rect("metal1", min(left, strips[gate] - 0.08), edge + sign * 0.24, max(right, strips[gate] + 0.08), edge + sign * 0.58)
+        rect("metal1", strips[gate] - 0.08, edge - sign * 0.1, strips[gate] + 0.08, edge + sign * 0.58)
+    else:
+        rect("metal1", left, edge + sign * 0.24, right, edge + sign * 0.58)
+        if gate is not None:
+            drop(down if gate_below else up, gate, (left + right) / 2, edge + sign * 0.41)
+    for strip, net in zip(strips, nets):
+        if net == "rail":
+            rect("metal1", strip - 0.08, RAIL + 0.5, strip + 0.08, y + height / 2)
+        elif net is not None:
+            rect("metal1", strip - 0.15, y + height / 2 - 0.15, strip + 0.15, y + height / 2 + 0.15)
+            drop(down, net, strip, y + height / 2)
+    return instance
+
+
+def tap(kind, x, y, width, length, band=None, net=None):
+    place(kind, x, y, w=f"{width}u", l=f"{length}u")
+    if band:
+        drop(band, net, x + width / 2, y + length / 2)
+
+
+def require(condition, message):
+    if not condition:
+        sys.exit(f"poiram_ramp: {message}")
+
+
+def label(net, metal, x1, y1, x2, y2):
+    number = LAYERS[metal][0]
+    rect(metal, x1, y1, x2, y2)
+    top.shapes(layout.layer(number, 2)).insert(db.DBox(x1, y1, x2, y2))
+    top.shapes(layout.layer(number, 25)).insert(db.DText(net, db.DTrans(db.DVector((x1 + x2) / 2, (y1 + y2) / 2))))
+
+
+# Place C0 as a 4 x 2 array of 1 pF units, and strap the top plates (ramp) on TopMetal1
+print("poiram_ramp: placing C0")
+for column in range(4):
+    for row in range(2):
+        place("cmim", 0.6 + 27 * column, 0.6 + 27 * row, w="25.8u", l="25.8u")
+rect("metal5", 0, 0, 108, 54)
+for row in range(2):
+    for column in range(3):
+        rect("topmetal1", 26 + 27 * column, 11.5 + 27 * row, 28 + 27 * column, 15.5 + 27 * row)
+for column in range(4):
+    rect("topmetal1", 11.5 + 27 * column, 26, 15.5 + 27 * column, 28)
+
+# Bring the ramp off the top row down to its track, short and clear of the clocked tracks in band B
+rect("topmetal1", 47.0, 45.0, 50.5, 57.2)
+rect("metal5", 47.0, 55.0, 51.8, 57.2)
+for x in (47.81, 48.65):
+    via("topvia1", x, 56.11, 0.42)
+for x in (50.8, 51.4):
+    via("via4", x, BAND_A["ramp"])
+    stack(x, land(BAND_A, "ramp", x), 3, 4)
+for metal in ("metal3", "metal4"):
+    rect(metal, 50.6, 56.2, 51.6, 56.6)
+label("ramp", "topmetal1", 47.0, 45.0, 50.5, 57.2)
+
+# Place the reset row: inverter, dump diode, steering pair, reset switch, charge dummy, varactor
+print("poiram_ramp: placing the reset row and the mirror row")
+tap("ptap1", 30.0, ROW_RESET, 1, 2, BAND_A, "avss")
+mos("nmosHV", 33.0, ROW_RESET, 1, 0.45, ["avss", "rst_b"], "rst", down=BAND_A, up=BAND_B)
+mos("nmosHV", 35.5, ROW_RESET, 1, 2, ["avss", "dump"], 1, down=BAND_A)
+tap("ntap1", 40.0, ROW_RESET, 1, 2, BAND_A, "avdd")
+mos("pmosHV", 42.0, ROW_RESET, 2, 0.45, ["avdd", "rst_b"], "rst", down=BAND_A, up=BAND_B)
+mos("pmosHV", 44.5, ROW_RESET, 2, 0.45, ["src_c", "dump"], "src_en", down=BAND_A, up=BAND_B)
+mos("pmosHV", 47.0, ROW_RESET, 2, 0.45, ["src_c", "ramp"], "src_en_b", down=BAND_A, up=BAND_B)
+mos("nmosHV", 50.0, ROW_RESET, 8, 0.45, ["vrb", "ramp"] * 2 + ["vrb"], "rst", fingers=4, down=BAND_A, up=BAND_B)
+mos("nmosHV", 54.2, ROW_RESET, 4, 0.45, ["ramp"] * 3, "rst_b", fingers=2, down=BAND_A, up=BAND_B)
+tap("ptap1", 57.2, ROW_RESET, 1, 2, BAND_A, "avss")
+mos("pmosHV", 60.3, ROW_RESET, 2.5, 2, ["tap2", "tap2"], "ramp", gate_below=True, down=BAND_A)
+tap("ntap1", 64.2, ROW_RESET, 1, 2.5, BAND_A, "tap2")
+
+# Cover each row with one well and one thick-oxide shape; the PCells' own shapes leave gaps that break NW.b and TGO.e
+rect("nwell", 39.3, 62.8, 48.9, 66.2)
+rect("nwell", 59.6, 62.8, 65.9, 66.7)
+rect("thickox", 29.5, 62.8, 66.3, 66.8)
+
+# Place the mirror row: V-to-I, reference cascode, common-centroid units, source cascode
+tap("ptap1", 3.0, ROW_MIRROR, 1, 2)
+stack(3.5, ROW_MIRROR + 1, 1, 4)
+mos("nmosHV", 6.0, ROW_MIRROR, 8, 2, ["vi_s", "ref_c"] * 2 + ["vi_s"], "vctrl", fingers=4, down=BAND_C, up=BAND_D)
+mos("pmosHV", 20.0, ROW_MIRROR, 16, 1, ["ref_m", "ref_c"] * 4 + ["ref_m"], "vcas", fingers=8, down=BAND_C, up=BAND_D)
+units = {}
+for index, role in enumerate(MIRROR):
+    x = 33.5 + UNIT_PITCH * index
+    drain = {"A": "ref_m", "B": "src_m", "D": "rail"}[role]
+    units.setdefault(role, []).append(mos("pmosHV", x, ROW_MIRROR, 2, 4, ["rail", drain], 0 if role == "D" else None, down=BAND_C))
+
+# Join the unit gates (ref_c) on Metal1, dummies excepted
+first, last = 33.5 + UNIT_PITCH + 0.34, 33.5 + UNIT_PITCH * (len(MIRROR) - 2) + 4.34
+rect("metal1", first, ROW_MIRROR + 2.24, last, ROW_MIRROR + 2.58)
+drop(BAND_D, "ref_c", (first + last) / 2, ROW_MIRROR + 2.41)
+mos("pmosHV", 102.0, ROW_MIRROR, 4, 1, ["src_m", "src_c", "src_m"], "vcas", fingers=2, down=BAND_C, up=BAND_D)
+
+# Tie the mirror well along the row; its Metal1 is the avdd port
+tap("ntap1", 19.5, RAIL, 85.5, 1)
+rect("nwell", 18.8, 74.3, 105.7, 80.2)
+rect("thickox", 2.5, 74.5, 106.3, 80.3)
+label("avdd", "metal1", 19.7, RAIL + 0.1, 25.0, RAIL + 0.9)
+
+# Stack the resistors side by side: degeneration RD1 to RD4, then the divider RV1 to RV12 from vrt on the right
+print("poiram_ramp: placing the resistor bank")
+segments = [100] * 4 + [96] * 12
+for row, length in enumerate(segments):
+    y = BANK + 2 * row
+    place("rppd", BANK_LEFT + length, y, rotate=True, w="1u", l=f"{length}u", b="0")
+    if row not in (3, 15):
+        right = (row % 2 == 0) == (row < 4)
+        x = BANK_LEFT + length + 0.28 if right else BANK_LEFT - 0.28
+        rect("metal1", x - 0.15, y + 0.5, x + 0.15, y + 2.5)
+tap("ptap1", 3.0, BANK, 1, 31)
+
+
+def head(row, x, high):
+    """Carry a resistor head out on Metal1 to a stack at x, beyond either end of the bank."""
+    y = BANK + 2 * row + 0.5
+    end = BANK_LEFT - 0.2 if x < BANK_LEFT else BANK_LEFT + segments[row] + 0.2
+    rect("metal1", min(x - 0.2, end), y - 0.2, max(x + 0.2, end), y + 0.2)
+    stack(x, y, 1, high)
+    return y
+
+
+
+# Connect the bank: vi_s and avss on the left, vrt, vrb and the varactor tap on the right
+link(6.0, BAND_C, "vi_s", y_high=head(0, 6.0, 1))
+head(3, 3.5, 1)
+y_vrt = head(4, 105.5, 3)
+label("vrt", "metal3", 105.3, y_vrt - 0.2, 108.8, y_vrt + 0.2)
+link(106.2, BAND_A, "vrb", y_high=head(15, 106.2, 1))
+link(BANK_LEFT + 96.28, BAND_A, "tap2", y_high=BANK + 11.5)
+
+# Link the bands, and tie avss to C0's bottom plate and the substrate ties
+print("poiram_ramp: routing")
+link(32.0, BAND_C, "ref_c", BAND_D)
+link(35.0, BAND_A, "rst_b", BAND_B)
+link(46.3, BAND_A, "src_c", BAND_C)
+link(38.64, BAND_A, "avdd", y_high=RAIL + 0.5)
+rect("metal4", 3.35, 53.0, 3.65, BANK + 0.5)
+via("via4", 3.5, 53.2)
+stack(3.5, land(BAND_A, "avss", 3.5), 3, 4)
+stack(3.5, BANK + 0.5, 1, 4)
+
+# Label the ports on Metal3 at the cell edges
+for net, band, x in [("avss", BAND_A, 0.0), ("rst", BAND_B, 0.0), ("src_en", BAND_B, 0.0), ("src_en_b", BAND_B, 0.0),
+                     ("vcas", BAND_D, 0.0), ("vctrl", BAND_D, 0.0), ("vrb", BAND_A, 107.8)]:
+    y = land(band, net, x)
+    label(net, "metal3", x, y - 0.15, x + 1.0, y + 0.15)
+
+# Draw the tracks
+for (y, net), xs in tracks.items():
+    rect("metal3", min(xs) - 0.2, y - 0.15, max(xs) + 0.2, y + 0.15)
+
+# Check the mirror's centroid and unit count
+require([len(units.get(role, [])) for role in "ABD"] == [8, 2, 2], "the mirror needs 8 A, 2 B and 2 dummy units")
+centroid = {role: sum(unit.dbbox().center().x for unit in group) / len(group) for role, group in units.items()}
+require(abs(centroid["A"] - centroid["B"]) < 0.001, f"mirror off centroid: A at {centroid['A']:.3f} um, B at {centroid['B']:.3f} um")
+
+# Check that every port has a text on a pin box of its metal
+found = set()
+for metal in METALS:
+    number = LAYERS[metal][0]
+    pins = db.Region(top.shapes(layout.layer(number, 2)))
+    for shape in top.shapes(layout.layer(number, 25)).each():
+        if shape.is_text():
+            spot = shape.text.trans.disp
+            if not pins.interacting(db.Region(db.Box(spot.x - 1, spot.y - 1, spot.x + 1, spot.y + 1))).is_empty():
+                found.add(shape.text.string)
+missing = [port for port in PORTS if port not in found]
+require(not missing, f"ports without a pin label on metal: {', '.join(missing)}")
+
+# Write the GDS
+os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+options = db.SaveLayoutOptions()
+options.write_context_info = False
+layout.write(OUTPUT, options)
+box = top.dbbox()
+print(f"poiram_ramp: wrote {os.path.relpath(OUTPUT, ROOT)}, {box.width():.1f} x {box.height():.1f} um")
+print(f"poiram_ramp: mirror centroid A {centroid['A']:.3f} um, B {centroid['B']:.3f} um")
