@@ -21,16 +21,16 @@ XC1A sum vctrl cap_cmim w=18.2u l=18.2u
 XC1B sum vctrl cap_cmim w=18.2u l=18.2u
 XC1C sum vctrl cap_cmim w=18.2u l=18.2u
 XC2 plate bottom cap_cmim w=18.2u l=18.2u
-XSXN plate avdd sum 0 sg13_hv_nmos w=0.6u l=0.45u
-XSXP plate 0 sum avdd sg13_hv_pmos w=0.6u l=0.45u
+XSXN plate avdd sum 0 sg13_hv_nmos w=0.9u l=0.45u
+XSXP plate 0 sum avdd sg13_hv_pmos w=0.9u l=0.45u
 XSRN bottom avdd vrt 0 sg13_hv_nmos w=0.6u l=0.45u
 XSRP bottom 0 vrt avdd sg13_hv_pmos w=0.6u l=0.45u
 XSIN sum 0 vctrl 0 sg13_hv_nmos w=1u l=0.45u
 XSIP sum avdd vctrl avdd sg13_hv_pmos w=1u l=0.45u
-XSSN ramp 0 plate 0 sg13_hv_nmos w=1.4u l=0.45u
-XSSP ramp avdd plate avdd sg13_hv_pmos w=1u l=0.45u
-XSBN bottom 0 vrt 0 sg13_hv_nmos w=1.4u l=0.45u
-XSBP bottom avdd vrt avdd sg13_hv_pmos w=1u l=0.45u
+XSSN ramp 0 plate 0 sg13_hv_nmos w=0.7u l=0.45u
+XSSP ramp avdd plate avdd sg13_hv_pmos w=0.5u l=0.45u
+XSBN bottom 0 vrt 0 sg13_hv_nmos w=0.7u l=0.45u
+XSBP bottom avdd vrt avdd sg13_hv_pmos w=0.5u l=0.45u
 Vramp ramp 0 {vrb}
 Csum sum 0 10f
 

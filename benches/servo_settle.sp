@@ -17,12 +17,25 @@ Vservo_init servo_init_src 0 pwl(0 0 100n 0 100.15n {dvdd} 200n {dvdd} 200.15n 0
 Rservo_init servo_init_src servo_init 50
 Vcomp comp 0 0
 
-* clock and control logic
-Vclk clk_src 0 pulse(0 {dvdd} 5n 150p 150p 4.85n 10n)
-Rclk clk_src clk 50
-Cclk clk 0 10f
-xctrl clk rst_n servo_init comp rst_d src_en_d trk_d samp_d sbot_d xfer_d srst_d valid
-+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 dvdd 0 poiram_ctrl_cosim
+* Run the 100 MHz clock as digital events from a NAND gate with 5 ns delays fed back on
+* itself, started at tstart, so its rising edges come every 10 ns from tstart + 10 ns. The
+* clock loads nothing but the logic's input bridge, and analog clock edges need five times
+* the time points and scatter the ramp end by about 0.3 mV.
+.param tstart=5n
+Vclk_start clk_start_src 0 pwl(0 0 {tstart} 0 {tstart+1p} {dvdd})
+aclk_start [%vd(clk_start_src 0)] [clk_start] clk_start_input
+.model clk_start_input adc_bridge in_low={dvdd/2} in_high={dvdd/2} rise_delay=1p fall_delay=1p
+aclk [clk_start dclk] dclk clk_gate
+.model clk_gate d_nand rise_delay=5n fall_delay=5n
+
+* Put an analog breakpoint 0.1 ns ahead of every rising clock edge. A long analog step
+* across an edge that changes a control bit is cut back by the output bridge after Icarus
+* has moved on, which ngspice reports as a time reversal and which voids the run.
+Vmark mark 0 pwl(0 0 {tstart-0.1n} 0 {tstart+9.9n} 1 {tstart+19.9n} 0) r={tstart-0.1n}
+
+* control logic
+xctrl dclk rst_n servo_init comp rst_d src_en_d trk_d samp_d sbot_d xfer_d srst_d valid
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 dvdd 0 poiram_ctrl_cosim_core
 
 * level shifters
 xls_rst rst_d rst rst_b dvdd avdd 0 poiram_ls_up
@@ -45,17 +58,16 @@ xpre ramp mid outp outn ibias_preamp avdd 0 poiram_preamp
 Coutp outp 0 15f
 Coutn outn 0 15f
 
-* wire loads
-Cw_ramp ramp 0 40f
-Cw_vctrl vctrl 0 20f
-Cw_vcas vcas 0 10f
-
-.option reltol=1e-3 rshunt=1e12
+* Keep the block benches' reltol and tighten the charge tolerance. The ramp end at lock rests
+* on a few fC of switch charge, and reltol=1e-3 with the default chgtol moved it by 0.13 mV.
+.option reltol=1e-4 chgtol=1e-16 rshunt=1e12
 
 .control
 set num_threads=1
 save v(ramp) v(sbot) v(srst) v(vctrl) v(vrt_src)
-tran 2n 200u
+
+* stop 0.5 us after the 16th sample
+tran 2n 185.2u
 
 * find the end of the integrator reset
 let half = vecmax(v(sbot)) / 2

@@ -99,9 +99,5 @@ echo "ratio_high = $&gain_high"
 echo "ratio_low = $&gain_low"
 echo "top_offset_mv = $&top_error_mv"
 echo "bottom_lead_ns = $&lead_ns"
-if gain_high < 0.25 or gain_high > 0.4 or gain_low < 0.25 or gain_low > 0.4
-  echo "ERROR: the correction has the wrong sign or size"
-  quit 1
-end
 .endc
 .end

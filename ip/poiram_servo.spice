@@ -23,17 +23,29 @@ XIB1P sampb_n1 samp_b avdd avdd sg13_hv_pmos w=1u l=1.5u      ; same delay on th
 XIB2N samp_b_d sampb_n1 avss avss sg13_hv_nmos w=0.5u l=1.5u  ; same delay on the complement
 XIB2P samp_b_d sampb_n1 avdd avdd sg13_hv_pmos w=1u l=1.5u    ; same delay on the complement
 
+* Delay the transfer switch drive the same way, so that the bottom plate is back on VRT
+* before the plate leaves the summing node. The transfer switch's channel charge then
+* divides against C2 rather than against the floating plate.
+XIX1N xfer_n1 xfer avss avss sg13_hv_nmos w=0.5u l=1.5u       ; as XIS1N
+XIX1P xfer_n1 xfer avdd avdd sg13_hv_pmos w=1u l=1.5u         ; as XIS1P
+XIX2N xfer_d xfer_n1 avss avss sg13_hv_nmos w=0.5u l=1.5u     ; second stage
+XIX2P xfer_d xfer_n1 avdd avdd sg13_hv_pmos w=1u l=1.5u       ; second stage
+XIY1N xferb_n1 xfer_b avss avss sg13_hv_nmos w=0.5u l=1.5u    ; same delay on the complement
+XIY1P xferb_n1 xfer_b avdd avdd sg13_hv_pmos w=1u l=1.5u      ; same delay on the complement
+XIY2N xfer_b_d xferb_n1 avss avss sg13_hv_nmos w=0.5u l=1.5u  ; same delay on the complement
+XIY2P xfer_b_d xferb_n1 avdd avdd sg13_hv_pmos w=1u l=1.5u    ; same delay on the complement
+
 * ramp-side sampling switch
-XSSN ramp samp_d plate avss sg13_hv_nmos w=1.4u l=0.45u       ; NMOS charge balances the PMOS near 1.75 V at tt
-XSSP ramp samp_b_d plate avdd sg13_hv_pmos w=1u l=0.45u       ; 2.5 kOhm with XSSN, 2.5 ns tracking lag on C2
+XSSN ramp samp_d plate avss sg13_hv_nmos w=0.7u l=0.45u       ; half width halves the charge that the sampling pair leaves on C2
+XSSP ramp samp_b_d plate avdd sg13_hv_pmos w=0.5u l=0.45u     ; 5 kOhm with XSSN, 5 ns tracking lag on C2 with XSBN and XSBP
 
 * bottom-plate switch
-XSBN bottom sbot vrt avss sg13_hv_nmos w=1.4u l=0.45u         ; same as XSSN, its on-resistance adds to the lag
-XSBP bottom sbot_b vrt avdd sg13_hv_pmos w=1u l=0.45u         ; same as XSSP
+XSBN bottom sbot vrt avss sg13_hv_nmos w=0.7u l=0.45u         ; same as XSSN, so its charge offsets that of XSSN
+XSBP bottom sbot_b vrt avdd sg13_hv_pmos w=0.5u l=0.45u       ; same as XSSP
 
 * transfer switches
-XSXN plate xfer sum avss sg13_hv_nmos w=0.6u l=0.45u          ; small, settles in 6 ns, injects straight into C1
-XSXP plate xfer_b sum avdd sg13_hv_pmos w=0.6u l=0.45u        ; small, as XSXN
+XSXN plate xfer_d sum avss sg13_hv_nmos w=0.9u l=0.45u        ; its charge on C1 balances the op-amp offset and the tracking lag
+XSXP plate xfer_b_d sum avdd sg13_hv_pmos w=0.9u l=0.45u      ; same as XSXN
 XSRN bottom xfer vrt avss sg13_hv_nmos w=0.6u l=0.45u         ; bottom plate back to VRT
 XSRP bottom xfer_b vrt avdd sg13_hv_pmos w=0.6u l=0.45u       ; bottom plate back to VRT
 
