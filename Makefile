@@ -2,20 +2,31 @@
 
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+LONG := signoff/long/poiram_long.toml
+CROSSINGS := hot_low,cold_high,ss_bcs,ff_wcs
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+JOBS ?= 2
 
-.PHONY: all rtl test pytest signoff convert ramp-inl pending clean
+.PHONY: all rtl layout layout-plot test pytest signoff convert ramp-inl pending clean
+.PHONY: crossings comp-offset-200 out-of-span clock-gap
 
-all: rtl
+all: rtl layout
 
 rtl:
 	scripts/build_rtl.sh
+
+layout:
+	$(PYTHON_EXE) layout/poiram_ramp.py
+
+layout-plot: layout
+	$(PYTHON_EXE) scripts/plot_layout.py
 
 pytest: rtl
 	$(PYTHON) -m pytest -q tests
 
 # Run every configuration whole, then list what stays open
-signoff: rtl
+signoff: rtl layout
 	@status=0; \
 	for config in $(SIGNOFF_CONFIGS); do \
 	    echo "make: signoff run $$config"; \
@@ -24,17 +35,32 @@ signoff: rtl
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 
-test: pytest signoff
+test: layout pytest signoff
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-convert: rtl
+convert: rtl layout
 	signoff sim signoff/poiram.toml convert_full --corner tt
 
-ramp-inl:
+ramp-inl: layout
 	signoff sim signoff/poiram.toml ramp_inl --corner tt
+
+# Runs outside CI, each recorded in doc/notes
+crossings: rtl layout
+	signoff sim $(LONG) bias_startup opamp_loop servo_step preamp_headroom comp_polarity comp_offset \
+	    ls_up_crossing hold_coupling ramp_inl --corner $(CROSSINGS) -j $(JOBS) --out build/signoff/crossings
+
+comp-offset-200:
+	signoff sim signoff/poiram.toml comp_offset --corner tt --samples 200 -j $(JOBS) --out build/signoff/comp_offset_200
+	signoff sim signoff/poiram.toml comp_offset --corner tt --at held=1.6 -j $(JOBS) --out build/signoff/comp_offset_160
+
+out-of-span: rtl layout
+	signoff sim $(LONG) convert_above --corner tt --out build/signoff/out_of_span
+
+clock-gap: rtl layout
+	signoff sim $(LONG) servo_clock_gap --corner tt --out build/signoff/clock_gap
 
 clean:
 	rm -rf build

@@ -1,4 +1,8 @@
-* comp_offset comparator input offset by bisection at a held voltage of 0.30 V
+* comp_offset comparator input offset by bisection at a held voltage
+
+* held input level, 0.30 V unless the run sets another
+.param held=0.30
+.csparam held={held}
 
 * supplies
 Vavdd avdd 0 {vdd}
@@ -12,12 +16,12 @@ Cibias ibias 0 10f
 Cvcas ibias_vcas 0 20f
 
 * held voltage on the hold capacitor
-Vhold hold_src 0 0.30
+Vhold hold_src 0 {held}
 Rhold hold_src inn 1k
 Chold inn 0 4p
 
 * ramp side, set by the search
-Vramp ramp_src 0 0.30
+Vramp ramp_src 0 {held}
 Rramp ramp_src inp 1k
 Cramp inp 0 8.7p
 
@@ -56,7 +60,7 @@ foreach level -30e-3 30e-3 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1
   else
     let trial = (low + high) / 2
   end
-  let ramp_v = 0.30 + trial
+  let ramp_v = held + trial
   alter vramp dc = $&ramp_v
   tran 20p 40n 0 40p
   let dvdd_half = v(dvdd)[0] / 2

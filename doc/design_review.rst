@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by working concrete cases through it, and was reviewed again later for the logic's reset behaviour. Each finding below gives the failing case, its severity, the fix, and the test or run that covers it. A run named as ``signoff sim BENCH`` is a schematic run of the project's configuration ``signoff/poiram.toml``.
+The plan was reviewed before design by working concrete cases through it, and was reviewed again later for the logic's reset behaviour and, after the first complete converter, for its corners, margins and CI time. Each finding below gives the failing case, its severity, the fix, and the test or run that covers it. A run named as ``signoff sim BENCH`` is a run of the project's configuration ``signoff/poiram.toml``, in which the ramp core is the netlist extracted from its layout and every other block is its schematic. Figures from before the ramp core was drawn are schematic figures.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The plan was reviewed before design by working concrete cases through it, and wa
      - The textbook bottom-plate integrator is non-inverting here, so the error grows by 1.7 each frame and vctrl runs to the rail.
      - high
      - During ``xfer`` the ramp-side plate of C2 meets the inverting input and the bottom plate returns to VRT. ``sbot`` opens the bottom plate first.
-     - ``servo_step``, with rows ``servo_sign_high`` and ``servo_sign_low``: the ramp node held 20 mV above VRT moves vctrl by -6.39 mV and 20 mV below by +6.96 mV at tt, toward lock at all three corners.
+     - ``servo_step``, with rows ``servo_sign_high`` and ``servo_sign_low``: the ramp node held 20 mV above VRT moves vctrl by -6.81 mV and 20 mV below by +6.53 mV at tt, toward lock at all three corners. The planted fault ``servo_transfer_plate`` (the transfer switch on the bottom plate) turns both rows to -0.33.
    * - R4
      - The converter could not be preset, since ``rst_n`` reset the integrator, and relocking from VRT would have cost 13 to 50 CPU minutes a corner.
      - high
@@ -36,7 +36,7 @@ The plan was reviewed before design by working concrete cases through it, and wa
      - The op-amp's random offset adds straight to the top of the ramp, about 2.4 mV sigma with 20 um² devices.
      - medium
      - Input pair of 144 um² a device and long mirror loads.
-     - A 40-sample fixed-seed mismatch run of ``opamp_loop`` at tt gives 0.88 mV sigma. The 40-sample run of ``servo_settle`` has not been run.
+     - A 40-sample fixed-seed mismatch run of ``opamp_loop`` at tt gives 0.88 mV sigma. ``servo_lock`` (trimmed preset, six frames) runs 40 fixed-seed samples at tt in CI with the row ``servo_lock``: every sample within 4 mV, sigma 0.93 mV, worst +2.07 mV (schematic, ``doc/notes/servo_lock_mismatch.md``).
    * - R6
      - The preamplifier's ramp-side device changes the ramp capacitance by about 14 fF when it turns off, about 1.1 mV of INL on a 4.6 pF ramp.
      - medium
@@ -56,12 +56,12 @@ The plan was reviewed before design by working concrete cases through it, and wa
      - An input at or below VRB gives 0 minus the latency, which wraps to about 1020. An input above VRT leaves the code stale.
      - medium
      - The first L observations are ignored, the code saturates at 0 and 1023, and ``valid`` strobes once every frame.
-     - ``tests/test_ctrl.py`` with ``comp`` high from count 0 and never high. The transistor conversions at 0.20 V and 1.80 V have not been run.
+     - ``tests/test_ctrl.py`` with ``comp`` high from count 0 and never high. On transistors, ``convert`` converts 0.20 V to code 0 with its strobe at every corner (row ``out_of_span_low``), and ``make out-of-span`` converted 1.80 V to code 1023 with its strobe at tt (``doc/notes/out_of_span.md``).
    * - R10
      - A 1 us clock stop or a reset at the fast corner leaves several frames more than 4 LSB off while ``valid`` still strobes.
      - medium
      - ``valid`` is low for 16 frames after ``servo_init``. The clock must run while ``rst_n`` is high, and ``servo_init`` must be pulsed after a clock stop.
-     - ``tests/test_ctrl.py`` (one frame of ``srst``, then 16 frames without ``valid``). The servo run with a 1 us clock gap has not been run.
+     - ``tests/test_ctrl.py`` (one frame of ``srst``, then 16 frames without ``valid``). ``make clock-gap`` (``servo_clock_gap`` at tt, schematic): after a 1 us stop at count 500 and a ``servo_init`` pulse, the ramp end is back within 4 mV at the sixth conversion. The frame that holds the stop still strobes ``valid`` with its ramp 147 mV high (``doc/notes/servo_clock_gap.md``).
    * - R11
      - The up-shifter is weakest at ss, -40 C, DVDD 1.08 V with AVDD 3.6 V, a crossing that no locked corner runs.
      - medium
@@ -72,3 +72,23 @@ The plan was reviewed before design by working concrete cases through it, and wa
      - high
      - Reset parks the sequence in the R32 state (``rst``, ``trk``, ``samp`` and ``sbot`` high, ``xfer`` and ``src_en`` low), so no transfer precedes the first full ramp. After a reset long enough for C1 to droop, ``servo_init`` must be pulsed.
      - ``tests/test_ctrl.py`` (``rst_n`` asserted at count 512: R32 state at once, no ``xfer`` before the next full ramp, that frame converts), ``ctrl_cosim`` (``reset_state_ok = 1``, ``xfer_after_reset = 0``).
+   * - R14
+     - The comparator offset sigma of 3.59 mV from 40 samples left 10% to the 4 mV limit, about the standard error of a 40-sample sigma, and only the held input of 0.30 V was judged.
+     - medium
+     - None needed. 200 fixed-seed samples at 0.30 V gave 3.13 mV and 40 samples at 1.60 V gave 3.10 mV (tt, schematic), so the preamplifier keeps its size.
+     - ``make comp-offset-200``, recorded in ``doc/notes/comparator_offset.md``.
+   * - R15
+     - The varactor was trimmed on the schematic core, where it corrects about 14 fF on 8 pF. The drawn core adds junction and wire capacitance of the same order on the ramp node, so the trim no longer holds there (0.217 mV at tt on the first extracted core against 0.096 mV on the schematic).
+     - medium
+     - The varactor was resized to 2.5 um by 2 um and moved to the second divider tap on the extracted core.
+     - ``signoff run signoff/ramp_core.toml`` (extracted): 0.127, 0.161 and 0.185 mV at tt, slow and fast, and 0.323 mV at tt with the varactor removed in a scratch copy. Recorded in ``doc/notes/ramp_varactor_size.md``.
+   * - R16
+     - The held-voltage change was judged at 0.55 V at every corner but at 1.60 V only at tt, while it grows with the input. A sweep over the span put the worst case at the top of the span at fast, 0.316 LSB at 1.75 V against the 0.3 LSB bar.
+     - medium
+     - C_H of five 1 pF units (5 pF).
+     - ``hold_coupling`` with the row ``hold_coupling_top`` at 1.75 V at every corner: 0.177, 0.127 and 0.254 LSB at tt, slow and fast. The sweep is in ``doc/notes/hold_coupling.md``.
+   * - R17
+     - Without mismatch the 16th ramp ended 1.36 mV below VRT at fast, so with the op-amp's 0.88 mV sigma three sigma reached about 4.1 mV against 4 mV. Every switch pair turns its NMOS off last, because ``poiram_ls_up`` switches its inverted output first. The charges of the bottom-plate and ramp-side switches nearly cancel, but their balance swings by 0.8 mV either way over the corners, and the transfer switch's charge left on the plate takes 1.1 to 1.7 mV off the ramp end.
+     - medium
+     - The transfer switch opens after the bottom-reset switch, through two slow inverters. The sampling switches are half as wide (0.7 um NMOS, 0.5 um PMOS), and the transfer switch is 0.9 um wide so that its charge balances the op-amp's systematic offset.
+     - Separation runs with one part ideal, in ``doc/notes/servo_systematic_error.md``. ``servo_settle`` (schematic): -0.017, +0.794 and -0.181 mV at tt, slow and fast, against -0.608, +0.592 and -1.364 mV before. Phase margin 79.0, 82.9 and 75.5 deg.

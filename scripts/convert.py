@@ -8,7 +8,7 @@ import subprocess
 import sys
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
-LEVELS = {"short": [0.30, 0.55], "full": [1.60]}
+LEVELS = {"short": [0.20, 0.30, 0.55], "full": [1.60], "above": [1.80]}
 INCLUDES = ["ip/poiram_servo.spice", "ip/poiram_top.spice"]
 COSIM = "benches/ctrl_cosim.inc"
 LOGIC = "build/rtl/poiram_ctrl_cosim.vvp"
@@ -18,10 +18,10 @@ MARGIN_COUNTS = 40
 
 
 def stop_time(level, bottom, top, mode):
-    """A whole frame for the power figure, else just past the code's strobe."""
-    if mode == "full":
+    """A whole frame for the power figure or a code of 1023, else just past the code's strobe."""
+    if mode != "short":
         return FRAME_STOP
-    return FIRST_COUNT + (ideal_code(level, bottom, top) + MARGIN_COUNTS) * 10e-9
+    return FIRST_COUNT + (expected_code(level, bottom, top) + MARGIN_COUNTS) * 10e-9
 
 
 def figures(text):
@@ -39,8 +39,17 @@ def ideal_code(level, bottom, top):
     return (level - bottom) / ((top - bottom) / 1023)
 
 
+def in_span(level, bottom, top):
+    return bottom < level < top
+
+
+def expected_code(level, bottom, top):
+    """Ideal code, saturated at 0 and 1023 for an input outside the span."""
+    return min(max(ideal_code(level, bottom, top), 0.0), 1023.0)
+
+
 def code_error(code, level, bottom, top):
-    return abs(code - ideal_code(level, bottom, top))
+    return abs(code - expected_code(level, bottom, top))
 
 
 def body(path):
@@ -124,16 +133,22 @@ def main():
         text = frame.replace("@VIN@", f"{level}").replace("@VLOCK@", f"{lock:.5f}")
         text = text.replace("@TSTOP@", f"{stop_time(level, bottom, top, args.mode):.4g}").replace("@VDD@", os.environ["SIGNOFF_VDD"])
         text = text.replace("@VRT@", os.environ["SIGNOFF_VRT"])
+        text = text.replace("@INSPAN@", "1" if in_span(level, bottom, top) else "0")
         deck = header(f"poiram conversion of {level} V") + "\n" + includes + "\n" + text + "\n.end\n"
         result, cpu = run_deck(directory, f"convert_{tag}", deck)
-        needed = ["code", "vhold_change_mv"] + (["avdd_uw"] if args.mode == "full" else [])
+        needed = ["code"]
+        if in_span(level, bottom, top):
+            needed.append("vhold_change_mv")
+        if args.mode == "full":
+            needed.append("avdd_uw")
         for name in needed:
             if name not in result:
                 sys.exit(f"convert: {name} missing for {level} V")
         lsb = (top - bottom) / 1023
         print(f"code_{tag} = {int(result['code'])}")
         print(f"error_{tag}_lsb = {code_error(result['code'], level, bottom, top):.3f}")
-        print(f"vhold_change_{tag}_lsb = {result['vhold_change_mv'] * 1e-3 / lsb:.4f}")
+        if "vhold_change_mv" in needed:
+            print(f"vhold_change_{tag}_lsb = {result['vhold_change_mv'] * 1e-3 / lsb:.4f}")
         print(f"cpu_{tag}_s = {cpu:.1f}")
         if args.mode == "full":
             print(f"avdd_uw = {result['avdd_uw']:.2f}")

@@ -25,6 +25,23 @@ def test_code_error_is_a_magnitude_in_lsb():
     assert convert.code_error(34, 0.30, 0.25, 1.75) < convert.code_error(36, 0.30, 0.25, 1.75)
 
 
+def test_inputs_outside_the_span_expect_the_end_codes():
+    print("checking saturated codes at 0.20 V and 1.80 V")
+    assert convert.expected_code(0.20, 0.25, 1.75) == 0.0
+    assert convert.expected_code(1.80, 0.25, 1.75) == 1023.0
+    assert convert.code_error(0, 0.20, 0.25, 1.75) == 0.0
+    assert convert.code_error(3, 0.20, 0.25, 1.75) == pytest.approx(3.0)
+    assert convert.code_error(1020, 1.80, 0.25, 1.75) == pytest.approx(3.0)
+    assert convert.expected_code(0.30, 0.25, 1.75) == pytest.approx(34.1, abs=1e-9)
+
+
+def test_span_test_excludes_both_references():
+    assert convert.in_span(0.30, 0.25, 1.75)
+    assert not convert.in_span(0.20, 0.25, 1.75)
+    assert not convert.in_span(1.80, 0.25, 1.75)
+    assert not convert.in_span(0.25, 0.25, 1.75)
+
+
 def test_swapped_references_move_the_code():
     assert convert.ideal_code(0.30, 1.75, 0.25) == pytest.approx(988.9, abs=1e-9)
 
@@ -40,6 +57,9 @@ def test_stop_time_covers_the_crossing():
     assert short > convert.FIRST_COUNT + convert.ideal_code(0.55, 0.25, 1.75) * 10e-9
     assert short < convert.stop_time(0.30, 0.25, 1.75, "short") + 2.1e-6
     assert convert.stop_time(0.30, 0.25, 1.75, "full") == convert.FRAME_STOP
+    assert convert.stop_time(1.80, 0.25, 1.75, "above") == convert.FRAME_STOP
+    below = convert.stop_time(0.20, 0.25, 1.75, "short")
+    assert convert.FIRST_COUNT + 20e-9 < below < convert.stop_time(0.30, 0.25, 1.75, "short")
 
 
 def test_body_drops_title_and_end(tmp_path, monkeypatch):

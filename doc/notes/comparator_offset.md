@@ -5,3 +5,15 @@ With a 10 um2 input pair and 6 um2 and 4 um2 loads, `comp_offset` gave an offset
 The pair was widened to 28 um by 0.5 um (14 um2) and the loads lengthened to 30 um2 and 20 um2. The preamplifier alone then gave 2.9 mV over 100 seeds, and `comp_offset` gave 3.09 mV over 40 samples at tt (schematic, biased from `poiram_bias`). The ramp-side gate capacitance grows by about 40%, which the ramp INL bench sees through its preamplifier load.
 
 The larger loads put about 75 fF on each preamplifier output, so the output time constant is several nanoseconds. A 10 mV input step placed 5 ns before a latch clock edge is resolved one cycle later. On the ramp (0.147 mV/ns) this appears as a constant lag of about 1 mV, which counts toward the systematic comparator offset.
+
+## Margin of the 40-sample figure
+
+The 40-sample sigma of 3.59 mV left 10% to the limit, while the standard error of a sigma from 40 samples is about 11%. `make comp-offset-200` runs the same bench with 200 fixed-seed samples at tt (schematic) and then 40 samples with the held input at 1.60 V. It gave the figures below.
+
+| held input | samples | offset sigma | range |
+|---|---|---|---|
+| 0.30 V | 40 (CI) | 3.59 mV | |
+| 0.30 V | 200 | 3.13 mV | -7.24 to 7.35 mV |
+| 1.60 V | 40 | 3.10 mV | -6.24 to 5.65 mV |
+
+The first 40 of the 200 samples are the CI set, which lies at the high end of the spread. Sigma stands near 3.1 mV at both ends of the span, so the preamplifier was not resized, and the 0.3 LSB hold-coupling bars keep the pair's gate area where it is.

@@ -27,3 +27,22 @@ The whole-converter run of the last row (`signoff run signoff/poiram.toml`, sche
 The design limits each branch at 13.3 uA with the 28 um by 0.6 um pair, which leaves margin on both bars. In the whole `signoff run` of this design (schematic), `vhold` moved by 0.17, 0.12 and 0.26 LSB at 0.55 V at tt, slow and fast and by 0.22 LSB at 1.60 V at tt, and the offset sigma was 3.59 mV. The loads are long, narrow devices of the same area, which lowers their transconductance against the limited pair's. The delay is the time from the ramp crossing `vhold` to the latch output, counted at the latch's clock edges, so it moves in 10 ns steps. With limiters, `preamp_headroom` at fast gave between 74 and 127 mV.
 
 The bench of the sample-and-hold, ramp and comparator alone took about 12 CPU minutes a run and was not kept. The rows `hold_coupling_055` and `hold_coupling_160` judge the change in the whole-converter benches.
+
+## Over the span and the corners
+
+The converter benches judge the change at 0.55 V at every corner and at 1.60 V at tt only, and it grows with the input level. A whole-converter conversion near the top of the span costs about 11 CPU minutes, so the bench `hold_coupling` was written for the sweep. It holds the input on the real sample-and-hold, clocks the real comparator chain at 100 MHz, and brings the ramp node quickly to 0.3 V below the held level before it runs at one LSB a period through 1 kOhm into 8.7 pF. The coupling builds up only over the last part of the ramp, because the pair's branch currents sit at their limits until then. At tt it gave 0.218 LSB at 1.60 V and 0.174 LSB at 0.55 V, against 0.22 and 0.17 LSB from the whole converter, and a 0.6 V approach changed the 1.60 V figure by under 0.001 LSB. One run takes about 35 CPU seconds.
+
+The sweep (`signoff sim signoff/poiram.toml hold_coupling --corner tt,slow,fast --at level=...`, schematic, 4 pF C_H) gave:
+
+| input | tt | slow | fast |
+|---|---|---|---|
+| 0.30 V | 0.056 | 0.048 | 0.079 |
+| 0.55 V | 0.174 | 0.120 | 0.259 |
+| 0.80 V | 0.188 | 0.131 | 0.278 |
+| 1.05 V | 0.199 | 0.140 | 0.289 |
+| 1.30 V | 0.208 | 0.147 | 0.299 |
+| 1.55 V | 0.216 | 0.154 | 0.310 |
+| 1.70 V | 0.220 | 0.157 | 0.315 |
+| 1.75 V | 0.221 | 0.158 | 0.316 |
+
+The change rises steadily with the input and is worst at the top of the span at fast, where it passed 0.3 LSB from about 1.4 V up. C_H is now five 1 pF units. With 5 pF the same bench gave 0.177, 0.127 and 0.254 LSB at 1.75 V at tt, slow and fast. A scratch run of the sample-and-hold alone at slow showed a full-span step settling with a time constant of about 18 ns with 6 pF, so tracking from R0 to R50 is not at risk. The row `hold_coupling_top` judges the bench at 1.75 V at every corner.

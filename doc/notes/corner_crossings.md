@@ -1,0 +1,34 @@
+# Corner crossings
+
+The locked corners pair slow transistors with a low, cold supply and fast transistors with a high, hot one. The specification's ranges also allow the crossings below, and each block's shortest bench was run once at each of them with `make crossings`, which runs `signoff sim signoff/long/poiram_long.toml` on the benches named in the table. The ramp core is the netlist extracted from its layout and every other block is its schematic. Slow and cold (ss, -40 C, AVDD 3.0 V, DVDD 1.08 V, passives wcs) is the locked slow corner, which CI runs on every bench.
+
+| crossing | transistors | AVDD | DVDD | temperature | passives |
+|---|---|---|---|---|---|
+| `hot_low` | ff | 3.0 V | 1.08 V | 85 C | bcs |
+| `cold_high` | ss | 3.6 V | 1.08 V | -40 C | wcs |
+| `ss_bcs` | ss | 3.0 V | 1.08 V | -40 C | bcs |
+| `ff_wcs` | ff | 3.6 V | 1.32 V | 85 C | wcs |
+
+`cold_high` is the up-shifter's worst case, where its cross-coupled PMOS is strongest against its NMOS.
+
+## Results
+
+| block | bench | figure | limit | hot_low | cold_high | ss_bcs | ff_wcs | met |
+|---|---|---|---|---|---|---|---|---|
+| `poiram_bias` | `bias_startup` | start-up time | 20 us | 2.04 us | 1.61 us | 1.82 us | 1.85 us | yes |
+| `poiram_bias` | `bias_startup` | bias current | at least 1 uA | 2.80 uA | 1.66 uA | 2.22 uA | 2.08 uA | yes |
+| `poiram_opamp` | `opamp_loop` | phase margin | at least 60 deg | 75.8 deg | 82.5 deg | 78.5 deg | 80.0 deg | yes |
+| `poiram_servo` | `servo_step` | step over error, high and low | 0.25 to 0.40 | 0.334, 0.335 | 0.332, 0.333 | 0.335, 0.334 | 0.333, 0.332 | yes |
+| `poiram_preamp` | `preamp_headroom` | least margin | at least 0 mV | 90.9 mV | 138.6 mV | 84.8 mV | 109.1 mV | yes |
+| `poiram_latch`, `poiram_ls_down` | `comp_polarity` | wrong decisions | 0 | 0 | 0 | 0 | 0 | yes |
+| comparator chain | `comp_offset` | offset, nominal devices | none | -0.67 mV | -0.62 mV | -0.32 mV | 1.14 mV | |
+| `poiram_ls_up` | `ls_up_crossing` | delay at 100 MHz | 2.5 ns | 0.97 ns | 1.45 ns | 1.41 ns | 0.70 ns | yes |
+| `poiram_ls_up` | `ls_up_crossing` | duty cycle | | 55.5% | 58.7% | 59.0% | 53.8% | |
+| `poiram_sh` with the comparator | `hold_coupling` | `vhold` change at 1.75 V | 0.3 LSB | 0.245 LSB | 0.130 LSB | 0.180 LSB | 0.178 LSB | yes |
+| `poiram_ramp` | `ramp_inl` | INL, endpoint fit, extracted | 2.5 mV | 0.277 mV | 0.199 mV | 0.189 mV | 0.114 mV | yes |
+
+The op-amp and servo rows come from a rerun of those two benches after the servo's switches were changed (design review R17). No block stopped working or missed a row at a crossing, so no crossing became a row of its own. The lock point of vctrl, found by the trim in `ramp_inl`, moved from 1.19 V at `hot_low` to 1.62 V at `cold_high`, inside the servo's range.
+
+## Failure met
+
+The first run of `hold_coupling` at `hot_low` stopped with "Timestep too small" on the bias's internal node at 2.53 us, near the crossing, with the bench's tolerance at `reltol=1e-3`. With `reltol=1e-4` it ran through and gave the figure above, and the fast corner moved by under 0.001 LSB. The bench now uses `reltol=1e-4`, at about 70 CPU seconds a run.

@@ -1,0 +1,10 @@
+# Inputs outside the span
+
+An input at or below VRB keeps `comp` high from count 0, and an input above VRT never trips the comparator. The logic ignores the first observations of a frame and saturates the code at 0 and 1023, and `valid` strobes once in every frame. These runs check the same on transistors, with the servo preset near lock as in the other conversions.
+
+| input | code | `valid` | run |
+|---|---|---|---|
+| 0.20 V | 0 | strobed | `convert` at tt, extracted ramp core, 40 CPU seconds; CI runs it at every corner as the row `out_of_span_low` |
+| 1.80 V | 1023 | strobed in R3 | `make out-of-span` at tt, extracted ramp core, 630 CPU seconds |
+
+The 1.80 V conversion needs a whole frame, because its strobe comes after count 1023, so it runs outside CI from `signoff/long/poiram_long.toml`. The deck has no crossing to measure for either input, so the held-voltage change is not reported for them.
