@@ -41,7 +41,7 @@ The plan was reviewed before design by working concrete cases through it, and wa
      - The preamplifier's ramp-side device changes the ramp capacitance by about 14 fF when it turns off, about 1.1 mV of INL on a 4.6 pF ramp.
      - medium
      - C0 of 8 pF. The ramp INL bench loads the ramp with the real preamplifier, its other input at mid-span.
-     - ``ramp_inl``: 0.10, 0.13 and 0.05 mV at tt, slow and fast, against 0.42 to 0.46 mV with the first preamplifier. The branch limiters keep the ramp-side device on with at least 5 uA, so it never turns off.
+     - ``ramp_inl``: 0.10, 0.13 and 0.05 mV at tt, slow and fast on the schematic core, against 0.42 to 0.46 mV with the first preamplifier, and 0.13, 0.16 and 0.18 mV on the extracted core. The branch limiters keep the ramp-side device on with at least 5 uA, so it never turns off.
    * - R7
      - At 0.30 V the PMOS pair stays saturated only with its drains below 0.8 V, so diode loads cap the gain near 4 and the comparator offset would reach 5.6 mV sigma.
      - medium
@@ -72,6 +72,11 @@ The plan was reviewed before design by working concrete cases through it, and wa
      - high
      - Reset parks the sequence in the R32 state (``rst``, ``trk``, ``samp`` and ``sbot`` high, ``xfer`` and ``src_en`` low), so no transfer precedes the first full ramp. After a reset long enough for C1 to droop, ``servo_init`` must be pulsed.
      - ``tests/test_ctrl.py`` (``rst_n`` asserted at count 512: R32 state at once, no ``xfer`` before the next full ramp, that frame converts), ``ctrl_cosim`` (``reset_state_ok = 1``, ``xfer_after_reset = 0``).
+   * - R13
+     - CI took 32 minutes at the landing and 26 minutes in a clean clone on 8 cores, against the aim of 30, and ``servo_settle`` (24 to 25 CPU minutes a corner) set it alone. The extracted benches and faults would add to it.
+     - medium
+     - ``servo_settle`` runs the logic's clock as digital events with an analog breakpoint ahead of every edge, and stops after the 16th sample. The conversion deck integrates by the trapezoidal rule.
+     - ``.ci/run`` in a clean clone: 21.6 minutes on 8 cores. ``servo_settle`` took 5 to 6 CPU minutes a corner on the schematic core, within 0.05 mV of the previous deck at tt. ``convert_full`` took 8 CPU minutes on a quiet machine and 11.8 minutes under the CI run's load. Recorded in ``doc/notes/ci_time.md``.
    * - R14
      - The comparator offset sigma of 3.59 mV from 40 samples left 10% to the 4 mV limit, about the standard error of a 40-sample sigma, and only the held input of 0.30 V was judged.
      - medium

@@ -1,13 +1,13 @@
 # Poiram
 
-Poiram is a 10-bit single-slope ADC hard macro for the analog domain of a microcontroller on IHP SG13G2. A transmission-gate sample-and-hold holds the input on a 4 pF MIM capacitor. A cascoded PMOS current source charges an 8 pF ramp capacitor from the bottom reference while a 100 MHz counter runs, and a clocked comparator stops the count when the ramp passes the held input. A MOS varactor on the ramp node makes up for the current that the source loses through its output conductance, and a switched-capacitor servo trims the ramp current once per conversion so that the ramp reaches the top reference at count 1023.
+Poiram is a 10-bit single-slope ADC hard macro for the analog domain of a microcontroller on IHP SG13G2. A transmission-gate sample-and-hold holds the input on a 5 pF MIM capacitor. A cascoded PMOS current source charges an 8 pF ramp capacitor from the bottom reference while a 100 MHz counter runs, and a clocked comparator stops the count when the ramp passes the held input. A MOS varactor on the ramp node makes up for the current that the source loses through its output conductance, and a switched-capacitor servo trims the ramp current once per conversion so that the ramp reaches the top reference at count 1023.
 
 The input span is 0.25 V (VRB) to 1.75 V (VRT), so one LSB is 1.5 V / 1023 = 1.466 mV. A frame is 1088 clock cycles (10.88 us, 91.9 kS/s). The analog blocks use sg13_hv MOS on AVDD (3.0 to 3.6 V), and the conversion control runs on DVDD (1.08 to 1.32 V), from -40 to 85 C.
 
 ## Block diagram
 
 ```
- vin ──[poiram_sh: TG + C_H 4 pF]── vhold ─────────────────────┐ (-)
+ vin ──[poiram_sh: TG + C_H 5 pF]── vhold ─────────────────────┐ (-)
                                                                ▼
  vrb ──[reset switch]──┐                          ┌─[poiram_preamp]─[poiram_latch]─[poiram_ls_down]── comp ─┐
  vrt ──[rppd divider]──┼── varactor bias          │ (+)                                                     │
@@ -23,45 +23,65 @@ The input span is 0.25 V (VRB) to 1.75 V (VRT), so one LSB is 1.5 V / 1023 = 1.4
 
 ## Results
 
-Every figure below comes from the schematic, simulated in ngspice with the kit's models at the corner named. None comes from an extracted layout, because no block is drawn yet. The figures were read from the whole `signoff run signoff/poiram.toml` that `make test` runs in CI. You can rerun one bench with `signoff sim signoff/poiram.toml BENCH --corner CORNER`. The two `vhold` rows are the project's own, from design review R2, and the other limits are the specification's.
+The figures below were read from the whole `.ci/run` in a clean clone (`make test`, which runs `signoff run` on `signoff/poiram.toml` and `signoff/ramp_core.toml`), simulated in ngspice with the kit's models at the corner named. The ramp core `poiram_ramp` is drawn (`layout/poiram_ramp.py`), and every bench that holds it simulates the netlist extracted from its layout (capacitance only). The source column says which figures depend on that extracted core. Every other block is its schematic. Note that signoff's own table labels each figure of a kind-models configuration "met on the schematic", while its notes list the blocks simulated from schematics, and `poiram_ramp` is not among them. You can rerun one bench with `signoff sim signoff/poiram.toml BENCH --corner CORNER`. The limits of the rows marked "own" are the project's, from the design review, and the others are the specification's.
 
-| row | limit | tt | slow | fast | bench |
-|---|---|---|---|---|---|
-| ramp INL, endpoint fit | 2.5 mV | 0.10 mV | 0.13 mV | 0.05 mV | `ramp_inl` (ramp loaded by the preamplifier) |
-| ramp end against VRT, 16th conversion after `servo_init` | 4 mV | 0.56 mV | 0.73 mV | 1.55 mV | `servo_settle` |
-| conversion of 0.30 V | 4 LSB | 0.1 LSB | 0.9 LSB | 0.1 LSB | `convert` |
-| conversion of 0.55 V | 4 LSB | 0.4 LSB | 1.4 LSB | 0.4 LSB | `convert` |
-| conversion of 1.60 V | 4 LSB | 1.3 LSB | | | `convert_full` |
-| `vhold` change from hold to crossing, 0.55 V | 0.3 LSB | 0.17 LSB | 0.12 LSB | 0.26 LSB | `convert` |
-| `vhold` change from hold to crossing, 1.60 V | 0.3 LSB | 0.22 LSB | | | `convert_full` |
-| AVDD power over one frame | 330 uW | 283 uW | | | `convert_full` |
-| input-referred noise (estimate from .noise plus kT/C) | 500 uV rms | 207 uV rms | 184 uV rms | 224 uV rms | `noise` |
-| comparator offset sigma, 40 samples | 4 mV | 3.59 mV | | | `comp_offset` |
-| preamplifier headroom, least margin | 0 mV | 117 mV | 119 mV | 102 mV | `preamp_headroom` |
-| servo op-amp phase margin | 60 deg | 79.1 deg | 83.2 deg | 75.6 deg | `opamp_loop` |
-| bias start-up time | 20 us | 1.81 us | 1.84 us | 1.84 us | `bias_startup` |
-| bias current after start-up | 1 uA | 2.13 uA | 1.62 uA | 2.86 uA | `bias_startup` |
-| logic testbench failures | 0 | 0 | | | `logic_bench` (Icarus) |
-| logic outputs unknown after reset | 0 | 0 | | | `logic_reset` (Icarus) |
-| logic setup slack at slow, hold slack at fast, 5% derate | 0 ns | 6.71 ns, 0.063 ns | | | `logic_flow` (OpenROAD, routed) |
-| logic route violations | 0 | 0 | | | `logic_flow` |
+| row | limit | tt | slow | fast | bench | source |
+|---|---|---|---|---|---|---|
+| ramp INL, endpoint fit | 2.5 mV | 0.13 mV | 0.16 mV | 0.18 mV | `ramp_inl` in both configurations (ramp loaded by the preamplifier) | extracted core |
+| ramp end against VRT, 16th conversion after `servo_init` | 4 mV | 0.02 mV | 0.80 mV | 0.18 mV | `servo_settle` | extracted core, schematic servo |
+| conversion of 0.30 V | 4 LSB | 0.1 LSB | 0.9 LSB | 0.1 LSB | `convert` | extracted core |
+| conversion of 0.55 V | 4 LSB | 0.4 LSB | 1.4 LSB | 0.4 LSB | `convert` | extracted core |
+| conversion of 1.60 V | 4 LSB | 1.3 LSB | | | `convert_full` | extracted core |
+| conversion of 0.20 V (own) | code 0 | 0 | 0 | 0 | `convert` | extracted core |
+| `vhold` change from hold to crossing, 0.55 V (own) | 0.3 LSB | 0.14 LSB | 0.10 LSB | 0.21 LSB | `convert` | extracted core |
+| `vhold` change from hold to crossing, 1.60 V (own) | 0.3 LSB | 0.17 LSB | | | `convert_full` | extracted core |
+| `vhold` change from hold to crossing, 1.75 V (own) | 0.3 LSB | 0.18 LSB | 0.13 LSB | 0.25 LSB | `hold_coupling` | schematic |
+| AVDD power over one frame | 330 uW | 284 uW | | | `convert_full` | extracted core |
+| input-referred noise (estimate from .noise plus kT/C) | 500 uV rms | 206 uV rms | 183 uV rms | 223 uV rms | `noise` | extracted core |
+| comparator offset sigma, 40 samples | 4 mV | 3.59 mV | | | `comp_offset` | schematic |
+| servo lock error, 40 samples, worst (own) | 4 mV | 2.14 mV (sigma 1.08 mV) | | | `servo_lock` | extracted core, schematic servo |
+| preamplifier headroom, least margin | 0 mV | 117 mV | 119 mV | 102 mV | `preamp_headroom` | schematic |
+| servo op-amp phase margin | 60 deg | 79.0 deg | 82.9 deg | 75.5 deg | `opamp_loop` | schematic |
+| bias start-up time | 20 us | 1.81 us | 1.84 us | 1.84 us | `bias_startup` | schematic |
+| bias current after start-up | 1 uA | 2.13 uA | 1.62 uA | 2.86 uA | `bias_startup` | schematic |
+| logic testbench failures | 0 | 0 | | | `logic_bench` (Icarus) | RTL |
+| logic outputs unknown after reset | 0 | 0 | | | `logic_reset` (Icarus) | RTL |
+| logic setup slack at slow, hold slack at fast, 5% derate | 0 ns | 6.71 ns, 0.063 ns | | | `logic_flow` (OpenROAD, routed) | routed logic |
+| logic route violations | 0 | 0 | | | `logic_flow` | routed logic |
+| ramp core DRC errors in the kit's deck, LVS | 0, match | 0, match | | | `signoff/ramp_core.toml` | layout |
+| ramp core LU.b and wide-metal spacing violations (own) | 0 | 0, 0 | | | `layout_rules` | layout |
 
-An empty cell is a corner that the row does not run. The rows of the ramp INL and the model's agreement are to be judged on the extracted core, which is not drawn yet, so the ramp INL figures above are schematic figures only. The logic rows come from Icarus and from the routed logic, not from ngspice.
+An empty cell is a corner that the row does not run. The model's agreement with the extracted core is not built yet. The three planted faults (a dropped substrate tie in the layout, and the transfer switch moved to C2's bottom plate, caught by both servo sign rows) were each caught in that run. The run took 22 minutes on 8 cores.
 
 The rows that are not met yet, and every part of the specification that is not built yet, are listed in `signoff/pending`, which CI prints.
 
-![Ramp error against its endpoint line at tt, slow and fast](doc/plots/ramp_inl.png)
+![Ramp error against its endpoint line at tt, slow and fast, extracted core](doc/plots/ramp_inl.png)
 
-The plot shows the ramp's error from its endpoint line, loaded by the preamplifier, from the schematic `ramp_inl` runs of the last `signoff run`. `scripts/plot_ramp_inl.py` draws it from each corner's `ramp.dat` (`CORNER:AVDD:PATH` arguments).
+The plot shows the extracted ramp core's error from its endpoint line, loaded by the preamplifier, from the `ramp_inl` runs of `signoff/ramp_core.toml` in that CI run. `scripts/plot_ramp_inl.py` draws it from each corner's `ramp.dat` (`CORNER:AVDD:PATH` arguments).
+
+![Ramp core layout](doc/plots/ramp_core_layout.png)
+
+The ramp core is 109 um by 116 um. C0 fills the lower half, the reset row and the common-centroid mirror row sit above it, and the rppd bank is at the top. `scripts/plot_layout.py` draws the plot from `build/layout/poiram_ramp.gds`.
+
+### Runs outside CI
+
+| run | command | result | source |
+|---|---|---|---|
+| comparator offset, 200 samples at 0.30 V and 40 at 1.60 V | `make comp-offset-200` | 3.13 mV and 3.10 mV sigma | schematic |
+| 1.80 V conversion | `make out-of-span` | code 1023 with its strobe | extracted core |
+| 1 us clock stop at count 500, then `servo_init` | `make clock-gap` | back within 4 mV at the 6th conversion | schematic |
+| each block's shortest bench at four crossings of the ranges | `make crossings` | every row met | extracted core and schematics |
+
+Each is recorded in `doc/notes/` with the command and its figures.
 
 ## Blocks
 
 | cell | file | contents |
 |---|---|---|
-| `poiram_sh` | `ip/poiram_sh.spice` | hv transmission gate, C_H of four 1 pF MIM units |
-| `poiram_ramp` | `ip/poiram_ramp.spice` | NMOS V-to-I with 105 kOhm rppd degeneration, 4:1 PMOS mirror of unit devices, cascode, steering pair, C0 of eight 1 pF MIM units, PMOS varactor on an rppd divider tap, reset switch with a charge dummy |
+| `poiram_sh` | `ip/poiram_sh.spice` | hv transmission gate, C_H of five 1 pF MIM units |
+| `poiram_ramp` | `ip/poiram_ramp.spice` | NMOS V-to-I with 105 kOhm rppd degeneration, 4:1 PMOS mirror of unit devices, cascode, steering pair, C0 of eight 1 pF MIM units, PMOS varactor on an rppd divider tap, reset switch with a charge dummy; drawn by `layout/poiram_ramp.py` |
 | `poiram_opamp` | `ip/poiram_opamp.spice` | two-stage Miller op-amp, NMOS input pair of 144 um² a device |
-| `poiram_servo` | `ip/poiram_servo.spice` | the op-amp, C1 of 1.5 pF, C2 of 0.5 pF, bottom-plate sampling switches, transfer and integrator reset switches |
+| `poiram_servo` | `ip/poiram_servo.spice` | the op-amp, C1 of 1.5 pF, C2 of 0.5 pF, bottom-plate sampling switches, transfer switches that open after the bottom plate returns to VRT, integrator reset switches |
 | `poiram_preamp` | `ip/poiram_preamp.spice` | PMOS-input preamplifier with its wells on AVDD, a current limiter in each branch, drain cascodes, and diode plus cross-coupled NMOS loads |
 | `poiram_latch` | `ip/poiram_latch.spice` | PMOS-input StrongARM latch and a NOR SR latch |
 | `poiram_ls_up` | `ip/poiram_ls_up.spice` | cross-coupled hv level shifter, DVDD to AVDD, both polarities |
@@ -92,14 +112,22 @@ After power-up, after a clock stop and after a reset long enough for C1 to droop
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and `d_cosim` for Icarus, Icarus Verilog 13, Python 3 with NumPy, SciPy and pytest (and Matplotlib for the plot), the IHP SG13G2 PDK under `$PDK_ROOT`, Yosys and OpenROAD-flow-scripts under `$FLOW_HOME` for the logic flow, and `signoff`, the sign-off command that judges the project against the specification's limits. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
+The project needs ngspice 45 with XSPICE and `d_cosim` for Icarus, Icarus Verilog 13, Python 3 with NumPy, SciPy, pytest and the `klayout` module (and Matplotlib for the plot), KLayout's Python with the kit's PCells as `$PYTHON_EXE`, the IHP SG13G2 PDK under `$PDK_ROOT`, Yosys and OpenROAD-flow-scripts under `$FLOW_HOME` for the logic flow, and `signoff`, the sign-off command that judges the project against the specification's limits. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
 
 | command | what it does |
 |---|---|
-| `make test` | builds the logic, runs the pytest tests, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
-| `make convert` | converts 1.60 V from transistors at tt and prints the code (about 12 CPU minutes) |
+| `make test` | builds the logic and the ramp core's GDS, runs the pytest tests, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make layout` | draws `build/layout/poiram_ramp.gds` with the kit's PCells |
+| `make layout-plot` | draws `doc/plots/ramp_core_layout.png` from that GDS |
+| `make convert` | converts 1.60 V from transistors at tt and prints the code (about 8 CPU minutes) |
 | `make ramp-inl` | runs the ramp INL bench at tt |
 | `make rtl` | builds the co-simulated logic into `build/rtl/` |
+| `make crossings` | runs each block's shortest bench at the crossings of the supply, temperature and process ranges |
+| `make comp-offset-200` | runs the comparator offset with 200 samples, then with the held input at 1.60 V |
+| `make out-of-span` | converts 1.80 V from transistors at tt |
+| `make clock-gap` | stops the clock for 1 us with the servo locked and counts the frames to relock |
+
+The last four run `signoff sim` on `signoff/long/poiram_long.toml` or `signoff/poiram.toml` outside CI. Set `JOBS` for the cores they may use.
 
 `.ci/run` installs what the tests use and calls `make test`.
 

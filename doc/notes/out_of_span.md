@@ -4,7 +4,7 @@ An input at or below VRB keeps `comp` high from count 0, and an input above VRT 
 
 | input | code | `valid` | run |
 |---|---|---|---|
-| 0.20 V | 0 | strobed | `convert` at tt, extracted ramp core, 40 CPU seconds; CI runs it at every corner as the row `out_of_span_low` |
-| 1.80 V | 1023 | strobed in R3 | `make out-of-span` at tt, extracted ramp core, 630 CPU seconds |
+| 0.20 V | 0 | strobed | `convert` in the CI run at tt, slow and fast, extracted ramp core, 48 to 62 CPU seconds; the row `out_of_span_low` holds it |
+| 1.80 V | 1023 | strobed in R3 | `make out-of-span` at tt, extracted ramp core, with the servo cell as it was before design review R17, 630 CPU seconds |
 
 The 1.80 V conversion needs a whole frame, because its strobe comes after count 1023, so it runs outside CI from `signoff/long/poiram_long.toml`. The deck has no crossing to measure for either input, so the held-voltage change is not reported for them.

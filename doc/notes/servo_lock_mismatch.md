@@ -35,3 +35,5 @@ The op-amp alone gave 0.88 mV sigma in the 40-sample `opamp_loop` run, so the sw
 Note that in three samples the first transfer kicked the ramp end of frame 2 to -2.6, -4.6 and -13.8 mV, and frame 6 was still moving. Their last change was 0.40 mV (sample 14), 0.16 mV (sample 4) and 0.10 mV (sample 28), so the settled lock point of sample 14 lies about 0.2 mV further out, near +2.3 mV. The other 37 samples changed by 0.06 mV or less. The cause of the kick was not traced. Two more frames would settle these samples to about 0.02 mV at about 12 s more a sample.
 
 A 10 ns step limit in the frames, without the breakpoints ahead of the control edges, failed in 6 of 40 samples with "timestep too small" at a level shifter output. With the breakpoints, sample 4 gave the same lock error as with a 2 ns limit (1.566 mV against 1.567 mV) at 62 s instead of 104 s.
+
+The CI run of the row `servo_lock` simulates the extracted ramp core. In the whole `.ci/run` in a clean clone, its 40 samples gave a mean of +0.20 mV, a sigma of 1.08 mV and a worst sample of +2.14 mV (sample 14), every sample within 4 mV.

@@ -43,4 +43,6 @@ Every run is schematic and on one thread. CPU is user plus system time of the wh
 
 The previous deck at tt ran with `signoff sim signoff/poiram.toml servo_settle --corner tt` before the ramp core had a layout, and the new deck with `signoff sim signoff/poiram.toml servo_settle --corner CORNER --schematic`. The other runs of the previous servo cell or the previous deck used the same commands on a copy of the deck that included the previous file. The runs after R17 took about 15% more CPU than those before it. The servo cell gained eight transistors, and the three runs shared the machine. The new deck's figure at tt lies 0.05 mV from the previous deck's, and at slow and fast, with the servo cell after R17 in both, 0.001 mV and 0.21 mV. In the previous deck the ramp end of conversions 9 to 16 wandered by 0.17 to 0.26 mV at every corner (-0.46 to -0.68 mV at tt, -0.22 to -0.39 mV at fast), while the new deck settles to within 0.001 mV by conversion 14.
 
-Note that `signoff/poiram.toml` now simulates the drawn ramp core extracted, as CI does. With the extracted core and the servo after R17, `signoff sim signoff/poiram.toml servo_settle --corner tt` took 512 s and gave -0.018 mV. That run printed no verdict for the row, because signoff took 0.018 against the 4 mV limit for a figure that lacks its unit's prefix, so the bench needs `as_printed = ["top_error_mv"]`. The extracted core was not run at slow or fast.
+Note that `signoff/poiram.toml` now simulates the drawn ramp core extracted, as CI does. With the extracted core and the servo after R17, `signoff sim signoff/poiram.toml servo_settle --corner tt` took 512 s and gave -0.018 mV. That run printed no verdict for the row, because signoff took 0.018 against the 4 mV limit for a figure that lacks its unit's prefix, so the bench sets `as_printed = ["top_error_mv"]`.
+
+In the whole CI run that followed, with the extracted ramp core, the figure was 0.015, 0.795 and 0.179 mV at tt, slow and fast, and each run took 485 to 497 s while the machine ran up to eight simulations at once.

@@ -1,0 +1,15 @@
+# CI time
+
+The whole `.ci/run` in a clean clone of the project, with an empty HOME, took 21.6 minutes on 8 cores (156 CPU minutes). Before the changes below, the landing's run had taken 32 minutes and a clean-clone rerun 26 minutes, against the specification's aim of 30 minutes, and `servo_settle` alone took 24 to 25 CPU minutes a corner.
+
+The longest benches of that run, each timed from its run folder (wall time of one run while the machine ran up to eight simulations at once):
+
+| bench | corner | time |
+|---|---|---|
+| `convert_full` | tt | 708 s (684 s CPU for the conversion itself) |
+| `servo_settle` | slow, fast, tt | 497 s, 487 s, 485 s |
+| `convert` | slow, tt, fast | 354 s, 303 s, 303 s |
+
+`servo_settle` now runs the logic's clock as digital events, puts an analog breakpoint ahead of every clock edge and stops after the 16th sample (`doc/notes/servo_settle_cpu_time.md`). The conversion deck now integrates by the trapezoidal rule (`doc/notes/convert_cpu_time.md`). On a machine with few other runs, `servo_settle` took 5 to 6 CPU minutes a corner on the schematic core and 8.5 minutes at tt on the extracted core, and the 1.60 V conversion of `convert_full` took 7.6 CPU minutes plus about 25 s of trim. Under the full load of the CI run, `convert_full` took 11.8 minutes, the only bench over 10 minutes there.
+
+The 40 mismatch samples of `comp_offset` (about 16 s each) and of `servo_lock` (about 1 minute each) are separate runs, so they spread over the cores. On 2 cores the same run would take about 80 minutes, so a machine with fewer cores needs `signoff run` with `-j` set to its cores and a longer wait.
