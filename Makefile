@@ -8,7 +8,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 JOBS ?= 2
 
-.PHONY: all rtl layout layout-plot test pytest signoff convert ramp-inl pending clean
+.PHONY: all rtl layout layout-plot plots test pytest signoff convert ramp-inl pending clean
 .PHONY: crossings comp-offset-200 out-of-span clock-gap
 
 all: rtl layout
@@ -21,6 +21,10 @@ layout:
 
 layout-plot: layout
 	$(PYTHON_EXE) scripts/plot_layout.py
+
+# Redraw the datasheet's curves from the last signoff run
+plots:
+	$(PYTHON) scripts/plot_datasheet.py --build build/signoff/poiram --out doc/plots
 
 pytest: rtl
 	$(PYTHON) -m pytest -q tests

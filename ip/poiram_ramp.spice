@@ -40,7 +40,7 @@ XC07 ramp avss cap_cmim w=25.8u l=25.8u
 XC08 ramp avss cap_cmim w=25.8u l=25.8u
 
 * varactor and its bias tap
-XMV tap2 ramp tap2 tap2 sg13_hv_pmos w=2.5u l=2u   ; thick-oxide PMOS capacitor, sized and tapped for the least peak INL on the extracted core, whose junctions and wiring add to the cascode's loss
+XMV tap2 ramp tap2 tap2 sg13_hv_pmos w=2.5u l=2u   ; thick-oxide PMOS capacitor, sized and tapped for the least peak INL on the extracted core, whose junctions, wiring and preamplifier input set the bow
 XRV1 vrt tap1 avss rppd w=1u l=96u   ; divider about 300 kOhm, 5 uA from the references
 XRV2 tap1 tap2 avss rppd w=1u l=96u
 XRV3 tap2 tap3 avss rppd w=1u l=96u

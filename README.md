@@ -55,9 +55,9 @@ An empty cell is a corner that the row does not run. The model's agreement with 
 
 The rows that are not met yet, and every part of the specification that is not built yet, are listed in `signoff/pending`, which CI prints.
 
-![Ramp error against its endpoint line at tt, slow and fast, extracted core](doc/plots/ramp_inl.png)
+![Ramp error against its endpoint line at tt, slow and fast, extracted core](doc/plots/ramp_error.png)
 
-The plot shows the extracted ramp core's error from its endpoint line, loaded by the preamplifier, from the `ramp_inl` runs of `signoff/ramp_core.toml` in that CI run. `scripts/plot_ramp_inl.py` draws it from each corner's `ramp.dat` (`CORNER:AVDD:PATH` arguments).
+The plot shows the extracted ramp core's error from its endpoint line, loaded by the preamplifier, from the `ramp_inl` runs of `signoff/poiram.toml` in a rerun of the whole `.ci/run` in a clean clone, which gave the figures of the table. `scripts/plot_datasheet.py` draws it, with the datasheet's other plots, from the bench folders of a whole `signoff run` (`--build`, default `build/signoff/poiram`).
 
 ![Ramp core layout](doc/plots/ramp_core_layout.png)
 
@@ -112,7 +112,7 @@ After power-up, after a clock stop and after a reset long enough for C1 to droop
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and `d_cosim` for Icarus, Icarus Verilog 13, Python 3 with NumPy, SciPy, pytest and the `klayout` module (and Matplotlib for the plot), KLayout's Python with the kit's PCells as `$PYTHON_EXE`, the IHP SG13G2 PDK under `$PDK_ROOT`, Yosys and OpenROAD-flow-scripts under `$FLOW_HOME` for the logic flow, and `signoff`, the sign-off command that judges the project against the specification's limits. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
+The project needs ngspice 45 with XSPICE and `d_cosim` for Icarus, Icarus Verilog 13, Python 3 with NumPy, SciPy, pytest and the `klayout` module (and Matplotlib for the datasheet's plots), KLayout's Python with the kit's PCells as `$PYTHON_EXE`, the IHP SG13G2 PDK under `$PDK_ROOT`, Yosys and OpenROAD-flow-scripts under `$FLOW_HOME` for the logic flow, and `signoff`, the sign-off command that judges the project against the specification's limits. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
 
 | command | what it does |
 |---|---|

@@ -1,0 +1,56 @@
+# Converter model
+
+The model (`model/poiram_model.py`) integrates the ramp from the source current and the ramp-node capacitance, steps the servo once per conversion, and converts inputs with the comparator's offset and noise and the kT/C of C_H and C0. The bench `model` (`model/bench.py`) fits it at each corner from block runs on the same netlist that signoff builds for the corner, in which `poiram_ramp` is extracted from its layout, and then compares it with the transistor ramp.
+
+## Equations
+
+| quantity | equation | fitted from |
+|---|---|---|
+| source current | I(V, vctrl), a bicubic spline over 161 levels from 0.2 to 1.8 V and 11 vctrl from 1.0 to 2.0 V | `benches/model_ramp_node.sp`, ramp node held by a source, source on, reset open |
+| ramp-node capacitance | C(V) = C0(V) + Cvar(V) + Cother(V) | the same deck, small-signal at 10 kHz, with and without the varactor |
+| ramp | dV/dt = I(V, vctrl) / C(V) from VRB when the reset opens, sampled at counts 0 to 1023 | |
+| servo | vctrl(n+1) = vctrl(n) - k (Vend(n) - VRT) + s | `benches/servo_step.sp`: k is the mean of `ratio_high` and `ratio_low`, s is `step_rest_mv` |
+| comparator | offset from a normal law, noise on every decision | offset sigma from eight fixed-seed mismatch samples of `benches/comp_offset.sp`, noise from `benches/noise.sp` |
+| ramp source noise | sigma(k) = sigma_end sqrt(k / 1023) | `benches/noise.sp` with `scripts/noise_estimate.py` |
+| kT/C | sqrt(kT/C_H) on the held input, sqrt(kT/C(VRB)) on the ramp's start | C_H from `benches/noise.sp`, C(VRB) from the ramp-node deck |
+| logic | the latch decides at count k, two synchroniser flip-flops follow, and the code is the count read less a latency of 3 | `rtl/poiram_ctrl.sv` |
+
+C0 is read alone from eight MIM units in the same deck. Cvar is the difference between the runs with and without the varactor, and Cother is the rest (the steering drain, the reset switch and its dummy, C2, the preamplifier's input and the extracted wiring). The core without the varactor is the same netlist with that one device removed (`strip_varactor` of `scripts/ramp_no_varactor.py`). No parameter comes from the ramp waveform that the model is compared with. The model takes only the transistor ramp's trimmed vctrl, so that both ramps run at the same source current.
+
+The converter part runs a coherent sine that overranges the span by 10 mV at each end, 2^21 conversions with phases on a uniform grid and the noise drawn from a fixed seed (20261225). Every code then gets at least 1253 hits, so one hit is 0.0008 LSB of DNL. The transition levels come from the cumulative histogram, T(k) = centre - amplitude cos(pi H(k)/N), and DNL and INL are read against the endpoint line. The SNR comes from a separate coherent record of 4096 conversions and 67 cycles, 0.1 dB below full span, with harmonics 2 to 5 left out.
+
+## Agreement with the transistors
+
+The figures below are from `signoff sim signoff/poiram.toml model ramp_node --corner tt,slow,fast` (extracted ramp core, every other block from its schematic). The README gives the figures of the CI run.
+
+| figure | tt | slow | fast | limit |
+|---|---|---|---|---|
+| ramp INL, model | 0.134 mV | 0.176 mV | 0.210 mV | |
+| ramp INL, transistors | 0.127 mV | 0.161 mV | 0.185 mV | |
+| difference (`model_agreement`) | 0.007 mV | 0.014 mV | 0.026 mV | 0.5 mV |
+| largest difference of the error curves (`model_ramp_error`) | 0.019 mV | 0.019 mV | 0.028 mV | 0.1 mV |
+| ramp at count 1023, model less transistors (`model_ramp_end`) | -0.36 mV | -0.37 mV | -0.31 mV | ±1 mV |
+| ramp INL without the varactor, model | 0.306 mV | 0.293 mV | 0.332 mV | |
+| ramp INL without the varactor, transistors | 0.323 mV | 0.288 mV | 0.356 mV | |
+| largest difference of the error curves without the varactor (`model_ramp_error_without_varactor`) | 0.019 mV | 0.019 mV | 0.028 mV | 0.1 mV |
+
+The model starts its ramp at VRB when the reset opens and leaves out how the reset switch turns off. The transistor ramp ends about 0.35 mV higher at every corner, as if it had started about 2.5 ns earlier at the slope of 0.147 mV/ns. When `rst` crosses half the supply, the transistor ramp still reads about 1.4 mV below VRB, so the switch's charge and its turn-off time both enter that offset, and they were not separated.
+
+## Why these limits
+
+A factor of two in the varactor moves the ramp's end by -2.2, -1.8 and -2.7 mV and its error curve by 0.42, 0.35 and 0.49 mV at tt, slow and fast. The limits of ±1 mV on the end and 0.1 mV on the curve both break under it at every corner, while the model meets them with at least 0.6 mV and 0.07 mV to spare. The limit of 0.5 mV on the INL difference alone would not see such an error at slow, where the doubled varactor moves the INL by less.
+
+No limit can see a factor of two in the output conductance. The cascoded source loses 3.3 to 4.2 ppm of its current from VRB to VRT, so doubling its conductance moves the ramp's end by about 1 uV and its error curve by under 1 uV at every corner. The bench prints these figures (`double_conductance_end_mv`, `double_conductance_curve_mv`). The ramp's bow comes from the capacitance instead: the ramp node's capacitance without the varactor changes by about 13 fF over the span, and the varactor's by about the same amount in the other direction. The source's output conductance is held by its own row, `source_current_loss` (at most 100 ppm), on the same block deck.
+
+## Converter figures from the model
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| DNL, largest | 0.032 LSB | 0.035 LSB | 0.036 LSB |
+| INL, largest, code density | 0.104 LSB | 0.132 LSB | 0.158 LSB |
+| missing codes | 0 | 0 | 0 |
+| SNR | 61.05 dB | 61.19 dB | 60.97 dB |
+| SINAD | 60.97 dB | 61.08 dB | 60.87 dB |
+| comparator offset sigma, eight samples | 3.69 mV | 2.51 mV | 3.99 mV |
+
+Eight samples give the offset sigma to within about 25%. The 40-sample row `comparator_offset` holds the limit. The offset moves every code alike, so it changes neither DNL nor INL.
