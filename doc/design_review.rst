@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by working concrete cases through it, and was reviewed again later for the logic's reset behaviour and, after the first complete converter, for its corners, margins and CI time. Each finding below gives the failing case, its severity, the fix, and the test or run that covers it. A run named as ``signoff sim BENCH`` is a run of the project's configuration ``signoff/poiram.toml``, in which the ramp core is the netlist extracted from its layout and every other block is its schematic. Figures from before the ramp core was drawn are schematic figures.
+The plan was reviewed before design by working concrete cases through it, and was reviewed again later for the logic's reset behaviour and, after the first complete converter, for its corners, margins and CI time. Rows R18 to R20 are disagreements between the converter's model and the transistors. Each finding below gives the failing case, its severity, the fix, and the test or run that covers it. A run named as ``signoff sim BENCH`` is a run of the project's configuration ``signoff/poiram.toml``, in which the ramp core is the netlist extracted from its layout and every other block is its schematic. Figures from before the ramp core was drawn are schematic figures.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,18 @@ The plan was reviewed before design by working concrete cases through it, and wa
      - medium
      - The transfer switch opens after the bottom-reset switch, through two slow inverters. The sampling switches are half as wide (0.7 um NMOS, 0.5 um PMOS), and the transfer switch is 0.9 um wide so that its charge balances the op-amp's systematic offset.
      - Separation runs with one part ideal, in ``doc/notes/servo_systematic_error.md``. ``servo_settle`` (schematic): -0.017, +0.794 and -0.181 mV at tt, slow and fast, against -0.608, +0.592 and -1.364 mV before. Phase margin 79.0, 82.9 and 75.5 deg.
+   * - R18
+     - The model's first ramp INL at tt was 0.33 mV against the extracted core's 0.127 mV, and its error bowed the other way. It took the ramp node's capacitance from a small-signal run at 1 MHz, where the preamplifier's input adds 6 to 8 fF above 1.2 V. That part falls away below about 100 kHz and vanishes with the preamplifier's ramp-side input moved off the ramp node, and the ramp, at 0.147 V/us, only sees the low-frequency value.
+     - medium
+     - The model's block deck reads the capacitance at 10 kHz, where it no longer depends on frequency.
+     - ``model`` at tt, slow and fast: the model's INL within 0.007, 0.014 and 0.026 mV of the transistors, and its error curve within 0.019, 0.019 and 0.028 mV. Recorded in ``doc/notes/model.md``.
+   * - R19
+     - The plan has the varactor make up for the source's output conductance. On the extracted core the cascoded source loses only 3.3 to 4.2 ppm of its current from VRB to VRT, so doubling its conductance moves the ramp by about 1 uV. The bow of 0.29 to 0.36 mV without the varactor comes from the ramp node's other capacitance, which changes by about 13 fF over the span (junctions, wiring and the preamplifier's input). No comparison with the transistors can therefore tell a doubled output conductance from the right one.
+     - low
+     - None needed in the circuit, since the varactor is trimmed on the extracted core and corrects whatever sets the bow. The model's own rows are aimed at the capacitance, and the new row ``source_current_loss`` (at most 100 ppm, ``ramp_node`` bench) holds the output conductance directly.
+     - ``model`` prints ``double_conductance_end_mv`` and ``double_varactor_end_mv`` at every corner. The fault ``bias_cascode_gate_low`` (vcas on avss) raises the loss to 593 to 792 ppm and is caught by ``source_current_loss``.
+   * - R20
+     - The model's servo locks the ramp end 0.45, 0.35 and 0.48 mV below VRT at tt, slow and fast, from the servo's step at zero error in ``servo_step``, where a source holds the ramp still at VRT. In ``servo_settle`` the 16th ramp ends 0.02, 0.79 and 0.18 mV from VRT (extracted core, schematic servo). The difference, 0.5 to 1.1 mV, is not explained yet. In the converter the ramp still rises while C2's switches open, which ``servo_step`` does not reproduce, but this was not separated by a run.
+     - low
+     - None yet. Both figures lie well inside the 4 mV limit, and the model's servo is used only for the settling curve and the code density, where a common offset of the ramp's end changes neither DNL nor INL.
+     - ``model`` (``servo_offset_mv``, ``settle_16_mv``) against ``servo_settle``. Recorded in ``doc/notes/model.md``.

@@ -232,7 +232,9 @@ def plot_ramp_error(build, out, benches):
     axes.set_xlabel("count")
     axes.set_ylabel("error from endpoint line (mV)")
     axes.set_xlim(0, ramp_inl.COUNTS)
-    axes.legend(fontsize=7, ncol=2)
+
+    # keep the legend below the axes, since the curves fill the whole frame
+    axes.legend(fontsize=7, ncol=2, loc="upper center", bbox_to_anchor=(0.5, -0.16))
     save(figure, out, "ramp_error.png")
 
 

@@ -1,6 +1,6 @@
 # Poiram
 
-Poiram is a 10-bit single-slope ADC hard macro for the analog domain of a microcontroller on IHP SG13G2. A transmission-gate sample-and-hold holds the input on a 5 pF MIM capacitor. A cascoded PMOS current source charges an 8 pF ramp capacitor from the bottom reference while a 100 MHz counter runs, and a clocked comparator stops the count when the ramp passes the held input. A MOS varactor on the ramp node makes up for the current that the source loses through its output conductance, and a switched-capacitor servo trims the ramp current once per conversion so that the ramp reaches the top reference at count 1023.
+Poiram is a 10-bit single-slope ADC hard macro for the analog domain of a microcontroller on IHP SG13G2. A transmission-gate sample-and-hold holds the input on a 5 pF MIM capacitor. A cascoded PMOS current source charges an 8 pF ramp capacitor from the bottom reference while a 100 MHz counter runs, and a clocked comparator stops the count when the ramp passes the held input. A MOS varactor on the ramp node holds the ramp's slope as the ramp rises. On the drawn core it makes up mainly for the voltage dependence of the ramp node's other capacitance, because the cascoded source loses only about 4 ppm of its current over the span. A switched-capacitor servo trims the ramp current once per conversion so that the ramp reaches the top reference at count 1023.
 
 The input span is 0.25 V (VRB) to 1.75 V (VRT), so one LSB is 1.5 V / 1023 = 1.466 mV. A frame is 1088 clock cycles (10.88 us, 91.9 kS/s). The analog blocks use sg13_hv MOS on AVDD (3.0 to 3.6 V), and the conversion control runs on DVDD (1.08 to 1.32 V), from -40 to 85 C.
 
@@ -28,6 +28,11 @@ The figures below were read from the whole `.ci/run` in a clean clone (`make tes
 | row | limit | tt | slow | fast | bench | source |
 |---|---|---|---|---|---|---|
 | ramp INL, endpoint fit | 2.5 mV | 0.13 mV | 0.16 mV | 0.18 mV | `ramp_inl` in both configurations (ramp loaded by the preamplifier) | extracted core |
+| ramp INL, endpoint fit, core rebuilt without its varactor (own) | 2.5 mV | 0.32 mV | 0.29 mV | 0.36 mV | `ramp_inl_novar` | extracted core |
+| ramp source current lost from 0.25 V to 1.75 V (own) | ±100 ppm | 3.5 ppm | 3.8 ppm | 3.7 ppm | `ramp_node` | extracted core |
+| model ramp INL against the transistors | 0.5 mV | 0.007 mV | 0.014 mV | 0.026 mV | `model` | model and extracted core |
+| model ramp at count 1023 against the transistors (own) | ±1 mV | -0.36 mV | -0.37 mV | -0.31 mV | `model` | model and extracted core |
+| model ramp error curve against the transistors, with and without the varactor (own) | 0.1 mV | 0.019, 0.019 mV | 0.019, 0.019 mV | 0.028, 0.028 mV | `model` | model and extracted core |
 | ramp end against VRT, 16th conversion after `servo_init` | 4 mV | 0.02 mV | 0.80 mV | 0.18 mV | `servo_settle` | extracted core, schematic servo |
 | conversion of 0.30 V | 4 LSB | 0.1 LSB | 0.9 LSB | 0.1 LSB | `convert` | extracted core |
 | conversion of 0.55 V | 4 LSB | 0.4 LSB | 1.4 LSB | 0.4 LSB | `convert` | extracted core |
@@ -36,6 +41,9 @@ The figures below were read from the whole `.ci/run` in a clean clone (`make tes
 | `vhold` change from hold to crossing, 0.55 V (own) | 0.3 LSB | 0.14 LSB | 0.10 LSB | 0.21 LSB | `convert` | extracted core |
 | `vhold` change from hold to crossing, 1.60 V (own) | 0.3 LSB | 0.17 LSB | | | `convert_full` | extracted core |
 | `vhold` change from hold to crossing, 1.75 V (own) | 0.3 LSB | 0.18 LSB | 0.13 LSB | 0.25 LSB | `hold_coupling` | schematic |
+| code-density DNL, largest (reported) | | 0.032 LSB | 0.035 LSB | 0.036 LSB | `model` | model |
+| code-density INL, largest (reported) | | 0.104 LSB | 0.132 LSB | 0.158 LSB | `model` | model |
+| SNR, sine 0.1 dB below full span (reported) | | 61.1 dB | 61.2 dB | 61.0 dB | `model` | model |
 | AVDD power over one frame | 330 uW | 284 uW | | | `convert_full` | extracted core |
 | input-referred noise (estimate from .noise plus kT/C) | 500 uV rms | 206 uV rms | 183 uV rms | 223 uV rms | `noise` | extracted core |
 | comparator offset sigma, 40 samples | 4 mV | 3.59 mV | | | `comp_offset` | schematic |
@@ -51,13 +59,13 @@ The figures below were read from the whole `.ci/run` in a clean clone (`make tes
 | ramp core DRC errors in the kit's deck, LVS | 0, match | 0, match | | | `signoff/ramp_core.toml` | layout |
 | ramp core LU.b and wide-metal spacing violations (own) | 0 | 0, 0 | | | `layout_rules` | layout |
 
-An empty cell is a corner that the row does not run. The model's agreement with the extracted core is not built yet. The three planted faults (a dropped substrate tie in the layout, and the transfer switch moved to C2's bottom plate, caught by both servo sign rows) were each caught in that run. The run took 22 minutes on 8 cores.
+An empty cell is a corner that the row does not run. Every row of the specification and every row of the project's own is met. The five planted faults were each caught in that run: a dropped substrate tie in the layout (`latchup_tie_distance`), the transfer switch moved to C2's bottom plate (`servo_sign_high` and `servo_sign_low`), the cascode bias's last resistor segment returned to avss, which moves the model's source current (`source_current_loss`), and a ramp of 1024 periods in the logic (`logic_bench`). The run took 22 minutes on 8 cores, and `signoff run` ended `SIGNOFF PASS` for both configurations. The plan's per-block power budget lines, which no row of the specification holds, are still over and stay listed in `signoff/pending`.
 
 The rows that are not met yet, and every part of the specification that is not built yet, are listed in `signoff/pending`, which CI prints.
 
 ![Ramp error against its endpoint line at tt, slow and fast, extracted core](doc/plots/ramp_error.png)
 
-The plot shows the extracted ramp core's error from its endpoint line, loaded by the preamplifier, from the `ramp_inl` runs of `signoff/poiram.toml` in a rerun of the whole `.ci/run` in a clean clone, which gave the figures of the table. `scripts/plot_datasheet.py` draws it, with the datasheet's other plots, from the bench folders of a whole `signoff run` (`--build`, default `build/signoff/poiram`).
+The plot shows the extracted ramp core's error from its endpoint line, loaded by the preamplifier, with the varactor (solid) and with the core rebuilt without it (dashed), from the `ramp_inl` and `ramp_inl_novar` runs of `signoff/poiram.toml` in the CI run of the table. `scripts/plot_datasheet.py` draws it, with the datasheet's other plots, from the bench folders of a whole `signoff run` (`--build`, default `build/signoff/poiram`).
 
 ![Ramp core layout](doc/plots/ramp_core_layout.png)
 
@@ -110,6 +118,12 @@ The comparator decides on every clock edge. Its output crosses two synchroniser 
 
 After power-up, after a clock stop and after a reset long enough for C1 to droop, you must pulse `servo_init`. It resets the integrator for one frame, which puts vctrl at VRT above the lock point at every corner, and `valid` then stays low for 16 frames while the servo settles. `rst_n` parks the sequence in the R32 state (`rst`, `trk`, `samp` and `sbot` high) and leaves the integrator alone, so no charge transfer follows a partial ramp. The clock must run whenever `rst_n` is high.
 
+## Model
+
+`model/poiram_model.py` is the converter's behavioural model in NumPy and SciPy. It integrates the ramp as dV/dt = I(V, vctrl)/C(V), with the source current I and the ramp-node capacitance C = C0 + Cvar + Cother taken from block runs, steps the servo once per conversion by its measured gain, and converts inputs with the comparator's offset and noise, kT/C on C_H and on C0, the ramp source's noise and the logic's two-flip-flop latency. The bench `model` (`model/bench.py`) fits it at each corner on the same netlist as the transistor benches, so the ramp core is the extracted one. The block runs are the source current swept over the span with the ramp node held and the ramp node's capacitance with and without the varactor (`benches/model_ramp_node.sp`), `servo_step`, eight fixed-seed mismatch samples of `comp_offset`, and `noise`. No parameter comes from the ramp waveform that the model is compared with.
+
+The code density uses a coherent sine that overranges the span by 10 mV at each end, 2^21 = 2,097,152 conversions with their phases on a uniform grid and the noise from a fixed seed. Every code gets at least 1253 hits, so one hit is less than 0.001 LSB of DNL. The SNR comes from 4096 conversions of 67 cycles. `doc/notes/model.md` gives the equations, the agreement with the transistors at each corner, and why the model's own rows are set where they are.
+
 ## Tools
 
 The project needs ngspice 45 with XSPICE and `d_cosim` for Icarus, Icarus Verilog 13, Python 3 with NumPy, SciPy, pytest and the `klayout` module (and Matplotlib for the datasheet's plots), KLayout's Python with the kit's PCells as `$PYTHON_EXE`, the IHP SG13G2 PDK under `$PDK_ROOT`, Yosys and OpenROAD-flow-scripts under `$FLOW_HOME` for the logic flow, and `signoff`, the sign-off command that judges the project against the specification's limits. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
@@ -119,6 +133,7 @@ The project needs ngspice 45 with XSPICE and `d_cosim` for Icarus, Icarus Verilo
 | `make test` | builds the logic and the ramp core's GDS, runs the pytest tests, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 | `make layout` | draws `build/layout/poiram_ramp.gds` with the kit's PCells |
 | `make layout-plot` | draws `doc/plots/ramp_core_layout.png` from that GDS |
+| `make plots` | redraws the datasheet's curves in `doc/plots/` from the last whole `signoff run` of `signoff/poiram.toml` |
 | `make convert` | converts 1.60 V from transistors at tt and prints the code (about 8 CPU minutes) |
 | `make ramp-inl` | runs the ramp INL bench at tt |
 | `make rtl` | builds the co-simulated logic into `build/rtl/` |
@@ -133,5 +148,6 @@ The last four run `signoff sim` on `signoff/long/poiram_long.toml` or `signoff/p
 
 ## Documents
 
+- `doc/datasheet.md`: the user guide, with the electrical characteristics over the corners and the main curves.
 - `doc/design_review.rst`: the review findings with their failing cases, fixes and the runs that cover them.
 - `doc/notes/`: each design failure met so far, with its cause and fix.

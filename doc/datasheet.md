@@ -2,7 +2,7 @@
 
 Poiram is a 10-bit single-slope ADC hard macro on IHP SG13G2 for the analog domain of a microcontroller. It converts one input between VRB (0.25 V) and VRT (1.75 V) every 1088 clock cycles, which is 91.9 kS/s from a 100 MHz clock. One LSB is 1.5 V / 1023 = 1.466 mV.
 
-A transmission-gate sample-and-hold holds the input on a 5 pF MIM capacitor (C_H). A cascoded PMOS current source then charges an 8 pF ramp capacitor from VRB while the counter runs, and a clocked comparator stops the count when the ramp passes the held input. A MOS varactor on the ramp node makes up for the current that the source loses through its output conductance. A switched-capacitor servo samples the ramp at count 1023 and trims the ramp current once per frame, so that the ramp ends at VRT. You therefore supply the two references and the clock, and the servo takes care of the ramp's slope over process, supply and temperature.
+A transmission-gate sample-and-hold holds the input on a 5 pF MIM capacitor (C_H). A cascoded PMOS current source then charges an 8 pF ramp capacitor from VRB while the counter runs, and a clocked comparator stops the count when the ramp passes the held input. A MOS varactor on the ramp node holds the ramp's slope as the ramp rises, mainly by making up for the voltage dependence of the ramp node's other capacitance, since the cascoded source loses only about 4 ppm of its current over the span. A switched-capacitor servo samples the ramp at count 1023 and trims the ramp current once per frame, so that the ramp ends at VRT. You therefore supply the two references and the clock, and the servo takes care of the ramp's slope over process, supply and temperature.
 
 The analog blocks use sg13_hv MOS on AVDD, and the conversion control runs on DVDD.
 
@@ -108,7 +108,7 @@ The figures below come from one whole CI run (`.ci/run` in a clean clone, which 
 | resolution | | 10 | | | bit | | design |
 | conversion rate | | 91.9 | | | kS/s | | design |
 | ramp INL, endpoint fit, with the varactor | 0.127 | 0.127 | 0.185 | ≤ 2.5 | mV | `ramp_inl` | extracted core |
-| ramp INL, endpoint fit, without the varactor | see the model section | | | ≤ 2.5 (own) | mV | `ramp_inl_novar` | extracted core |
+| ramp INL, endpoint fit, core rebuilt without its varactor | 0.288 | 0.323 | 0.356 | ≤ 2.5 (own) | mV | `ramp_inl_novar` | extracted core |
 | ramp end against VRT, 16th conversion after `servo_init` | -0.179 | -0.015 | +0.795 | ±4 | mV | `servo_settle` | extracted core, schematic servo |
 | ramp end against VRT at lock, 40 mismatch samples | -1.57 | +0.20 mean, 1.08 sigma | +2.14 | ±4 (own) | mV | `servo_lock` | extracted core, schematic servo |
 | conversion error, 0.30 V input | 0.1 | 0.1 | 0.9 | ≤ 4 | LSB | `convert` | extracted core |
@@ -118,9 +118,12 @@ The figures below come from one whole CI run (`.ci/run` in a clean clone, which 
 | held-input change from hold to crossing, 0.55 V | 0.097 | 0.140 | 0.208 | ±0.3 (own) | LSB | `convert` | extracted core |
 | held-input change from hold to crossing, 1.60 V | | 0.175 | | ±0.3 (own) | LSB | `convert_full` | extracted core |
 | held-input change from hold to crossing, 1.75 V | 0.127 | 0.177 | 0.253 | ±0.3 (own) | LSB | `hold_coupling` | schematic |
-| code-density INL | see the model section | | | | LSB | `model` | model |
-| code-density DNL | see the model section | | | | LSB | `model` | model |
-| SNR | see the model section | | | | dB | `model` | model |
+| code-density INL, largest | 0.104 | 0.104 | 0.158 | | LSB | `model` | model |
+| code-density DNL, largest | 0.032 | 0.032 | 0.036 | | LSB | `model` | model |
+| missing codes | 0 | 0 | 0 | | | `model` | model |
+| SNR, sine 0.1 dB below full span | 60.97 | 61.05 | 61.19 | | dB | `model` | model |
+| SINAD | 60.87 | 60.97 | 61.08 | | dB | `model` | model |
+| model ramp INL against the transistors | 0.007 | 0.007 | 0.026 | ≤ 0.5 | mV | `model` | model and extracted core |
 | input-referred noise, estimate from .noise plus kT/C | 183 | 206 | 223 | ≤ 500 | uV rms | `noise` | extracted core |
 | comparator offset sigma, 40 mismatch samples | | 3.59 | | ≤ 4 | mV | `comp_offset` | schematic |
 | AVDD power, averaged over one frame | | 284 | | ≤ 330 | uW | `convert_full` | extracted core |
@@ -137,7 +140,7 @@ The ramp-end rows are signed (ramp end minus VRT), and their limit applies to th
 
 ![Ramp error against its endpoint line at tt, slow and fast](plots/ramp_error.png)
 
-The ramp's error from its endpoint line over counts 1 to 1023 is shown with the varactor at each corner, from the `ramp_inl` runs of the CI run above (extracted core, loaded by the schematic preamplifier). The error is the ramp at each clock edge minus the line through its values at counts 1 and 1023. The curves without the varactor are added once the `ramp_inl_novar` bench has run (see the model section).
+The ramp's error from its endpoint line over counts 1 to 1023 is shown with the varactor (solid) and without it (dashed) at each corner, from the `ramp_inl` and `ramp_inl_novar` runs of the CI run above (extracted core, loaded by the schematic preamplifier). The error is the ramp at each clock edge minus the line through its values at counts 1 and 1023. Without the varactor the error is one bow above the line, and the varactor takes its peak down by a factor of 1.8 to 2.5.
 
 ![Ramp end against VRT over the 16 conversions after servo_init](plots/servo_settling.png)
 
@@ -151,19 +154,22 @@ The comparator offset of the 40 fixed-seed mismatch samples at tt, with the held
 
 The input-referred noise estimate is broken down at each corner into the ramp source, the preamplifier, the kT/C of the hold capacitor and of the ramp capacitor, and their total, from the `noise` runs of the CI run above (extracted core, schematic preamplifier). The ramp source's part includes the servo's suppression of slow noise, and the parts add in power.
 
+![Code-density DNL and INL from the model at tt](plots/code_density.png)
+
+The DNL and INL of every code are shown from the model's code-density test at tt (`model` bench of the CI run above, model fitted to block runs on the extracted core). The model converts 2^21 samples of a sine that overranges the span by 10 mV at each end, so every code gets at least 1253 hits. The DNL's spread comes from the comparator, ramp and kT/C noise, and the INL follows the ramp's bow.
+
 ## Model
 
-The converter's behavioural model (NumPy and SciPy) makes the code-density INL and DNL and the SNR, in the `model` bench of `signoff/poiram.toml`. It writes the DNL and INL of every code from 1 to 1022 to its run folder, and `scripts/plot_datasheet.py` draws them as `plots/code_density.png`. The same configuration's `ramp_inl_novar` bench reruns the ramp INL bench on the extracted core with the varactor removed, which shows the varactor's benefit. Neither bench has run in CI yet, so their rows above and the code-density curves are left open until their figures are recorded from a CI run.
+The converter's behavioural model (`model/poiram_model.py`, NumPy and SciPy) makes the code-density INL and DNL and the SNR. The `model` bench fits it at each corner to block runs on the extracted ramp core, and compares its ramp with the transistor ramp at the same vctrl. Its ramp INL agrees with the transistors within 0.03 mV at every corner, with and without the varactor. The model is described in `doc/notes/model.md`.
 
 ## What is not met or not run
 
 | item | state |
 |---|---|
-| sign-off | `signoff run` on `signoff/poiram.toml` ends `SIGNOFF OPEN` (not signed off), with every failing item on the pending list. `signoff/ramp_core.toml` ends `SIGNOFF PASS`. |
-| model of the converter | Not built, so the code-density INL and DNL, the SNR and the model's agreement with the extracted ramp core (0.5 mV limit) are not measured. |
-| ramp INL without the varactor | Not run as a bench in CI. A scratch copy of the extracted core without the varactor gave 0.323 mV at tt, against 0.127 mV with it. |
+| sign-off | `signoff run` ends `SIGNOFF PASS` on `signoff/poiram.toml` and on `signoff/ramp_core.toml`. The plan's per-block power budget lines are outside both and are listed below. |
 | block power | The block budgets are not met. At tt (schematic, `comp_polarity`), `poiram_preamp` takes 85 uW, `poiram_latch` 72 uW and the clock's `poiram_ls_up` 62 uW, against budget lines of 70, 65 and 40 uW. The total AVDD power of 284 uW is within its 330 uW limit. No DVDD power figure is reported. |
-| planted faults | The circuit fault that moves a model figure and the planted logic fault are not built. |
+| model's servo | The model locks the ramp end 0.35 to 0.48 mV below VRT, while `servo_settle` ends 0.02 to 0.79 mV from it. The difference is not explained yet (design review R20). |
+| code density | The INL, DNL and SNR come from the model only. No transistor run converts a full sine. |
 | layout | Only the ramp core is drawn (109 um by 116 um, DRC clean in the kit's deck without antenna rules, LVS match). Every other block, and so the macro as a whole, is simulated from its schematic and has no layout yet. |
 | extraction | The ramp core is extracted with capacitance only, without wire resistance. |
 | corners | The 1.60 V conversion, the AVDD power, the comparator offset and the servo lock with mismatch run at tt only. Each block's shortest bench ran outside CI at four crossings of the supply, temperature and process ranges, and every row was met there. |

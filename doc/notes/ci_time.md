@@ -13,3 +13,5 @@ The longest benches of that run, each timed from its run folder (wall time of on
 `servo_settle` now runs the logic's clock as digital events, puts an analog breakpoint ahead of every clock edge and stops after the 16th sample (`doc/notes/servo_settle_cpu_time.md`). The conversion deck now integrates by the trapezoidal rule (`doc/notes/convert_cpu_time.md`). On a machine with few other runs, `servo_settle` took 5 to 6 CPU minutes a corner on the schematic core and 8.5 minutes at tt on the extracted core, and the 1.60 V conversion of `convert_full` took 7.6 CPU minutes plus about 25 s of trim. Under the full load of the CI run, `convert_full` took 11.8 minutes, the only bench over 10 minutes there.
 
 The 40 mismatch samples of `comp_offset` (about 16 s each) and of `servo_lock` (about 1 minute each) are separate runs, so they spread over the cores. On 2 cores the same run would take about 80 minutes, so a machine with fewer cores needs `signoff run` with `-j` set to its cores and a longer wait.
+
+With the converter's model, the ramp without its varactor and five faults added, the whole `.ci/run` in a clean clone took 22.0 minutes on 8 cores (158 CPU minutes). The `model` bench takes 4.3 to 4.6 CPU minutes a corner in ngspice (eight comparator offset samples of about 17 s each are the largest part), plus a few seconds of Python for the code density. `ramp_inl_novar` takes 17 to 26 s a corner and `ramp_node` about 15 s.

@@ -19,9 +19,13 @@ C0 is read alone from eight MIM units in the same deck. Cvar is the difference b
 
 The converter part runs a coherent sine that overranges the span by 10 mV at each end, 2^21 conversions with phases on a uniform grid and the noise drawn from a fixed seed (20261225). Every code then gets at least 1253 hits, so one hit is 0.0008 LSB of DNL. The transition levels come from the cumulative histogram, T(k) = centre - amplitude cos(pi H(k)/N), and DNL and INL are read against the endpoint line. The SNR comes from a separate coherent record of 4096 conversions and 67 cycles, 0.1 dB below full span, with harmonics 2 to 5 left out.
 
+## Capacitance read at 1 MHz
+
+The first fit read the ramp node's capacitance at 1 MHz. The model's ramp INL at tt was then 0.33 mV, against 0.127 mV from the transistors, and its error bowed above the line where the transistor ramp's error is S-shaped. Dividing the transistor ramp's slope into the swept source current showed the two agree below 1.05 V, while above 1.2 V the ramp behaves as if the node had 6 to 8 fF less capacitance than the 1 MHz run gave. An AC sweep from 1 kHz to 10 MHz at 0.8 to 1.6 V put that part above about 100 kHz (8.6273 pF at 10 kHz and 8.6349 pF at 1 MHz at 1.4 V), and it vanished with the preamplifier's ramp-side input moved to a separate held node. The ramp moves slowly enough to see only the low-frequency value, so the deck now reads the capacitance at 10 kHz. These runs were made once on the tt netlist of a CI run and were not kept as benches.
+
 ## Agreement with the transistors
 
-The figures below are from `signoff sim signoff/poiram.toml model ramp_node --corner tt,slow,fast` (extracted ramp core, every other block from its schematic). The README gives the figures of the CI run.
+The figures below are from the whole `.ci/run` in a clean clone that the README's table comes from (extracted ramp core, every other block from its schematic). An earlier `signoff sim signoff/poiram.toml model ramp_node --corner tt,slow,fast` on the same sources gave the same figures.
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
