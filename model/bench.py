@@ -12,13 +12,10 @@ sys.path[:0] = [HERE, os.path.join(ROOT, "scripts")]
 
 import fit  # noqa: E402
 import poiram_model as model  # noqa: E402
-from convert import body, header, run_deck, write_spiceinit  # noqa: E402
-from noise_estimate import SENSE_GAIN, ktc, load_spectrum, preamp_noise, ramp_noise  # noqa: E402
-from ramp_inl import endpoint_inl, falling_edge, load_waveform  # noqa: E402
-from ramp_no_varactor import strip_varactor  # noqa: E402
+from convert import body, run_deck, write_spiceinit  # noqa: E402
+from noise_estimate import SENSE_GAIN, load_spectrum, preamp_noise, ramp_noise  # noqa: E402
+from ramp_no_varactor import strip_varactor, trimmed_ramp  # noqa: E402
 
-LEAF_CELLS = ["poiram_sh", "poiram_ramp", "poiram_opamp", "poiram_preamp", "poiram_latch",
-              "poiram_ls_up", "poiram_ls_down", "poiram_bias"]
 OFFSET_SAMPLES = 8
 DENSITY_SAMPLES = 2 ** 21
 DENSITY_CYCLES = 1048573
@@ -28,10 +25,8 @@ SNR_CYCLES = 67
 
 
 def deck_body(path, parameters=None):
-    """A bench deck's body without its includes of leaf cells, which the netlist supplies."""
-    lines = [line for line in body(path).splitlines()
-             if not any(line.strip() == f".include ip/{cell}.spice" for cell in LEAF_CELLS)]
-    text = "\n".join(lines)
+    """A bench deck's body, with some of its .param lines set anew."""
+    text = body(path)
     for name, value in (parameters or {}).items():
         text, found = re.subn(rf"^\.param {name}=\S+$", f".param {name}={value}", text, flags=re.M)
         if found != 1:
@@ -65,13 +60,9 @@ def mismatch_header(directory, seed):
 
 
 def transistor_ramp(directory, name, netlist):
-    """Trimmed transistor ramp: its levels at counts 0 to 1023 and its vctrl."""
-    log = simulate(directory, name, f"poiram {name}", netlist, deck_body("benches/ramp_inl.sp"))
-    vctrl = fit.figures(log, ["vctrl_v"])["vctrl_v"]
-    os.replace(os.path.join(directory, "ramp.dat"), os.path.join(directory, name + ".dat"))
-    time, level, reset = load_waveform(os.path.join(directory, name + ".dat"))
-    start = falling_edge(time, reset, float(os.environ["SIGNOFF_VDD"]) / 2)
-    inl, _, samples = endpoint_inl(time, level, start)
+    """Trimmed transistor ramp: its levels at counts 0 to 1023, its vctrl and its INL."""
+    samples, vctrl, inl, _, cpu = trimmed_ramp(directory, name, netlist, float(os.environ["SIGNOFF_VDD"]))
+    print(f"model: {name} ran in {cpu:.0f} s", file=sys.stderr)
     return samples, vctrl, inl
 
 

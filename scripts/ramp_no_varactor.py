@@ -6,6 +6,11 @@ import subprocess
 import sys
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+
+import ramp_inl  # noqa: E402
+from convert import body, run_deck, write_spiceinit  # noqa: E402
+
 DECK = "benches/ramp_inl.sp"
 SUBCKT = "poiram_ramp"
 VARACTOR_MODEL = "sg13_hv_pmos"
@@ -103,6 +108,24 @@ def strip_varactor(text, subckt=SUBCKT):
     return kept, removed
 
 
+def trimmed_ramp(directory, name, netlist, supply):
+    """Run the ramp_inl deck on a netlist; return the ramp at counts 0 to 1023, vctrl, INL, worst count and CPU seconds."""
+    waveform = os.path.join(directory, WAVEFORM)
+    if os.path.exists(waveform):
+        os.remove(waveform)
+    deck = "\n".join([f"poiram {name}", f".include {os.environ['SIGNOFF_HEADER']}", f".include {netlist}",
+                      body(DECK), ".end", ""])
+    result, cpu = run_deck(directory, name, deck)
+    if "vctrl_v" not in result:
+        raise RuntimeError(f"vctrl_v missing from {name}.log")
+    if not os.path.isfile(waveform):
+        raise RuntimeError(f"{WAVEFORM} was not written")
+    time, ramp, reset = ramp_inl.load_waveform(waveform)
+    start = ramp_inl.falling_edge(time, reset, supply / 2)
+    inl, worst, samples = ramp_inl.endpoint_inl(time, ramp, start)
+    return samples, result["vctrl_v"], inl, worst, cpu
+
+
 def main():
     for name in ENVIRONMENT:
         if not os.environ.get(name):
@@ -135,41 +158,19 @@ def main():
         netlist.write(stripped)
     print(f"ramp_no_varactor: removed from {SUBCKT}: {removed.strip()}", file=sys.stderr)
 
-    # run the ramp_inl deck on that netlist, never reading a stale waveform
-    sys.path.insert(0, os.path.join(ROOT, "scripts"))
-    from convert import body, run_deck, write_spiceinit
-    import ramp_inl
+    # run the ramp_inl deck on that netlist and measure its INL
     write_spiceinit(directory)
-    waveform = os.path.join(directory, WAVEFORM)
-    if os.path.exists(waveform):
-        os.remove(waveform)
-    deck = "\n".join(["poiram ramp INL without the varactor",
-                      f".include {os.environ['SIGNOFF_HEADER']}",
-                      f".include {target}",
-                      body(DECK), ".end", ""])
     print("ramp_no_varactor: trimming vctrl and running the ramp", file=sys.stderr)
     try:
-        result, cpu = run_deck(directory, RUN_NAME, deck)
-    except (RuntimeError, OSError, subprocess.TimeoutExpired) as error:
+        samples, vctrl, inl, worst, cpu = trimmed_ramp(directory, RUN_NAME, target, supply)
+    except (RuntimeError, ValueError, OSError, subprocess.TimeoutExpired) as error:
         sys.exit(f"ramp_no_varactor: {error}")
-    if "vctrl_v" not in result:
-        sys.exit(f"ramp_no_varactor: vctrl_v missing from {RUN_NAME}.log")
-    if not os.path.isfile(waveform):
-        sys.exit(f"ramp_no_varactor: {WAVEFORM} was not written")
-
-    # measure the endpoint INL as ramp_inl does
-    try:
-        time, ramp, reset = ramp_inl.load_waveform(waveform)
-        start = ramp_inl.falling_edge(time, reset, supply / 2)
-        inl, worst, samples = ramp_inl.endpoint_inl(time, ramp, start)
-    except ValueError as error:
-        sys.exit(f"ramp_no_varactor: {WAVEFORM}: {error}")
 
     print(f"inl_mv = {inl * 1e3:.4f}")
     print(f"inl_count = {worst}")
     print(f"ramp_start_v = {samples[0]:.6f}")
     print(f"ramp_end_v = {samples[-1]:.6f}")
-    print(f"vctrl_v = {result['vctrl_v']:.5f}")
+    print(f"vctrl_v = {vctrl:.5f}")
     print(f"cpu_s = {cpu:.1f}")
 
 
