@@ -12,7 +12,7 @@ sys.path[:0] = [HERE, os.path.join(ROOT, "scripts")]
 
 import fit  # noqa: E402
 import poiram_model as model  # noqa: E402
-from convert import body, run_deck, write_spiceinit  # noqa: E402
+from convert import body, require_environment, run_deck, write_spiceinit  # noqa: E402
 from noise_estimate import SENSE_GAIN, load_spectrum, preamp_noise, ramp_noise  # noqa: E402
 from ramp_no_varactor import strip_varactor, trimmed_ramp  # noqa: E402
 
@@ -112,10 +112,8 @@ def coherent_snr(converter, bottom, top, rng):
 
 
 def main():
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP",
-                 "SIGNOFF_VRB", "SIGNOFF_VRT", "PDK_ROOT"):
-        if name not in os.environ:
-            sys.exit(f"model: {name} is not set")
+    require_environment("model", ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",
+                                  "SIGNOFF_TEMP", "SIGNOFF_VRB", "SIGNOFF_VRT", "PDK_ROOT"))
     directory = os.environ["SIGNOFF_DIR"]
     bottom = float(os.environ["SIGNOFF_VRB"])
     top = float(os.environ["SIGNOFF_VRT"])

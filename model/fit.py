@@ -5,19 +5,15 @@ import re
 
 import numpy as np
 
+import convert
 from poiram_model import RampCore, Servo
 
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 CAPACITANCE = re.compile(r"^capacitance:\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 
 
 def figures(text, names):
     """Named 'name = number' figures of a log; a missing one is an error."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            found[match.group(1)] = float(match.group(2))
+    found = convert.figures(text)
     missing = [name for name in names if name not in found]
     if missing:
         raise ValueError(f"missing figures: {', '.join(missing)}")

@@ -1,4 +1,6 @@
 """Poiram converter model"""
+import os
+import sys
 from dataclasses import dataclass, replace
 
 import numpy as np
@@ -6,6 +8,10 @@ from scipy.integrate import solve_ivp
 from scipy.interpolate import CubicSpline, RectBivariateSpline
 from scipy.optimize import brentq
 from scipy.signal import lfilter
+
+# take the endpoint line from the ramp bench's own measurement
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "scripts"))
+from ramp_inl import endpoint_error  # noqa: E402,F401
 
 BOLTZMANN = 1.380649e-23
 PERIOD = 10e-9
@@ -63,14 +69,6 @@ def ramp(core, vctrl, start_v, varactor=True, period=PERIOD, counts=COUNTS):
     if not solution.success:
         raise RuntimeError(f"ramp integration failed: {solution.message}")
     return solution.y[0]
-
-
-def endpoint_error(levels):
-    """Transition levels (counts 1 to 1023) less the line through the first and the last."""
-    transitions = np.asarray(levels)[1:]
-    steps = np.arange(transitions.size)
-    line = transitions[0] + (transitions[-1] - transitions[0]) * steps / (transitions.size - 1)
-    return transitions - line
 
 
 def signed_peak(error):

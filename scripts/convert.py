@@ -86,6 +86,13 @@ def run_deck(directory, name, text):
     return figures(text), cpu
 
 
+def require_environment(tool, names):
+    """Stop unless every named variable is set and not empty."""
+    for name in names:
+        if not os.environ.get(name):
+            sys.exit(f"{tool}: {name} is not set")
+
+
 def header(title):
     return "\n".join([title, f".include {os.environ['SIGNOFF_HEADER']}",
                       f".include {os.environ['SIGNOFF_NETLIST']}"])
@@ -96,10 +103,8 @@ def main():
     parser.add_argument("--mode", choices=sorted(LEVELS), required=True)
     args = parser.parse_args()
 
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",
-                 "SIGNOFF_VRB", "SIGNOFF_VRT", "PDK_ROOT"):
-        if name not in os.environ:
-            sys.exit(f"convert: {name} is not set")
+    require_environment("convert", ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",
+                                    "SIGNOFF_VRB", "SIGNOFF_VRT", "PDK_ROOT"))
     directory = os.environ["SIGNOFF_DIR"]
     bottom = float(os.environ["SIGNOFF_VRB"])
     top = float(os.environ["SIGNOFF_VRT"])

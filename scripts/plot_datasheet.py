@@ -190,10 +190,7 @@ def ramp_error(path, supply):
         _, _, samples = ramp_inl.endpoint_inl(time, ramp, start)
     except ValueError as error:
         raise PlotError(f"{path}: {error}") from None
-    levels = samples[1:]
-    counts = np.arange(1, ramp_inl.COUNTS + 1)
-    line = levels[0] + (levels[-1] - levels[0]) * (counts - 1) / (ramp_inl.COUNTS - 1)
-    return counts, levels - line
+    return np.arange(1, ramp_inl.COUNTS + 1), ramp_inl.endpoint_error(samples)
 
 
 def new_figure():

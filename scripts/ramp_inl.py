@@ -33,6 +33,13 @@ def falling_edge(time, signal, level):
     return time[i] + fraction * (time[i + 1] - time[i])
 
 
+def endpoint_error(samples):
+    """Transition levels (counts 1 to 1023) less the line through the first and the last."""
+    levels = np.asarray(samples)[1:]
+    line = levels[0] + (levels[-1] - levels[0]) * np.arange(levels.size) / (levels.size - 1)
+    return levels - line
+
+
 def endpoint_inl(time, ramp, start, period=PERIOD, counts=COUNTS):
     """Largest deviation of the transition levels from the line through the first and the last.
 
@@ -43,9 +50,7 @@ def endpoint_inl(time, ramp, start, period=PERIOD, counts=COUNTS):
     if instants[-1] > time[-1]:
         raise ValueError("waveform ends before the last count")
     samples = np.interp(instants, time, ramp)
-    levels = samples[1:]
-    line = levels[0] + (levels[-1] - levels[0]) * np.arange(counts) / (counts - 1)
-    error = levels - line
+    error = endpoint_error(samples)
     worst = int(np.argmax(np.abs(error)))
     return abs(error[worst]), worst + 1, samples
 

@@ -9,7 +9,7 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
 import ramp_inl  # noqa: E402
-from convert import body, run_deck, write_spiceinit  # noqa: E402
+from convert import body, require_environment, run_deck, write_spiceinit  # noqa: E402
 
 DECK = "benches/ramp_inl.sp"
 SUBCKT = "poiram_ramp"
@@ -127,9 +127,7 @@ def trimmed_ramp(directory, name, netlist, supply):
 
 
 def main():
-    for name in ENVIRONMENT:
-        if not os.environ.get(name):
-            sys.exit(f"ramp_no_varactor: {name} is not set")
+    require_environment("ramp_no_varactor", ENVIRONMENT)
     directory = os.environ["SIGNOFF_DIR"]
     source = os.environ["SIGNOFF_NETLIST"]
     try:
