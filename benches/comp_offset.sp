@@ -6,7 +6,8 @@
 
 * supplies
 Vavdd avdd 0 {vdd}
-Vdvdd dvdd 0 {dvdd}
+Vdvdd dvdd dvss {dvdd}
+Rdvss dvss 0 1
 
 * shared bias with the op-amp input and cascode gate as its other loads
 Vbias avdd_bias 0 {vdd}
@@ -32,9 +33,9 @@ Cclk clk 0 10f
 
 * comparator chain
 xpre inp inn outp outn ibias avdd 0 poiram_preamp
-xlsu clk latch_clk latch_clk_b dvdd avdd 0 poiram_ls_up
+xlsu clk latch_clk latch_clk_b dvdd dvss avdd 0 poiram_ls_up
 xlat outp outn latch_clk out out_b avdd 0 poiram_latch
-xlsd out_b comp dvdd 0 poiram_ls_down
+xlsd out_b comp dvdd dvss 0 poiram_ls_down
 
 * wire loads and the flip-flop input
 Coutp outp 0 10f

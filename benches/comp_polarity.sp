@@ -4,7 +4,11 @@
 Vpre avdd_pre 0 {vdd}
 Vlat avdd_lat 0 {vdd}
 Vlsu avdd_lsu 0 {vdd}
-Vdvdd dvdd 0 {dvdd}
+* logic ground, apart from avss through the grid, shifted by dvss_shift
+.param dvss_shift=0
+Vdvss dvss_src 0 {dvss_shift}
+Rdvss dvss_src dvss 1
+Vdvdd dvdd dvss {dvdd}
 
 * shared bias with the op-amp input and cascode gate as its other loads
 Vbias avdd_bias 0 {vdd}
@@ -24,16 +28,16 @@ Vramp ramp_src 0 PWL(0 1.005 96.1n 1.005 96.4n 0.995 196.1n 0.995 196.4n 1.005)
 Rramp ramp_src inp 100
 Cramp inp 0 8.7p
 
-* 1.2 V clock with real edges
-Vclk clk_src 0 PULSE(0 {dvdd} 1n 200p 200p 4.8n 10n)
+* 1.2 V clock on the logic ground with real edges
+Vclk clk_src dvss PULSE(0 {dvdd} 1n 200p 200p 4.8n 10n)
 Rclk clk_src clk 500
 Cclk clk 0 10f
 
 * comparator chain
 xpre inp inn outp outn ibias avdd_pre 0 poiram_preamp
-xlsu clk latch_clk latch_clk_b dvdd avdd_lsu 0 poiram_ls_up
+xlsu clk latch_clk latch_clk_b dvdd dvss avdd_lsu 0 poiram_ls_up
 xlat outp outn latch_clk out out_b avdd_lat 0 poiram_latch
-xlsd out_b comp dvdd 0 poiram_ls_down
+xlsd out_b comp dvdd dvss 0 poiram_ls_down
 
 * wire loads and the flip-flop input
 Coutp outp 0 10f
@@ -46,10 +50,10 @@ Ccomp comp 0 15f
 
 .control
 set num_threads=1
-save v(comp) v(latch_clk) v(avdd_pre) v(dvdd) i(vpre) i(vlat) i(vlsu)
+save v(comp) v(latch_clk) v(avdd_pre) v(dvdd) v(dvss) i(vpre) i(vlat) i(vlsu)
 tran 10p 300n 0 20p
 let avdd_half = v(avdd_pre)[0] / 2
-let dvdd_half = v(dvdd)[0] / 2
+let dvdd_half = (v(dvdd)[0] + v(dvss)[0]) / 2
 
 * count wrong decisions over three phases
 let errors = 0

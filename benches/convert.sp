@@ -2,7 +2,8 @@ poiram whole-converter conversion frame
 
 * supplies and references
 Vavdd avdd 0 {vdd}
-Vdvdd dvdd 0 {dvdd}
+Vdvdd dvdd dvss {dvdd}
+Rdvss dvss 0 1
 Vvrt vrt_src 0 {vrt}
 Rvrt vrt_src vrt 50
 Vvrb vrb_src 0 {vrb}
@@ -22,10 +23,10 @@ Rservo_init servo_init_src servo_init 50
 
 * control logic
 xctrl clk rst_n servo_init comp rst_d src_en_d trk_d samp_d sbot_d xfer_d srst_d valid
-+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 dvdd 0 poiram_ctrl_cosim
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 dvdd dvss poiram_ctrl_cosim
 
 * analog macro
-xtop vin vrt vrb clk rst_d src_en_d trk_d samp_d sbot_d xfer_d srst_d comp avdd 0 dvdd poiram_top
+xtop vin vrt vrb clk rst_d src_en_d trk_d samp_d sbot_d xfer_d srst_d comp avdd 0 dvdd dvss poiram_top
 
 * wire loads
 Cw_vhold xtop.vhold 0 20f

@@ -3,8 +3,8 @@
 .include benches/ctrl_cosim.inc
 
 * Supplies
-Vdvdd dvdd 0 {dvdd}
-Vdvss dvss 0 0
+Vdvdd dvdd dvss {dvdd}
+Rdvss dvss 0 1
 
 * Clock at 100 MHz, edges at 2.075 ns plus 10 ns steps
 Vclk clk_source 0 pulse(0 {dvdd} 2n 150p 150p 4.85n 10n)
@@ -35,13 +35,13 @@ Xcontrol clk rst_n servo_init comp rst src_en trk samp sbot xfer srst valid
 
 * Level shifters to AVDD, the logic's load in the macro
 Vavdd avdd 0 {vdd}
-xls_rst rst rst_hv rst_hv_b dvdd avdd 0 poiram_ls_up
-xls_src src_en src_en_hv src_en_hv_b dvdd avdd 0 poiram_ls_up
-xls_trk trk trk_hv trk_hv_b dvdd avdd 0 poiram_ls_up
-xls_samp samp samp_hv samp_hv_b dvdd avdd 0 poiram_ls_up
-xls_sbot sbot sbot_hv sbot_hv_b dvdd avdd 0 poiram_ls_up
-xls_xfer xfer xfer_hv xfer_hv_b dvdd avdd 0 poiram_ls_up
-xls_srst srst srst_hv srst_hv_b dvdd avdd 0 poiram_ls_up
+xls_rst rst rst_hv rst_hv_b dvdd dvss avdd 0 poiram_ls_up
+xls_src src_en src_en_hv src_en_hv_b dvdd dvss avdd 0 poiram_ls_up
+xls_trk trk trk_hv trk_hv_b dvdd dvss avdd 0 poiram_ls_up
+xls_samp samp samp_hv samp_hv_b dvdd dvss avdd 0 poiram_ls_up
+xls_sbot sbot sbot_hv sbot_hv_b dvdd dvss avdd 0 poiram_ls_up
+xls_xfer xfer xfer_hv xfer_hv_b dvdd dvss avdd 0 poiram_ls_up
+xls_srst srst srst_hv srst_hv_b dvdd dvss avdd 0 poiram_ls_up
 
 * Wire loads
 Crst rst 0 10f

@@ -10,7 +10,8 @@
 
 * supplies
 Vavdd avdd 0 {vdd}
-Vdvdd dvdd 0 {dvdd}
+Vdvdd dvdd dvss {dvdd}
+Rdvss dvss 0 1
 
 * shared bias with the op-amp input and cascode gate as its other loads
 xbias ibias_opamp ibias ibias_vcas avdd 0 poiram_bias
@@ -25,7 +26,7 @@ Cw_vin vin 0 20f
 * track until 100 ns, then hold
 Vtrk trk_d_src 0 pwl(0 {dvdd} 100n {dvdd} 100.15n 0)
 Rtrk trk_d_src trk_d 200
-xls_trk trk_d trk trk_b dvdd avdd 0 poiram_ls_up
+xls_trk trk_d trk trk_b dvdd dvss avdd 0 poiram_ls_up
 xsh vin vhold trk trk_b avdd 0 poiram_sh
 Cw_vhold vhold 0 20f
 
@@ -44,9 +45,9 @@ Cclk clk 0 10f
 
 * comparator chain
 xpre ramp vhold pre_p pre_n ibias avdd 0 poiram_preamp
-xlsu clk latch_clk latch_clk_b dvdd avdd 0 poiram_ls_up
+xlsu clk latch_clk latch_clk_b dvdd dvss avdd 0 poiram_ls_up
 xlat pre_p pre_n latch_clk out out_b avdd 0 poiram_latch
-xlsd out_b comp dvdd 0 poiram_ls_down
+xlsd out_b comp dvdd dvss 0 poiram_ls_down
 
 * wire loads and the flip-flop input
 Cw_pre_p pre_p 0 5f

@@ -3,15 +3,19 @@
 * supplies
 Vavdd avdd 0 {vdd}
 Vlat avdd_lat 0 {vdd}
-Vdvdd dvdd 0 {dvdd}
+* logic ground, apart from avss through the grid, shifted by dvss_shift
+.param dvss_shift=0
+Vdvss dvss_src 0 {dvss_shift}
+Rdvss dvss_src dvss 1
+Vdvdd dvdd dvss {dvdd}
 
-* 1.2 V clock with real edges
-Vclk clk_src 0 PULSE(0 {dvdd} 1n 200p 200p 4.8n 10n)
+* 1.2 V clock on the logic ground with real edges
+Vclk clk_src dvss PULSE(0 {dvdd} 1n 200p 200p 4.8n 10n)
 Rclk clk_src clk 500
 Cclk clk 0 10f
 
 * level shifter under test
-xdut clk latch_clk latch_clk_b dvdd avdd 0 poiram_ls_up
+xdut clk latch_clk latch_clk_b dvdd dvss avdd 0 poiram_ls_up
 Clclk latch_clk 0 15f
 Clclkb latch_clk_b 0 5f
 
@@ -26,10 +30,10 @@ Coutb out_b 0 10f
 
 .control
 set num_threads=1
-save v(clk) v(latch_clk) v(avdd) v(dvdd) i(vavdd)
+save v(clk) v(latch_clk) v(avdd) v(dvdd) v(dvss) i(vavdd)
 tran 10p 100n 0 20p
 let avdd_half = v(avdd)[0] / 2
-let dvdd_half = v(dvdd)[0] / 2
+let dvdd_half = (v(dvdd)[0] + v(dvss)[0]) / 2
 
 * time the edges of the last five cycles
 let in_rise = -999

@@ -2,7 +2,8 @@ poiram ramp node current and capacitance for the model
 
 * supplies and references
 Vavdd avdd 0 {vdd}
-Vdvdd dvdd 0 {dvdd}
+Vdvdd dvdd dvss {dvdd}
+Rdvss dvss 0 1
 Vvrt vrt_src 0 {vrt}
 Rvrt vrt_src vrt 50
 Vvrb vrb_src 0 {vrb}
@@ -16,8 +17,8 @@ Vvctrl vctrl 0 1.45
 * source steered to the ramp, reset switch open, as during the ramp
 Vsrc_en src_en_d 0 {dvdd}
 Vrst rst_d 0 0
-xls_src src_en_d src_en src_en_b dvdd avdd 0 poiram_ls_up
-xls_rst rst_d rst rst_b_open dvdd avdd 0 poiram_ls_up
+xls_src src_en_d src_en src_en_b dvdd dvss avdd 0 poiram_ls_up
+xls_rst rst_d rst rst_b_open dvdd dvss avdd 0 poiram_ls_up
 
 * bias and its other loads
 xbias ibias_opamp ibias_preamp vcas avdd 0 poiram_bias

@@ -5,7 +5,8 @@ poiram ramp INL, endpoint fit, preamplifier load
 
 * supplies and references
 Vavdd avdd 0 {vdd}
-Vdvdd dvdd 0 {dvdd}
+Vdvdd dvdd dvss {dvdd}
+Rdvss dvss 0 1
 Vvrt vrt_src 0 {vrt}
 Rvrt vrt_src vrt 50
 Vvrb vrb_src 0 {vrb}
@@ -20,8 +21,8 @@ Vsrc_en src_en_d_src 0 pulse(0 {dvdd} 0.2u 200p 200p 20u 40u)
 Rsrc_en src_en_d_src src_en_d 200
 Vrst rst_d_src 0 pulse({dvdd} 0 0.5u 200p 200p 20u 40u)
 Rrst rst_d_src rst_d 200
-xls_src src_en_d src_en src_en_b dvdd avdd 0 poiram_ls_up
-xls_rst rst_d rst rst_b_open dvdd avdd 0 poiram_ls_up
+xls_src src_en_d src_en src_en_b dvdd dvss avdd 0 poiram_ls_up
+xls_rst rst_d rst rst_b_open dvdd dvss avdd 0 poiram_ls_up
 
 * bias and its other loads
 xbias ibias_opamp ibias_preamp vcas avdd 0 poiram_bias

@@ -4,7 +4,8 @@ poiram servo relock after a 1 us clock stop, ramp core and servo with the contro
 
 * supplies and references
 Vavdd avdd 0 {vdd}
-Vdvdd dvdd 0 {dvdd}
+Vdvdd dvdd dvss {dvdd}
+Rdvss dvss 0 1
 Vvrt vrt_src 0 {vrt}
 Rvrt vrt_src vrt 50
 Vvrb vrb_src 0 {vrb}
@@ -42,15 +43,15 @@ Vmark mark 0 pwl(0 0 {tstart-0.1n} 0 {tstart+9.9n} 1 {tstart+19.9n} 0) r={tstart
 
 * control logic
 xctrl dclk rst_n servo_init comp rst_d src_en_d trk_d samp_d sbot_d xfer_d srst_d valid
-+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 dvdd 0 poiram_ctrl_cosim_core
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 dvdd dvss poiram_ctrl_cosim_core
 
 * level shifters
-xls_rst rst_d rst rst_b dvdd avdd 0 poiram_ls_up
-xls_src src_en_d src_en src_en_b dvdd avdd 0 poiram_ls_up
-xls_samp samp_d samp samp_b dvdd avdd 0 poiram_ls_up
-xls_sbot sbot_d sbot sbot_b dvdd avdd 0 poiram_ls_up
-xls_xfer xfer_d xfer xfer_b dvdd avdd 0 poiram_ls_up
-xls_srst srst_d srst srst_b dvdd avdd 0 poiram_ls_up
+xls_rst rst_d rst rst_b dvdd dvss avdd 0 poiram_ls_up
+xls_src src_en_d src_en src_en_b dvdd dvss avdd 0 poiram_ls_up
+xls_samp samp_d samp samp_b dvdd dvss avdd 0 poiram_ls_up
+xls_sbot sbot_d sbot sbot_b dvdd dvss avdd 0 poiram_ls_up
+xls_xfer xfer_d xfer xfer_b dvdd dvss avdd 0 poiram_ls_up
+xls_srst srst_d srst srst_b dvdd dvss avdd 0 poiram_ls_up
 
 * bias, ramp core and servo
 xbias ibias_opamp ibias_preamp vcas avdd 0 poiram_bias

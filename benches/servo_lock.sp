@@ -3,7 +3,8 @@ poiram servo lock error, ramp core and servo preset near lock
 
 * supplies and references
 Vavdd avdd 0 {vdd}
-Vdvdd dvdd 0 {dvdd}
+Vdvdd dvdd dvss {dvdd}
+Rdvss dvss 0 1
 Vvrt vrt_src 0 {vrt}
 Rvrt vrt_src vrt 50
 Vvrb vrb_src 0 {vrb}
@@ -35,12 +36,12 @@ Vmark mark 0 pwl(0 0 {tzero-82n} 0 {tzero-2n} 1 {tzero+1023*tclk-2n} 0 {tzero+10
 + {tzero+tframe-2n} 1) r={tzero-2n}
 
 * level shifters
-xls_rst rst_d rst rst_b dvdd avdd 0 poiram_ls_up
-xls_src src_en_d src_en src_en_b dvdd avdd 0 poiram_ls_up
-xls_samp samp_d samp samp_b dvdd avdd 0 poiram_ls_up
-xls_sbot sbot_d sbot sbot_b dvdd avdd 0 poiram_ls_up
-xls_xfer xfer_d xfer xfer_b dvdd avdd 0 poiram_ls_up
-xls_srst srst_d srst srst_b dvdd avdd 0 poiram_ls_up
+xls_rst rst_d rst rst_b dvdd dvss avdd 0 poiram_ls_up
+xls_src src_en_d src_en src_en_b dvdd dvss avdd 0 poiram_ls_up
+xls_samp samp_d samp samp_b dvdd dvss avdd 0 poiram_ls_up
+xls_sbot sbot_d sbot sbot_b dvdd dvss avdd 0 poiram_ls_up
+xls_xfer xfer_d xfer xfer_b dvdd dvss avdd 0 poiram_ls_up
+xls_srst srst_d srst srst_b dvdd dvss avdd 0 poiram_ls_up
 
 * bias, ramp core and servo
 xbias ibias_opamp ibias_preamp vcas avdd 0 poiram_bias

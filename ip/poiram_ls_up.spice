@@ -1,8 +1,8 @@
 * poiram_ls_up DVDD to AVDD level shifter
-.subckt poiram_ls_up in out out_b dvdd avdd avss
+.subckt poiram_ls_up in out out_b dvdd dvss avdd avss
 
-* input inverter on DVDD
-XIN in_b in avss avss sg13_hv_nmos w=1u l=0.45u          ; drives one shifter gate
+* input inverter on DVDD and DVSS
+XIN in_b in dvss avss sg13_hv_nmos w=1u l=0.45u          ; drives one shifter gate
 XIP in_b in dvdd dvdd sg13_hv_pmos w=3u l=0.45u          ; wide, only 1.08 V of Vsg at slow
 
 * pull-down pair

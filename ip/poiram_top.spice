@@ -1,16 +1,16 @@
 * poiram_top analog macro
-.subckt poiram_top vin vrt vrb clk rst_d src_en_d trk_d samp_d sbot_d xfer_d srst_d comp avdd avss dvdd
+.subckt poiram_top vin vrt vrb clk rst_d src_en_d trk_d samp_d sbot_d xfer_d srst_d comp avdd avss dvdd dvss
 
 * level shifters
-xls_clk clk clk_a clk_a_b dvdd avdd avss poiram_ls_up
-xls_rst rst_d rst rst_b dvdd avdd avss poiram_ls_up
-xls_src src_en_d src_en src_en_b dvdd avdd avss poiram_ls_up
-xls_trk trk_d trk trk_b dvdd avdd avss poiram_ls_up
-xls_samp samp_d samp samp_b dvdd avdd avss poiram_ls_up
-xls_sbot sbot_d sbot sbot_b dvdd avdd avss poiram_ls_up
-xls_xfer xfer_d xfer xfer_b dvdd avdd avss poiram_ls_up
-xls_srst srst_d srst srst_b dvdd avdd avss poiram_ls_up
-xls_comp latch_b comp dvdd avss poiram_ls_down
+xls_clk clk clk_a clk_a_b dvdd dvss avdd avss poiram_ls_up
+xls_rst rst_d rst rst_b dvdd dvss avdd avss poiram_ls_up
+xls_src src_en_d src_en src_en_b dvdd dvss avdd avss poiram_ls_up
+xls_trk trk_d trk trk_b dvdd dvss avdd avss poiram_ls_up
+xls_samp samp_d samp samp_b dvdd dvss avdd avss poiram_ls_up
+xls_sbot sbot_d sbot sbot_b dvdd dvss avdd avss poiram_ls_up
+xls_xfer xfer_d xfer xfer_b dvdd dvss avdd avss poiram_ls_up
+xls_srst srst_d srst srst_b dvdd dvss avdd avss poiram_ls_up
+xls_comp latch_b comp dvdd dvss avss poiram_ls_down
 
 * bias
 xbias ibias_opamp ibias_preamp vcas avdd avss poiram_bias
