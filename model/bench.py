@@ -141,6 +141,10 @@ def main():
     comparator_v, source_v, hold_f = noise_parts(directory, netlist)
     sigma_v, mean_v = fit.offset_sigma(comparator_offsets(directory, netlist))
 
+    # fit the sampler's pedestal over the span
+    pedestal = fit.pedestal(simulate(directory, "pedestal", "poiram sample-and-hold pedestal", netlist,
+                                     deck_body("benches/sh_pedestal.sp")), bottom, top)
+
     # run the transistor ramps that the model is held to
     ramp_with, vctrl_with, inl_with = transistor_ramp(directory, "ramp_with", netlist)
     ramp_without, vctrl_without, inl_without = transistor_ramp(directory, "ramp_without", bare)
@@ -187,7 +191,8 @@ def main():
     noise = model.Noise(comparator_v=comparator_v, ramp_source_end_v=source_v,
                         hold_ktc_v=model.ktc(hold_f, temperature),
                         ramp_ktc_v=model.ktc(core.capacitance(bottom), temperature))
-    converter = model.Converter(levels=levels, end_gain=end_gain, servo=servo, noise=noise, offset_v=mean_v)
+    converter = model.Converter(levels=levels, end_gain=end_gain, servo=servo, noise=noise, offset_v=mean_v,
+                                pedestal=pedestal)
     rng = np.random.default_rng(DENSITY_SEED)
     dnl, inl, counts = code_density(converter, bottom, top, rng)
     np.savetxt(os.path.join(directory, "code_density.csv"),
@@ -196,6 +201,7 @@ def main():
     snr_db, sinad_db = coherent_snr(converter, bottom, top, rng)
 
     # report
+    lsb = (top - bottom) / 1023
     figures = {
         "transistor_inl_mv": inl_with * 1e3,
         "inl_mv": model_inl * 1e3,
@@ -224,6 +230,10 @@ def main():
         "ramp_source_noise_uv": source_v * 1e6,
         "hold_ktc_uv": noise.hold_ktc_v * 1e6,
         "ramp_ktc_uv": noise.ramp_ktc_v * 1e6,
+        "pedestal_bottom_lsb": pedestal(bottom) / lsb,
+        "pedestal_mid_lsb": pedestal((bottom + top) / 2) / lsb,
+        "pedestal_top_lsb": pedestal(top) / lsb,
+        "pedestal_bow_lsb": pedestal.bow(bottom, top) / lsb,
         "density_min_hits": counts[1:-1].min(),
         "dnl_resolution_lsb": 1.0 / counts[1:-1].min(),
         "dnl_max_lsb": np.max(np.abs(dnl)),

@@ -6,9 +6,13 @@ import re
 import numpy as np
 
 import convert
-from poiram_model import RampCore, Servo
+from poiram_model import Pedestal, RampCore, Servo
 
 CAPACITANCE = re.compile(r"^capacitance:\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+PEDESTAL_LINE = re.compile(r"^pedestal_\d")
+PEDESTAL = re.compile(r"^pedestal_(\d{3})_lsb = ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+PEDESTAL_LEVELS = 5
+PEDESTAL_LIMIT_LSB = 20.0
 
 
 def figures(text, names):
@@ -94,3 +98,37 @@ def offset_sigma(offsets_mv):
     if offsets.size < 4 or not np.all(np.isfinite(offsets)):
         raise ValueError(f"expected at least four finite offsets, got {offsets.size}")
     return float(np.std(offsets, ddof=1)) * 1e-3, float(np.mean(offsets)) * 1e-3
+
+
+def pedestal(text, bottom_v, top_v):
+    """Pedestal against input level from the sh_pedestal run's 'pedestal_LLL_lsb' lines.
+
+    LLL is the level in units of 10 mV, and the values are in LSB of (VRT - VRB) / 1023.
+    """
+    lsb = (top_v - bottom_v) / 1023
+    points = {}
+    for line in text.splitlines():
+        if not PEDESTAL_LINE.match(line):
+            continue
+        match = PEDESTAL.match(line)
+        if not match:
+            raise ValueError(f"unparsed pedestal line: {line!r}")
+        level = int(match.group(1)) / 100
+        if level in points:
+            raise ValueError(f"pedestal at {level:.2f} V given twice")
+        points[level] = float(match.group(2))
+    if len(points) < PEDESTAL_LEVELS:
+        raise ValueError(f"expected at least {PEDESTAL_LEVELS} pedestal levels, read {len(points)}")
+    levels = np.array(sorted(points))
+    values = np.array([points[level] for level in levels])
+    if levels[0] > bottom_v + 1e-9 or levels[-1] < top_v - 1e-9:
+        raise ValueError(f"pedestal levels {levels[0]:.2f} to {levels[-1]:.2f} V do not cover the span")
+    if np.max(np.abs(values)) > PEDESTAL_LIMIT_LSB:
+        raise ValueError(f"pedestal of {np.max(np.abs(values)):.3g} LSB, the sampler does not hold")
+
+    # compare with the deck's own bow, so that a run cut short fails
+    curve = Pedestal(level_v=levels, pedestal_v=values * lsb)
+    printed = figures(text, ["pedestal_bow_lsb"])["pedestal_bow_lsb"]
+    if abs(curve.bow(levels[0], levels[-1]) / lsb - printed) > 1e-3:
+        raise ValueError(f"pedestal bow of {printed:.4g} LSB in the run, {curve.bow(levels[0], levels[-1]) / lsb:.4g} LSB from its levels")
+    return curve

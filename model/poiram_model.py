@@ -127,6 +127,25 @@ def ktc(capacitance, temperature_c):
     return np.sqrt(BOLTZMANN * (temperature_c + 273.15) / capacitance)
 
 
+@dataclass
+class Pedestal:
+    """Held voltage less the input, linear between the bench's levels and flat beyond them."""
+
+    level_v: np.ndarray
+    pedestal_v: np.ndarray
+
+    def __call__(self, level):
+        return np.interp(level, self.level_v, self.pedestal_v)
+
+    def bow(self, bottom_v, top_v, points=1501):
+        """Largest distance from the line through the pedestal at the two ends of the span."""
+        levels = np.union1d(np.linspace(bottom_v, top_v, points),
+                            self.level_v[(self.level_v > bottom_v) & (self.level_v < top_v)])
+        values = self(levels)
+        line = values[0] + (values[-1] - values[0]) * (levels - bottom_v) / (top_v - bottom_v)
+        return float(np.max(np.abs(values - line)))
+
+
 def code_from_trip(trip):
     """Code register value for a latch decision at count trip, through the 2-FF synchroniser."""
     observed = np.asarray(trip) + 1 + SYNC_STAGES
@@ -143,6 +162,7 @@ class Converter:
     noise: Noise
     offset_v: float = 0.0
     window: int = 3
+    pedestal: Pedestal = None
 
     def vctrl_jitter(self, count, rng):
         """vctrl less its lock point, one value a conversion, from the servo correcting noisy ramp ends."""
@@ -159,8 +179,10 @@ class Converter:
         swing = self.levels[-1] - bottom
         scale = 1.0 + self.end_gain * self.vctrl_jitter(count, rng) / swing
 
-        # refer hold, reset and source noise and the offset to the comparator input
+        # refer the pedestal, hold, reset and source noise and the offset to the comparator input
         held = inputs + self.noise.hold_ktc_v * rng.standard_normal(count)
+        if self.pedestal is not None:
+            held = held + self.pedestal(inputs)
         threshold = held + self.offset_v - self.noise.ramp_ktc_v * rng.standard_normal(count)
         relative = (threshold - bottom) / scale + bottom
         nearest = np.searchsorted(self.levels, relative)

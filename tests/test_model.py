@@ -213,3 +213,90 @@ def test_mismatch_header(tmp_path, monkeypatch):
     header.write_text("\n".join(lines + [".temp -40", ""]))
     with pytest.raises(ValueError):
         bench.mismatch_header(str(tmp_path), 7)
+
+
+LSB = 1.5 / 1023
+
+
+def ideal_converter(pedestal=None):
+    levels = 0.25 + 1.5 * np.arange(1024) / 1023
+    quiet = model.Noise(comparator_v=0.0, ramp_source_end_v=0.0, hold_ktc_v=0.0, ramp_ktc_v=0.0)
+    return model.Converter(levels=levels, end_gain=3.0, servo=model.Servo(gain=0.33, rest_step_v=0.0),
+                           noise=quiet, pedestal=pedestal)
+
+
+def test_pedestal_shifts_codes():
+    print("model test: a bowed pedestal moves the codes by its own value")
+    pedestal = model.Pedestal(level_v=np.array([0.25, 1.0, 1.75]), pedestal_v=np.array([2.0, -3.0, -4.0]) * LSB)
+
+    # mid-code inputs at two knots, one point between them and the top end
+    inputs = 0.25 + np.array([0.5, 102.3, 511.5, 1022.5]) * LSB
+    plain = ideal_converter().convert(inputs, np.random.default_rng(3))
+    shifted = ideal_converter(pedestal).convert(inputs, np.random.default_rng(3))
+    assert list(plain) == [1, 103, 512, 1023]
+    assert list(shifted - plain) == [2, 1, -3, -4]
+
+
+def test_pedestal_flat_beyond_the_levels():
+    pedestal = model.Pedestal(level_v=np.array([0.25, 1.75]), pedestal_v=np.array([-1e-3, 2e-3]))
+    assert pedestal(0.2) == pytest.approx(-1e-3)
+    assert pedestal(1.8) == pytest.approx(2e-3)
+    assert pedestal(1.0) == pytest.approx(0.5e-3)
+
+
+def test_pedestal_bow_in_both_orders():
+    print("model test: pedestal bow with the larger deviation first and last")
+    levels = np.array([0.25, 0.75, 1.25, 1.75])
+    first = model.Pedestal(level_v=levels, pedestal_v=np.array([0.0, 0.3, -0.1, 0.0]) * 1e-3)
+    last = model.Pedestal(level_v=levels, pedestal_v=np.array([0.0, -0.1, 0.3, 0.0]) * 1e-3)
+    assert first.bow(0.25, 1.75) == pytest.approx(0.3e-3)
+    assert last.bow(0.25, 1.75) == pytest.approx(0.3e-3)
+
+    # a straight pedestal has no bow, whatever its slope
+    slope = model.Pedestal(level_v=levels, pedestal_v=(levels - 0.25) * 2e-3 - 1e-3)
+    assert slope.bow(0.25, 1.75) == pytest.approx(0.0, abs=1e-15)
+
+
+def pedestal_log(values=(-0.9, -0.7, -0.5, -0.3, -0.1, 0.2, 0.5), bow=None):
+    tags = ["025", "050", "075", "100", "125", "150", "175"]
+    lines = ["Reset re-loads circuit * run"]
+    lines += [f"pedestal_{tag}_lsb = {value}" for tag, value in zip(tags, values)]
+    if bow is None:
+        line = values[0] + (values[-1] - values[0]) * np.arange(len(values)) / (len(values) - 1)
+        bow = np.max(np.abs(np.array(values) - line))
+    lines += [f"pedestal_bow_lsb = {bow:.6g}", "pedestal_peak_lsb = 0.9", "settle_lsb = 0.003"]
+    return "\n".join(lines)
+
+
+def test_pedestal_fit_reads_the_run():
+    print("model test: pedestal fitted from an sh_pedestal log")
+    pedestal = fit.pedestal(pedestal_log(), 0.25, 1.75)
+    assert pedestal(0.25) == pytest.approx(-0.9 * LSB)
+    assert pedestal(1.0) == pytest.approx(-0.3 * LSB)
+    assert pedestal(1.375) == pytest.approx(0.05 * LSB)
+    assert pedestal.bow(0.25, 1.75) == pytest.approx(0.4 / 3 * LSB)
+
+
+def test_pedestal_fit_rejects_missing_and_garbled_runs():
+    print("model test: missing and garbled pedestal runs")
+    good = pedestal_log()
+    with pytest.raises(ValueError):
+        fit.pedestal("", 0.25, 1.75)
+    with pytest.raises(ValueError):
+        fit.pedestal(good.replace("pedestal_100_lsb = -0.3", "pedestal_100_lsb = -0.3x"), 0.25, 1.75)
+    with pytest.raises(ValueError):
+        fit.pedestal(good.replace("pedestal_100_lsb = -0.3", "pedestal_100_lsb = nan"), 0.25, 1.75)
+    with pytest.raises(ValueError):
+        fit.pedestal(good.replace("pedestal_100_lsb", "pedestal_075_lsb"), 0.25, 1.75)
+
+    # a run cut short, a run that missed an end of the span, and a bow that disagrees
+    with pytest.raises(ValueError):
+        fit.pedestal("\n".join(good.splitlines()[:5]), 0.25, 1.75)
+    with pytest.raises(ValueError):
+        fit.pedestal("\n".join(line for line in good.splitlines() if "_175_" not in line), 0.25, 1.75)
+    with pytest.raises(ValueError):
+        fit.pedestal(pedestal_log(bow=0.4), 0.25, 1.75)
+
+    # a pedestal printed in volts or microvolts instead of LSB
+    with pytest.raises(ValueError):
+        fit.pedestal(pedestal_log(values=(-900, -700, -500, -300, -100, 200, 500)), 0.25, 1.75)
