@@ -1,6 +1,6 @@
 # Converter model
 
-The model (`model/poiram_model.py`) integrates the ramp from the source current and the ramp-node capacitance, steps the servo once per conversion, and converts inputs with the comparator's offset and noise and the kT/C of C_H and C0. The bench `model` (`model/bench.py`) fits it at each corner from block runs on the same netlist that signoff builds for the corner, in which `poiram_ramp` is extracted from its layout, and then compares it with the transistor ramp.
+The model (`model/poiram_model.py`) integrates the ramp from the source current and the ramp-node capacitance, steps the servo once per conversion, and converts inputs with the sampler's pedestal, the comparator's offset and noise and the kT/C of C_H and C0. The bench `model` (`model/bench.py`) fits it at each corner from block runs on the same netlist that signoff builds for the corner, in which `poiram_ramp` is extracted from its layout, and then compares it with the transistor ramp.
 
 ## Equations
 
@@ -12,12 +12,13 @@ The model (`model/poiram_model.py`) integrates the ramp from the source current 
 | servo | vctrl(n+1) = vctrl(n) - k (Vend(n) - VRT) + s | `benches/servo_step.sp`: k is the mean of `ratio_high` and `ratio_low`, s is `step_rest_mv` |
 | comparator | offset from a normal law, noise on every decision | offset sigma from eight fixed-seed mismatch samples of `benches/comp_offset.sp`, noise from `benches/noise.sp` |
 | ramp source noise | sigma(k) = sigma_end sqrt(k / 1023) | `benches/noise.sp` with `scripts/noise_estimate.py` |
+| sampler pedestal | p(Vin) added to the held input, linear between the bench's seven levels from 0.25 to 1.75 V and constant beyond them | `benches/sh_pedestal.sp`, the `pedestal_LLL_lsb` lines |
 | kT/C | sqrt(kT/C_H) on the held input, sqrt(kT/C(VRB)) on the ramp's start | C_H from `benches/noise.sp`, C(VRB) from the ramp-node deck |
 | logic | the latch decides at count k, two synchroniser flip-flops follow, and the code is the count read less a latency of 3 | `rtl/poiram_ctrl.sv` |
 
 C0 is read alone from eight MIM units in the same deck. Cvar is the difference between the runs with and without the varactor, and Cother is the rest (the steering drain, the reset switch and its dummy, C2, the preamplifier's input and the extracted wiring). The core without the varactor is the same netlist with that one device removed (`strip_varactor` of `scripts/ramp_no_varactor.py`). No parameter comes from the ramp waveform that the model is compared with. The model takes only the transistor ramp's trimmed vctrl, so that both ramps run at the same source current.
 
-The converter part runs a coherent sine that overranges the span by 10 mV at each end, 2^21 conversions with phases on a uniform grid and the noise drawn from a fixed seed (20261225). Every code then gets at least 1253 hits, so one hit is 0.0008 LSB of DNL. The transition levels come from the cumulative histogram, T(k) = centre - amplitude cos(pi H(k)/N), and DNL and INL are read against the endpoint line. The SNR comes from a separate coherent record of 4096 conversions and 67 cycles, 0.1 dB below full span, with harmonics 2 to 5 left out.
+The converter part runs a coherent sine that overranges the span by 10 mV at each end, 2^21 conversions with phases on a uniform grid and the noise drawn from a fixed seed (20261225). Every code then gets about 1250 hits or more (1245 at tt with the pedestal), so one hit is 0.0008 LSB of DNL. The transition levels come from the cumulative histogram, T(k) = centre - amplitude cos(pi H(k)/N), and DNL and INL are read against the endpoint line. The SNR comes from a separate coherent record of 4096 conversions and 67 cycles, 0.1 dB below full span, with harmonics 2 to 5 left out.
 
 ## Capacitance read at 1 MHz
 
@@ -40,6 +41,24 @@ The figures below are from the whole `.ci/run` in a clean clone that the README'
 
 The model starts its ramp at VRB when the reset opens and leaves out how the reset switch turns off. The transistor ramp ends about 0.35 mV higher at every corner, as if it had started about 2.5 ns earlier at the slope of 0.147 mV/ns. When `rst` crosses half the supply, the transistor ramp still reads about 1.4 mV below VRB, so the switch's charge and its turn-off time both enter that offset, and they were not separated.
 
+## Sampler pedestal
+
+The bench runs `benches/sh_pedestal.sp` on the same netlist and reads the pedestal at its seven levels. The fit checks that the levels cover the span, that every `pedestal_LLL_lsb` line parses, that no value passes 20 LSB (a unit slip), and that the deck's own `pedestal_bow_lsb` agrees with the bow of the points, so that a run cut short fails. The pedestal is interpolated linearly between the levels. It bends where the PMOS starts to conduct, between 1.25 V and 1.5 V, and a least-squares quadratic through the seven levels misses them by up to 0.012, 0.007 and 0.016 LSB at tt, slow and fast (0.052, 0.041 and 0.058 LSB for the gate without its dummies), which is a third of the bow it should carry. Linear interpolation keeps every level of the bench and adds nothing between them. The sine of the code density overranges the span by 10 mV, and the pedestal there stays at its value at the nearest end.
+
+The bench prints the fitted pedestal at VRB, mid-span and VRT and its bow against the line through the two ends. At tt (`signoff sim signoff/poiram.toml model --corner tt`, extracted core, every other block from its schematic):
+
+| figure | tt |
+|---|---|
+| `pedestal_bottom_lsb` | -0.047 LSB |
+| `pedestal_mid_lsb` | +0.074 LSB |
+| `pedestal_top_lsb` | +0.213 LSB |
+| `pedestal_bow_lsb` | 0.023 LSB |
+| DNL, largest | 0.033 LSB |
+| INL, largest, code density | 0.112 LSB |
+| SNR, SINAD | 61.02 dB, 60.92 dB |
+
+The code-density INL was 0.104 LSB at tt without the pedestal (the table below). The ramp rows held at the same values as before: `model_agreement` 0.007 mV, `model_ramp_end` -0.36 mV, `model_ramp_error` 0.019 mV and `model_ramp_error_without_varactor` 0.019 mV. The run took 226 CPU seconds, of which the pedestal deck took 8. The model was not rerun at slow and fast with the pedestal.
+
 ## Why these limits
 
 A factor of two in the varactor moves the ramp's end by -2.2, -1.8 and -2.7 mV and its error curve by 0.42, 0.35 and 0.49 mV at tt, slow and fast. The limits of ±1 mV on the end and 0.1 mV on the curve both break under it at every corner, while the model meets them with at least 0.6 mV and 0.07 mV to spare. The limit of 0.5 mV on the INL difference alone would not see such an error at slow, where the doubled varactor moves the INL by less.
@@ -47,6 +66,8 @@ A factor of two in the varactor moves the ramp's end by -2.2, -1.8 and -2.7 mV a
 No limit can see a factor of two in the output conductance. The cascoded source loses 3.3 to 4.2 ppm of its current from VRB to VRT, so doubling its conductance moves the ramp's end by about 1 uV and its error curve by under 1 uV at every corner. The bench prints these figures (`double_conductance_end_mv`, `double_conductance_curve_mv`). The ramp's bow comes from the capacitance instead: the ramp node's capacitance without the varactor changes by about 13 fF over the span, and the varactor's by about the same amount in the other direction. The source's output conductance is held by its own row, `source_current_loss` (at most 100 ppm), on the same block deck.
 
 ## Converter figures from the model
+
+These figures are from the CI run of the README's table, before the model carried the pedestal.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
