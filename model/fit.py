@@ -129,6 +129,7 @@ def pedestal(text, bottom_v, top_v):
     # compare with the deck's own bow, so that a run cut short fails
     curve = Pedestal(level_v=levels, pedestal_v=values * lsb)
     printed = figures(text, ["pedestal_bow_lsb"])["pedestal_bow_lsb"]
-    if abs(curve.bow(levels[0], levels[-1]) / lsb - printed) > 1e-3:
-        raise ValueError(f"pedestal bow of {printed:.4g} LSB in the run, {curve.bow(levels[0], levels[-1]) / lsb:.4g} LSB from its levels")
+    bow = curve.bow(levels[0], levels[-1]) / lsb
+    if abs(bow - printed) > 1e-3:
+        raise ValueError(f"pedestal bow of {printed:.4g} LSB in the run, {bow:.4g} LSB from its levels")
     return curve
