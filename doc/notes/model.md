@@ -57,7 +57,7 @@ The bench prints the fitted pedestal at VRB, mid-span and VRT and its bow agains
 | INL, largest, code density | 0.112 LSB |
 | SNR, SINAD | 61.02 dB, 60.92 dB |
 
-The code-density INL was 0.104 LSB at tt without the pedestal (the table below). The ramp rows held at the same values as before: `model_agreement` 0.007 mV, `model_ramp_end` -0.36 mV, `model_ramp_error` 0.019 mV and `model_ramp_error_without_varactor` 0.019 mV. The run took 226 CPU seconds, of which the pedestal deck took 8. The model was not rerun at slow and fast with the pedestal.
+The code-density INL was 0.104 LSB at tt without the pedestal (the table below). The ramp rows held at the same values as before: `model_agreement` 0.007 mV, `model_ramp_end` -0.36 mV, `model_ramp_error` 0.019 mV and `model_ramp_error_without_varactor` 0.019 mV. A run takes about 4 CPU minutes, of which the pedestal deck takes 8 s. The model was not rerun at slow and fast with the pedestal.
 
 ## Why these limits
 
