@@ -16,10 +16,14 @@ XMOPAMP ibias_opamp ibias_opamp 0 0 sg13_hv_nmos w=2u l=4u
 Cibias ibias 0 10f
 Cvcas ibias_vcas 0 20f
 
-* held voltage on the hold capacitor
+* held voltage on C_H, five 1 pF MIM units as in poiram_sh
 Vhold hold_src 0 {held}
 Rhold hold_src inn 1k
-Chold inn 0 4p
+XCH1 inn 0 cap_cmim w=25.8u l=25.8u
+XCH2 inn 0 cap_cmim w=25.8u l=25.8u
+XCH3 inn 0 cap_cmim w=25.8u l=25.8u
+XCH4 inn 0 cap_cmim w=25.8u l=25.8u
+XCH5 inn 0 cap_cmim w=25.8u l=25.8u
 
 * ramp side, set by the search
 Vramp ramp_src 0 {held}
@@ -37,14 +41,11 @@ xlsu clk latch_clk latch_clk_b dvdd dvss avdd 0 poiram_ls_up
 xlat outp outn latch_clk out out_b avdd 0 poiram_latch
 xlsd out_b comp dvdd dvss 0 poiram_ls_down
 
-* wire loads and the flip-flop input
-Coutp outp 0 10f
-Coutn outn 0 10f
-Clclk latch_clk 0 15f
-Clclkb latch_clk_b 0 5f
-Cout out 0 5f
-Coutb out_b 0 10f
-Ccomp comp 0 15f
+* wire loads as in the converter bench
+Cw_pre_p outp 0 5f
+Cw_pre_n outn 0 5f
+Cw_clk_a latch_clk 0 20f
+Cw_comp comp 0 10f
 
 .control
 set num_threads=1

@@ -17,10 +17,14 @@ XMOPAMP ibias_opamp ibias_opamp 0 0 sg13_hv_nmos w=2u l=4u
 Cibias ibias 0 10f
 Cvcas ibias_vcas 0 20f
 
-* held voltage on the hold capacitor
+* held voltage on C_H, five 1 pF MIM units as in poiram_sh
 Vhold hold_src 0 1.0
 Rhold hold_src inn 1k
-Chold inn 0 4p
+XCH1 inn 0 cap_cmim w=25.8u l=25.8u
+XCH2 inn 0 cap_cmim w=25.8u l=25.8u
+XCH3 inn 0 cap_cmim w=25.8u l=25.8u
+XCH4 inn 0 cap_cmim w=25.8u l=25.8u
+XCH5 inn 0 cap_cmim w=25.8u l=25.8u
 
 * ramp side, stepped at the falling clock edges before edges 10 and 20
 * The ramp source is 100 Ohm so that the 10 mV step settles within half a cycle on 8.7 pF.
@@ -39,14 +43,11 @@ xlsu clk latch_clk latch_clk_b dvdd dvss avdd_lsu 0 poiram_ls_up
 xlat outp outn latch_clk out out_b avdd_lat 0 poiram_latch
 xlsd out_b comp dvdd dvss 0 poiram_ls_down
 
-* wire loads and the flip-flop input
-Coutp outp 0 10f
-Coutn outn 0 10f
-Clclk latch_clk 0 15f
-Clclkb latch_clk_b 0 5f
-Cout out 0 5f
-Coutb out_b 0 10f
-Ccomp comp 0 15f
+* wire loads as in the converter bench
+Cw_pre_p outp 0 5f
+Cw_pre_n outn 0 5f
+Cw_clk_a latch_clk 0 20f
+Cw_comp comp 0 10f
 
 .control
 set num_threads=1

@@ -17,10 +17,10 @@ Rinn cm inn 1k
 Cinp inp 0 20f
 Cinn inn 0 20f
 
-* device under test and latch load
+* device under test, wire loads and latch load
 xdut inp inn outp outn ibias avdd 0 poiram_preamp
-Coutp outp 0 10f
-Coutn outn 0 10f
+Cw_pre_p outp 0 5f
+Cw_pre_n outn 0 5f
 Vclk clk 0 0
 xlatch outp outn clk out out_b avdd 0 poiram_latch
 
