@@ -39,19 +39,19 @@ Cclk clk 0 10f
 
 * comparator chain
 xpre inp inn outp outn ibias avdd_pre 0 poiram_preamp
-xlsu clk latch_clk latch_clk_b dvdd dvss avdd_lsu 0 poiram_ls_up
-xlat outp outn latch_clk out out_b avdd_lat 0 poiram_latch
+xls_clk clk latch_clk_b dvdd dvss avdd_lsu 0 poiram_ls_clk
+xlat outp outn latch_clk_b out out_b avdd_lat 0 poiram_latch
 xlsd out_b comp dvdd dvss 0 poiram_ls_down
 
 * wire loads as in the converter bench
 Cw_pre_p outp 0 5f
 Cw_pre_n outn 0 5f
-Cw_clk_a latch_clk 0 20f
+Cw_clk_a_b latch_clk_b 0 5f
 Cw_comp comp 0 10f
 
 .control
 set num_threads=1
-save v(comp) v(latch_clk) v(avdd_pre) v(dvdd) v(dvss) i(vpre) i(vlat) i(vlsu)
+save v(comp) v(latch_clk_b) v(avdd_pre) v(dvdd) v(dvss) i(vpre) i(vlat) i(vlsu) i(vbias)
 tran 10p 300n 0 20p
 let avdd_half = v(avdd_pre)[0] / 2
 let dvdd_half = (v(dvdd)[0] + v(dvss)[0]) / 2
@@ -85,12 +85,12 @@ let clk_first = -999
 let comp_first = -999
 let clk_second = -999
 let comp_second = -999
-meas tran clk_first when v(latch_clk)=$&avdd_half rise=1 td=100n
+meas tran clk_first when v(latch_clk_b)=$&avdd_half fall=1 td=100n
 meas tran comp_first when v(comp)=$&dvdd_half fall=1 td=100n
-meas tran clk_second when v(latch_clk)=$&avdd_half rise=1 td=200n
+meas tran clk_second when v(latch_clk_b)=$&avdd_half fall=1 td=200n
 meas tran comp_second when v(comp)=$&dvdd_half rise=1 td=200n
 if clk_first lt -900 | comp_first lt -900 | clk_second lt -900 | comp_second lt -900
-  echo "ERROR: an edge of latch_clk or comp was not found"
+  echo "ERROR: an edge of latch_clk_b or comp was not found"
   quit 1
 end
 
@@ -110,14 +110,29 @@ if delay_rise gt delay_fall
   let delay_ns = delay_rise
 end
 
-* average the supply current of each cell over the last 100 cycles
+* average each cell's supply power over the last 20 cycles
+let vdd_now = v(avdd_pre)[0]
+let ipre_avg = -999
+let ilat_avg = -999
+let ilsu_avg = -999
+let ibias_avg = -999
 meas tran ipre_avg avg i(vpre) from=100n to=300n
 meas tran ilat_avg avg i(vlat) from=100n to=300n
 meas tran ilsu_avg avg i(vlsu) from=100n to=300n
-let preamp_avdd_ua = -ipre_avg * 1e6
-let latch_avdd_ua = -ilat_avg * 1e6
-let ls_up_avdd_ua = -ilsu_avg * 1e6
-echo "AVDD current: preamp $&preamp_avdd_ua uA, latch $&latch_avdd_ua uA, clock level shifter $&ls_up_avdd_ua uA"
+meas tran ibias_avg avg i(vbias) from=100n to=300n
+if ipre_avg lt -900 | ilat_avg lt -900 | ilsu_avg lt -900 | ibias_avg lt -900
+  echo "ERROR: a supply current was not measured"
+  quit 1
+end
+let preamp_uw = -ipre_avg * vdd_now * 1e6
+let latch_uw = -ilat_avg * vdd_now * 1e6
+let clock_shifter_uw = -ilsu_avg * vdd_now * 1e6
+let latch_clock_uw = latch_uw + clock_shifter_uw
+let bias_uw = -ibias_avg * vdd_now * 1e6
+echo "AVDD power: preamp $&preamp_uw uW, latch $&latch_uw uW, clock shifter $&clock_shifter_uw uW, bias $&bias_uw uW"
+echo "preamp_uw = $&preamp_uw"
+echo "latch_clock_uw = $&latch_clock_uw"
+echo "bias_uw = $&bias_uw"
 
 echo "polarity_errors = $&errors"
 echo "delay_ns = $&delay_ns"

@@ -32,7 +32,7 @@ xtop vin vrt vrb clk rst_d src_en_d trk_d samp_d sbot_d xfer_d srst_d comp avdd 
 Cw_vhold xtop.vhold 0 20f
 Cw_pre_p xtop.pre_p 0 5f
 Cw_pre_n xtop.pre_n 0 5f
-Cw_clk_a xtop.clk_a 0 20f
+Cw_clk_a_b xtop.clk_a_b 0 5f
 Cw_comp comp 0 10f
 Cw_vin vin 0 20f
 

@@ -21,8 +21,8 @@ Cinn inn 0 20f
 xdut inp inn outp outn ibias avdd 0 poiram_preamp
 Cw_pre_p outp 0 5f
 Cw_pre_n outn 0 5f
-Vclk clk 0 0
-xlatch outp outn clk out out_b avdd 0 poiram_latch
+Vclk_b clk_b 0 0
+xlatch outp outn clk_b out out_b avdd 0 poiram_latch
 
 .control
 set num_threads=1
