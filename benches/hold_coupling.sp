@@ -78,8 +78,14 @@ if t_cross lt 0
   quit 1
 end
 let t_settled = t_hold + 30n
+let vhold_at_hold = -1
+let vhold_at_cross = -1
 meas tran vhold_at_hold find v(vhold) at=$&t_settled
 meas tran vhold_at_cross find v(vhold) at=$&t_cross
+if vhold_at_hold lt 0 | vhold_at_cross lt 0
+  echo "hold_coupling: vhold not measured"
+  quit 1
+end
 let lsb = (top - bottom) / 1023
 let change_lsb = (vhold_at_cross - vhold_at_hold) / lsb
 let change_mv = (vhold_at_cross - vhold_at_hold) * 1000

@@ -2,7 +2,6 @@
 .subckt poiram_top vin vrt vrb clk rst_d src_en_d trk_d samp_d sbot_d xfer_d srst_d comp avdd avss dvdd dvss
 
 * level shifters
-xls_clk clk clk_a_b dvdd dvss avdd avss poiram_ls_clk
 xls_rst rst_d rst rst_b dvdd dvss avdd avss poiram_ls_up
 xls_src src_en_d src_en src_en_b dvdd dvss avdd avss poiram_ls_up
 xls_trk trk_d trk trk_b dvdd dvss avdd avss poiram_ls_up
@@ -22,7 +21,8 @@ xsh vin vhold trk trk_b avdd avss poiram_sh
 xramp ramp vctrl vcas src_en src_en_b rst vrt vrb avdd avss poiram_ramp
 xservo ramp vrt vctrl samp samp_b sbot sbot_b xfer xfer_b srst srst_b ibias_opamp avdd avss poiram_servo
 
-* comparator
+* comparator, its clock shifter placed beside the latch
 xpre ramp vhold pre_p pre_n ibias_preamp avdd avss poiram_preamp
+xls_clk clk clk_a_b dvdd dvss avdd avss poiram_ls_clk
 xlatch pre_p pre_n clk_a_b latch latch_b avdd avss poiram_latch
 .ends
