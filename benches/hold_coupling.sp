@@ -45,14 +45,14 @@ Cclk clk 0 10f
 
 * comparator chain
 xpre ramp vhold pre_p pre_n ibias avdd 0 poiram_preamp
-xlsu clk latch_clk latch_clk_b dvdd dvss avdd 0 poiram_ls_up
-xlat pre_p pre_n latch_clk out out_b avdd 0 poiram_latch
+xls_clk clk latch_clk_b dvdd dvss avdd 0 poiram_ls_clk
+xlat pre_p pre_n latch_clk_b out out_b avdd 0 poiram_latch
 xlsd out_b comp dvdd dvss 0 poiram_ls_down
 
 * wire loads and the flip-flop input
 Cw_pre_p pre_p 0 5f
 Cw_pre_n pre_n 0 5f
-Cw_clk_a latch_clk 0 20f
+Cw_clk_a_b latch_clk_b 0 5f
 Cw_comp comp 0 10f
 
 .option reltol=1e-4
@@ -78,8 +78,14 @@ if t_cross lt 0
   quit 1
 end
 let t_settled = t_hold + 30n
+let vhold_at_hold = -1
+let vhold_at_cross = -1
 meas tran vhold_at_hold find v(vhold) at=$&t_settled
 meas tran vhold_at_cross find v(vhold) at=$&t_cross
+if vhold_at_hold lt 0 | vhold_at_cross lt 0
+  echo "hold_coupling: vhold not measured"
+  quit 1
+end
 let lsb = (top - bottom) / 1023
 let change_lsb = (vhold_at_cross - vhold_at_hold) / lsb
 let change_mv = (vhold_at_cross - vhold_at_hold) * 1000
