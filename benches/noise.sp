@@ -37,6 +37,33 @@ Vvin vin 0 1.0
 xsh vin vhold trk trk_b avdd 0 poiram_sh
 Vhold vhold 0 dc 1.0 ac 1
 
+* Latch clock level that evaluates, today clk high through the latch's own inverter
+.param latch_evaluate={vdd}
+.param latch_reset={vdd-latch_evaluate}
+
+* latch in evaluation for .noise, pair drains held and their current difference sensed
+Vlatch_inp latch_inp 0 dc 0.6 ac 1
+Vlatch_inn latch_inn 0 dc 0.6
+Vlatch_clock latch_clock 0 {latch_evaluate}
+xlat latch_inp latch_inn latch_clock latch_out latch_out_b avdd 0 poiram_latch
+Clatch_out latch_out 0 10f
+Clatch_out_b latch_out_b 0 10f
+Vlatch_da xlat.da 0 0
+Vlatch_db xlat.db 0 0
+Hlatch_da latch_half 0 Vlatch_da 1meg
+Hlatch_db latch_diff latch_half Vlatch_db -1meg
+Rlatch_diff latch_diff 0 1meg noisy=0
+
+* the same latch clocked from reset into evaluation, inputs through about the
+* preamplifier's output resistance
+Rwindow_inp latch_inp window_inp 50k noisy=0
+Rwindow_inn latch_inn window_inn 50k noisy=0
+Vwindow_clock window_clock_src 0 pulse({latch_reset} {latch_evaluate} 1n 150p 150p 3n 6n)
+Rwindow_clock window_clock_src window_clock 200
+xlat_window window_inp window_inn window_clock window_out window_out_b avdd 0 poiram_latch
+Cwindow_out window_out 0 10f
+Cwindow_out_b window_out_b 0 10f
+
 .control
 set num_threads=1
 
@@ -67,6 +94,17 @@ echo "vctrl_v = $vlock_value"
 * an op command here leaves the noise analysis unable to converge, so go straight to it
 alter vvctrl = $vlock_value
 
+* set the latch inputs to the preamplifier's output level
+let latch_cm = (v(outp)[0] + v(outn)[0]) / 2
+if latch_cm le 0
+  echo "noise: no preamplifier output level"
+  quit 1
+end
+set latch_cm_value = $&latch_cm
+alter vlatch_inp = $latch_cm_value
+alter vlatch_inn = $latch_cm_value
+echo "latch_input_v = $latch_cm_value"
+
 * ramp source current noise
 noise v(sense) vpin dec 40 10 1g
 setplot noise1
@@ -77,5 +115,39 @@ wrdata ramp_noise.dat onoise_spectrum
 noise v(outp,outn) vpin dec 40 10 20g
 setplot noise3
 wrdata preamp_noise.dat onoise_spectrum inoise_spectrum
+
+* integration window of the latch, clock edge to regeneration
+tran 5p 3n
+let clock_half = (v(latch_clock)[0] + v(window_clock_src)[0]) / 2
+
+* Take the end of integration as the moment a regenerative node leaves ground by 0.1 V,
+* because the pair's drains then drive current through XM3 and XM4 into the cross-coupled stage
+let regenerate_level = 0.1
+let t_edge = -1
+let t_regenerate = -1
+let drain_level = -1
+meas tran t_edge when v(window_clock)=$&clock_half cross=1
+meas tran t_regenerate when v(xlat_window.xa)=$&regenerate_level rise=1 td=$&t_edge
+if t_edge lt 0 or t_regenerate lt 0
+  echo "noise: no latch clock edge or no regeneration"
+  quit 1
+end
+meas tran drain_level find v(xlat_window.da) at=$&t_regenerate
+if drain_level le 0
+  echo "noise: no latch drain level"
+  quit 1
+end
+let latch_window_ns = (t_regenerate - t_edge) * 1e9
+echo "latch_window_ns = $&latch_window_ns"
+echo "latch_drain_v = $&drain_level"
+
+* latch input noise with its drains held at mid-integration
+let drain_mid = drain_level / 2
+set drain_mid_value = $&drain_mid
+alter vlatch_da = $drain_mid_value
+alter vlatch_db = $drain_mid_value
+noise v(latch_diff) vlatch_inp dec 20 10 200g
+setplot noise5
+wrdata latch_noise.dat onoise_spectrum inoise_spectrum
 .endc
 .end

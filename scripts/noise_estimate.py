@@ -71,6 +71,30 @@ def preamp_noise(frequency, output_density, input_density):
     return np.trapezoid(output_density ** 2, frequency) / gain ** 2, gain
 
 
+def window_noise(frequency, input_density, window):
+    """Variance of an input noise averaged over a window T, the integral of S(f) sinc^2(pi f T).
+
+    Its noise bandwidth is 1/(2T) for white noise. Above 20/T the sine squared is replaced by
+    its mean of one half, and the last density is carried flat past the end of the spectrum.
+    """
+    if not window > 0:
+        raise ValueError(f"integration window must be positive, got {window}")
+    dense = np.geomspace(frequency[0], frequency[-1], 200000)
+    spectrum = np.exp(np.interp(np.log(dense), np.log(frequency), np.log(input_density + 1e-60)))
+    phase = np.pi * dense * window
+    weight = np.where(dense < 20 / window, (np.sin(phase) / phase) ** 2, 0.5 / phase ** 2)
+    below = input_density[0] * frequency[0]
+    beyond = input_density[-1] * 0.5 / (np.pi ** 2 * window ** 2 * frequency[-1])
+    return np.trapezoid(spectrum * weight, dense) + below + beyond
+
+
+def latch_noise(frequency, input_density, window, preamp_gain):
+    """Latch input noise over its integration window, referred through the preamplifier's gain."""
+    if not preamp_gain > 0:
+        raise ValueError(f"preamplifier gain must be positive, got {preamp_gain}")
+    return window_noise(frequency, input_density ** 2, window) / preamp_gain ** 2
+
+
 def ktc(capacitance, temperature_c):
     return BOLTZMANN * (temperature_c + 273.15) / capacitance
 
@@ -88,21 +112,30 @@ def main():
         temperature = float(os.environ["SIGNOFF_TEMP"])
 
     print(f"noise_estimate: reading spectra in {args.dir}", file=sys.stderr)
-    figures = read_log(os.path.join(args.dir, "run.log"), ["c_ramp_pf", "c_hold_pf"])
+    figures = read_log(os.path.join(args.dir, "run.log"), ["c_ramp_pf", "c_hold_pf", "latch_window_ns"])
     ramp = load_spectrum(os.path.join(args.dir, "ramp_noise.dat"), 1)
     preamp = load_spectrum(os.path.join(args.dir, "preamp_noise.dat"), 2)
+    latch = load_spectrum(os.path.join(args.dir, "latch_noise.dat"), 2)
 
     c_ramp = figures["c_ramp_pf"] * 1e-12
     c_hold = figures["c_hold_pf"] * 1e-12
     if not (1e-12 < c_ramp < 100e-12 and 1e-12 < c_hold < 100e-12):
         sys.exit(f"noise_estimate: capacitance out of range ({c_ramp}, {c_hold})")
 
+    window = figures["latch_window_ns"] * 1e-9
+    if not 1e-12 < window < 10e-9:
+        sys.exit(f"noise_estimate: latch window out of range ({window})")
+
+    preamp_variance, preamp_gain = preamp_noise(preamp[:, 0], preamp[:, 1], preamp[:, 2])
     parts = {
         "ramp_source_uv": ramp_noise(ramp[:, 0], (ramp[:, 1] / SENSE_GAIN) ** 2, c_ramp),
-        "preamp_uv": preamp_noise(preamp[:, 0], preamp[:, 1], preamp[:, 2])[0],
+        "preamp_uv": preamp_variance,
+        "latch_uv": latch_noise(latch[:, 0], latch[:, 2], window, preamp_gain),
         "ktc_hold_uv": ktc(c_hold, temperature),
         "ktc_ramp_uv": ktc(c_ramp, temperature),
     }
+    print(f"preamp_gain = {preamp_gain:.3f}")
+    print(f"latch_window_ps = {window * 1e12:.1f}")
     for name, variance in parts.items():
         print(f"{name} = {np.sqrt(variance) * 1e6:.2f}")
     print(f"input_uv = {np.sqrt(sum(parts.values())) * 1e6:.2f}")

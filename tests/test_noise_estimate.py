@@ -50,13 +50,49 @@ def test_ktc_of_hold_capacitor():
     assert ne.ktc(4e-12, 85.0) > ne.ktc(4e-12, -40.0)
 
 
-def write_case(directory, ramp_density=1e-20, with_log=True, log_text=None):
+def test_white_noise_over_a_window_has_bandwidth_one_over_two_t():
+    print("checking a 200 ps window against S/(2T)")
+    frequency = np.logspace(1, 11.3, 400)
+    density = np.full_like(frequency, 1e-16)
+    variance = ne.window_noise(frequency, density, 200e-12)
+    assert variance == pytest.approx(1e-16 / (2 * 200e-12), rel=0.03)
+    assert ne.window_noise(frequency, density, 400e-12) == pytest.approx(variance / 2, rel=0.03)
+
+
+def test_window_noise_needs_a_positive_window():
+    density = np.full_like(FREQUENCY, 1e-16)
+    for window in (0.0, -1e-10, float("nan")):
+        with pytest.raises(ValueError):
+            ne.window_noise(FREQUENCY, density, window)
+
+
+def test_latch_noise_is_referred_through_the_preamplifier_gain():
+    print("checking that a gain of 4 divides the latch's noise by 4")
+    frequency = np.logspace(1, 11.3, 400)
+    density = np.full_like(frequency, 1e-8)
+    at_latch = ne.latch_noise(frequency, density, 200e-12, 1.0)
+    at_input = ne.latch_noise(frequency, density, 200e-12, 4.0)
+    assert np.sqrt(at_latch) == pytest.approx(1e-8 / np.sqrt(400e-12), rel=0.02)
+    assert np.sqrt(at_input) == pytest.approx(np.sqrt(at_latch) / 4, rel=1e-9)
+    with pytest.raises(ValueError):
+        ne.latch_noise(frequency, density, 200e-12, 0.0)
+
+
+LATCH_FREQUENCY = np.logspace(1, 11.3, 400)
+LATCH_DENSITY = 1e-8
+CASE_LOG = "c_ramp_pf = 8.7\nc_hold_pf = 4.0\nlatch_window_ns = 0.2\n"
+
+
+def write_case(directory, ramp_density=1e-20, with_log=True, log_text=None, with_latch=True):
     frequency = FREQUENCY
     np.savetxt(directory / "ramp_noise.dat", np.column_stack([frequency, np.full_like(frequency, np.sqrt(ramp_density) * ne.SENSE_GAIN)]))
     output = 4 * 20e-9 / np.sqrt(1 + (frequency / 50e6) ** 2)
     np.savetxt(directory / "preamp_noise.dat", np.column_stack([frequency, output, np.full_like(frequency, 20e-9)]))
+    if with_latch:
+        latch = np.full_like(LATCH_FREQUENCY, LATCH_DENSITY)
+        np.savetxt(directory / "latch_noise.dat", np.column_stack([LATCH_FREQUENCY, latch * 1e-3, latch]))
     if with_log:
-        (directory / "run.log").write_text(log_text or "c_ramp_pf = 8.7\nc_hold_pf = 4.0\n")
+        (directory / "run.log").write_text(log_text or CASE_LOG)
 
 
 def run(directory):
@@ -75,9 +111,27 @@ def test_script_sums_in_quadrature(tmp_path):
     write_case(tmp_path)
     result = run(tmp_path)
     assert result.returncode == 0, result.stderr
-    parts = [figure(result.stdout, name) for name in ("ramp_source_uv", "preamp_uv", "ktc_hold_uv", "ktc_ramp_uv")]
+    parts = [figure(result.stdout, name) for name in ("ramp_source_uv", "preamp_uv", "latch_uv", "ktc_hold_uv", "ktc_ramp_uv")]
     assert figure(result.stdout, "input_uv") == pytest.approx(np.sqrt(np.sum(np.square(parts))), rel=1e-3)
     assert figure(result.stdout, "ktc_hold_uv") == pytest.approx(32.2, rel=0.01)
+    assert figure(result.stdout, "preamp_gain") == pytest.approx(4.0, rel=1e-3)
+    assert figure(result.stdout, "latch_uv") == pytest.approx(1e-8 / np.sqrt(0.4e-9) / 4 * 1e6, rel=0.03)
+
+
+def test_script_fails_without_the_latch_spectrum(tmp_path):
+    write_case(tmp_path, with_latch=False)
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "input_uv" not in result.stdout
+
+
+def test_script_fails_without_the_latch_window(tmp_path):
+    write_case(tmp_path, log_text="c_ramp_pf = 8.7\nc_hold_pf = 4.0\n")
+    assert run(tmp_path).returncode != 0
+    write_case(tmp_path, log_text="c_ramp_pf = 8.7\nc_hold_pf = 4.0\nlatch_window_ns = 0\n")
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "input_uv" not in result.stdout
 
 
 def test_script_fails_without_log(tmp_path):
