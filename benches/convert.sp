@@ -47,6 +47,7 @@ Cw_vin vin 0 20f
 set num_threads=1
 save v(xtop.ramp) v(xtop.vhold) v(trk_d) v(rst_d) v(valid) i(vavdd)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
++ @POWER_SAVE@
 tran 1n @TSTOP@
 let half = vecmax(v(valid)) / 2
 if half lt 0.4
@@ -65,10 +66,12 @@ let t_read = t_valid + 2n
 let code = 0
 let bit = 0
 let weight = 1
+* A low bit can read a fraction of a microvolt below ground through the 1 Ohm dvss
+* return, so a bit counts as unread only below -0.5 V.
 while bit lt 10
   let level = -1
   meas tran level find v(code$&bit) at=$&t_read
-  if level lt 0
+  if level lt -0.5
     echo "convert: code bit $&bit not read"
     quit 1
   end
@@ -101,7 +104,7 @@ if @INSPAN@
   echo "vhold_change_mv = $&vhold_change_mv"
 end
 
-* AVDD power over one frame from count 0
+* AVDD power over one frame from count 0, whole and for each instance of the top
 let t_start = -1
 meas tran t_start when v(rst_d)=$&half fall=1
 if t_start lt 0
@@ -110,9 +113,15 @@ if t_start lt 0
 end
 let t_end = t_start + 10.88u
 if t_end lt @TSTOP@
+  let avdd_current = 1e9
   meas tran avdd_current avg i(vavdd) from=$&t_start to=$&t_end
+  if avdd_current gt 1e8
+    echo "convert: no AVDD current"
+    quit 1
+  end
   let avdd_uw = -avdd_current * @VDD@ * 1e6
   echo "avdd_uw = $&avdd_uw"
+@POWER_MEASURES@
 end
 .endc
 .end

@@ -79,3 +79,135 @@ def test_script_fails_without_signoff_environment():
 def test_script_refuses_an_unknown_mode():
     result = subprocess.run([sys.executable, SCRIPT, "--mode", "long"], capture_output=True, text=True)
     assert result.returncode != 0
+
+
+CASES = os.path.join(HERE, "cases")
+TOP_CASE = os.path.join(CASES, "power_top.spice")
+
+
+def read_case(name):
+    with open(os.path.join(CASES, name)) as case:
+        return case.read()
+
+
+def test_statements_join_continuations_and_drop_comments():
+    text = "* title\nxa a b\n+ c sub ; note\n\nR1 a 0 1k\n"
+    assert convert.statements(text) == ["xa a b c sub", "R1 a 0 1k"]
+    with pytest.raises(ValueError):
+        convert.statements("+ a b\n")
+
+
+def test_split_supply_gives_each_instance_its_own_node():
+    print("splitting avdd over the instances of a small top")
+    text, instances = convert.split_supply(read_case("power_top.spice"))
+    assert instances == ["xls_clk", "xamp", "xbias"]
+    lines = convert.statements(text)
+    assert "xls_clk clk clk_a clk_a_b dvdd dvss avdd_xls_clk avss poiram_ls_up" in lines
+    assert "Vpower_xls_clk avdd avdd_xls_clk 0" in lines
+    assert "xamp in out clk_a avdd_xamp avss amp" in lines
+    assert "xbias nbias avdd_xbias avss poiram_bias w=2u" in lines
+    assert "xdown out comp dvdd dvss avss poiram_ls_down" in lines
+    assert ".subckt poiram_top in out clk avdd avss dvdd dvss" in lines
+    assert "R1 a avdd 1k" in lines
+    assert lines.count(".ends poiram_top") == 1
+
+
+def test_split_supply_of_the_product_top_matches_the_power_groups():
+    print("checking that every avdd instance of poiram_top is in one power group")
+    with open(os.path.join(HERE, "..", convert.TOP)) as top:
+        _, instances = convert.split_supply(top.read())
+    parts = convert.group_power({name: 1.0 for name in instances})
+    assert sum(parts.values()) == len(instances)
+    assert "xls_comp" not in instances
+
+
+def test_split_supply_refuses_a_device_of_the_top_on_the_supply():
+    text = read_case("power_top.spice").replace("xdown out", "Cdecouple avdd avss 1p\nxdown out")
+    with pytest.raises(ValueError, match="Cdecouple"):
+        convert.split_supply(text)
+
+
+def test_split_supply_refuses_a_taken_node_name():
+    text = read_case("power_top.spice").replace("xdown out comp", "xdown avdd_xamp comp")
+    with pytest.raises(ValueError, match="avdd_xamp"):
+        convert.split_supply(text)
+
+
+def test_split_supply_fails_without_the_cell_or_its_port():
+    with pytest.raises(ValueError):
+        convert.split_supply(read_case("power_top.spice"), cell="poiram_other")
+    with pytest.raises(ValueError):
+        convert.split_supply(read_case("power_top.spice").replace(".ends poiram_top\n", ""))
+    with pytest.raises(ValueError):
+        convert.split_supply(read_case("power_top.spice"), supply="vpp")
+
+
+GROUPS = {"a_uw": ("xa",), "b_uw": ("xb", "xc")}
+
+
+def test_group_power_adds_each_group():
+    parts = convert.group_power({"xa": 10.0, "xb": 2.0, "xc": 5.0}, GROUPS)
+    assert parts == {"a_uw": 10.0, "b_uw": 7.0}
+
+
+def test_group_power_fails_on_an_instance_in_no_group():
+    with pytest.raises(ValueError, match="xd"):
+        convert.group_power({"xa": 10.0, "xb": 2.0, "xc": 5.0, "xd": 1.0}, GROUPS)
+
+
+def test_group_power_fails_on_a_missing_instance():
+    with pytest.raises(ValueError, match="xc"):
+        convert.group_power({"xa": 10.0, "xb": 2.0}, GROUPS)
+
+
+def test_group_power_fails_on_an_instance_in_two_groups():
+    with pytest.raises(ValueError, match="xa"):
+        convert.group_power({"xa": 1.0, "xb": 2.0}, {"a_uw": ("xa",), "b_uw": ("xa", "xb")})
+
+
+def test_power_sum_holds_within_the_tolerance_either_way():
+    print("checking the sum of block powers against the whole")
+    parts = {"a_uw": 100.0, "b_uw": 50.0}
+    assert convert.check_power_sum(parts, 150.2) == pytest.approx(-0.2)
+    assert convert.check_power_sum(parts, 149.8) == pytest.approx(0.2)
+    with pytest.raises(ValueError):
+        convert.check_power_sum(parts, 151.0)
+    with pytest.raises(ValueError):
+        convert.check_power_sum(parts, 149.0)
+    with pytest.raises(ValueError):
+        convert.check_power_sum(parts, 300.0)
+
+
+def test_print_power_reports_groups_and_fails_on_a_short_sum(capsys):
+    instances = [name for names in convert.POWER_GROUPS.values() for name in names]
+    result = {f"power_{name}_uw": 2.0 for name in instances}
+    result["power_xpre_uw"] = 80.0
+    result["avdd_uw"] = 80.0 + 2.0 * (len(instances) - 1)
+    convert.print_power(result, instances)
+    printed = convert.figures(capsys.readouterr().out)
+    assert printed["preamp_uw"] == pytest.approx(80.0)
+    assert printed["control_shifters_uw"] == pytest.approx(14.0)
+    assert printed["latch_clock_uw"] == pytest.approx(4.0)
+    result["avdd_uw"] += 5.0
+    with pytest.raises(ValueError):
+        convert.print_power(result, instances)
+
+
+def test_power_measures_check_each_source():
+    text = convert.power_measures(["xpre", "xsh"], "3.3")
+    assert "meas tran i_xpre avg i(v.xtop.vpower_xpre) from=$&t_start to=$&t_end" in text
+    assert "let power_xsh_uw = i_xsh * 3.3 * 1e6" in text
+    assert text.count("quit 1") == 2
+    assert convert.power_saves(["xpre", "xsh"]) == "i(v.xtop.vpower_xpre) i(v.xtop.vpower_xsh)"
+
+
+def test_conversion_deck_has_every_placeholder():
+    text = convert.body("benches/convert.sp")
+    for key in ("@VIN@", "@VLOCK@", "@TSTOP@", "@VDD@", "@VRT@", "@INSPAN@", "@POWER_SAVE@", "@POWER_MEASURES@"):
+        assert key in text
+
+
+def test_level_tags_in_ten_millivolts():
+    assert convert.level_tag(0.55) == "055"
+    assert convert.level_tag(1.07) == "107"
+    assert convert.level_tag(0.2) == "020"
