@@ -15,3 +15,5 @@ The longest benches of that run, each timed from its run folder (wall time of on
 The 40 mismatch samples of `comp_offset` (about 16 s each) and of `servo_lock` (about 1 minute each) are separate runs, so they spread over the cores. On 2 cores the same run would take about 80 minutes, so a machine with fewer cores needs `signoff run` with `-j` set to its cores and a longer wait.
 
 With the converter's model, the ramp without its varactor and five faults added, the whole `.ci/run` in a clean clone took 22.0 minutes on 8 cores (158 CPU minutes). The `model` bench takes 4.3 to 4.6 CPU minutes a corner in ngspice (eight comparator offset samples of about 17 s each are the largest part), plus a few seconds of Python for the code density. `ramp_inl_novar` takes 17 to 26 s a corner and `ramp_node` about 15 s.
+
+The control bits now reach the level shifters through `sg13g2_buf_1`, which made `ctrl_cosim`, `servo_settle` and `convert` 8 to 20% slower at tt in single runs on a loaded machine (see the note "Control bit drivers" for the runs), while `convert_full` did not move. With the latch's share, `noise` takes about 9 CPU seconds a corner instead of 4. Over the three corners that adds about 7 CPU minutes to a whole run, and `convert_full` is still the longest bench.
