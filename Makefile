@@ -7,9 +7,10 @@ CROSSINGS := hot_low,cold_high,ss_bcs,ff_wcs
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 JOBS ?= 2
+TRANSFER_JOBS ?= 1
 
 .PHONY: all rtl layout layout-plot plots test pytest signoff convert ramp-inl pending clean
-.PHONY: crossings comp-offset-200 out-of-span clock-gap
+.PHONY: crossings comp-offset-200 out-of-span clock-gap transfer
 
 all: rtl layout
 
@@ -65,6 +66,10 @@ out-of-span: rtl layout
 
 clock-gap: rtl layout
 	signoff sim $(LONG) servo_clock_gap --corner tt --out build/signoff/clock_gap
+
+# Each corner runs TRANSFER_JOBS conversions at once, so up to JOBS times that in all
+transfer: rtl layout
+	TRANSFER_JOBS=$(TRANSFER_JOBS) signoff sim $(LONG) transfer --corner tt,slow,fast -j $(JOBS) --out build/signoff/transfer
 
 clean:
 	rm -rf build
