@@ -44,7 +44,7 @@ test: layout pytest signoff
 
 pending:
 	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi
 
 convert: rtl layout
 	signoff sim signoff/poiram.toml convert_full --corner tt

@@ -37,8 +37,8 @@ Vvin vin 0 1.0
 xsh vin vhold trk trk_b avdd 0 poiram_sh
 Vhold vhold 0 dc 1.0 ac 1
 
-* Latch clock level that evaluates, today clk high through the latch's own inverter
-.param latch_evaluate={vdd}
+* Latch clock level that evaluates: the latch's clk_b from poiram_ls_clk is low in evaluation
+.param latch_evaluate=0
 .param latch_reset={vdd-latch_evaluate}
 
 * latch in evaluation for .noise, pair drains held and their current difference sensed
