@@ -67,9 +67,12 @@ out-of-span: rtl layout
 clock-gap: rtl layout
 	signoff sim $(LONG) servo_clock_gap --corner tt --out build/signoff/clock_gap
 
-# Each corner runs TRANSFER_JOBS conversions at once, so up to JOBS times that in all
+# Each corner runs TRANSFER_JOBS conversions at once, so up to JOBS times that in all.
+# The model bench at the same corners gives the model's transfer beside it.
 transfer: rtl layout
 	TRANSFER_JOBS=$(TRANSFER_JOBS) signoff sim $(LONG) transfer --corner tt,slow,fast -j $(JOBS) --out build/signoff/transfer
+	signoff sim signoff/poiram.toml model --corner tt,slow,fast -j $(JOBS) --out build/signoff/transfer_model
+	python3 scripts/transfer_compare.py --transfer build/signoff/transfer --model build/signoff/transfer_model
 
 clean:
 	rm -rf build

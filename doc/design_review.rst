@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by working concrete cases through it, and was reviewed again later for the logic's reset behaviour and, after the first complete converter, for its corners, margins and CI time. Rows R18 to R20 are disagreements between the converter's model and the transistors. Each finding below gives the failing case, its severity, the fix, and the test or run that covers it. A run named as ``signoff sim BENCH`` is a run of the project's configuration ``signoff/poiram.toml``, in which the ramp core is the netlist extracted from its layout and every other block is its schematic. Figures from before the ramp core was drawn are schematic figures.
+The plan was reviewed before design by working concrete cases through it, and was reviewed again later for the logic's reset behaviour and, after the first complete converter, for its corners, margins and CI time. Rows R18 to R20 are disagreements between the converter's model and the transistors. Rows R21 to R27 come from a review of the comparator's and the sampler's netlists before they are drawn. Each finding below gives the failing case, its severity, the fix, and the test or run that covers it. A run named as ``signoff sim BENCH`` is a run of the project's configuration ``signoff/poiram.toml``, in which the ramp core is the netlist extracted from its layout and every other block is its schematic. Figures from before the ramp core was drawn are schematic figures.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,38 @@ The plan was reviewed before design by working concrete cases through it, and wa
      - low
      - None yet. Both figures lie well inside the 4 mV limit, and the model's servo is used only for the settling curve and the code density, where a common offset of the ramp's end changes neither DNL nor INL.
      - ``model`` (``servo_offset_mv``, ``settle_16_mv``) against ``servo_settle``. Recorded in ``doc/notes/model.md``.
+   * - R21
+     - The first release drew 284 uW from AVDD over a frame at tt against the plan's 200 uW: the preamplifier 84 uW, the latch 61 uW and its clock shifter 63 uW. With the clock stopped the latch and the shifter draw under 1 nA, so their share is charge per clock edge.
+     - high
+     - The latch evaluates while its clock is low and takes it from a new cell, ``poiram_ls_clk``: the ``poiram_ls_up`` circuit with only the output inverter that the latch uses, placed beside the latch (5 fF of clock wire). The latch has lost its own clock inverter, so its port is ``clk_b`` where the plan's Blocks table has ``clk``. The latch's devices are narrowed, and the preamplifier runs 13 units of a 1 uA reference. The bias replica and the gated latch clock were not needed.
+     - ``convert_full`` at tt with the rows ``power_budget`` (173.6 uW, 200 uW), ``preamp_power`` (53.0 uW, 60 uW), ``latch_clock_power`` (44.7 uW, 50 uW) and ``bias_power`` (25.0 uW, 30 uW). ``comp_polarity`` with ``latch_delay`` (at most 4.5 ns: 1.58, 2.04 and 1.55 ns at tt, slow and fast), ``ls_up_crossing`` with ``clock_shifter_delay`` and ``clock_shifter_duty`` (1.16 ns and 54.5% at slow with AVDD 3.6 V). Recorded in ``doc/notes/comparator_power.md``.
+   * - R22
+     - The preamplifier's ratios could not be drawn as matched units: the branch limiters (50 fingers of 8 um) copied XML0 (6 fingers of 10 um), and the cross-coupled loads (2.67 um) were two thirds of the diode loads (4 um). The limiters' current sets both the offset and the hold coupling, and the load ratio sets the gain.
+     - medium
+     - Every ratio in the comparator and the sampler that matters is a count of one unit device: the tail 13 units of the 4 um by 2 um reference device, the limiters 37 units of XML0's 10 um by 1 um finger against its 4, the loads 3 and 2 units of 1.33 um by 7.5 um, C_H five 1 pF MIM units, and each sampler dummy one finger of its switch.
+     - ``comp_offset`` at tt, 40 samples: 2.39 mV sigma, held by the row ``comparator_offset_margin`` (3.6 mV). ``make comp-offset-200``: 2.96 mV over 200 samples at 0.30 V and 2.24 mV over 40 at 1.60 V. ``preamp_headroom`` 110 mV least margin, at fast. ``hold_coupling`` below R16's bar (R26).
+   * - R23
+     - ``poiram_ls_up`` returned its DVDD input inverter to ``avss`` and ``poiram_ls_down`` its NMOS, while the macro has a ``dvss`` port, so a logic ground bounce would reach the shifters' input threshold without a path of its own.
+     - medium
+     - Both shifters and ``poiram_ls_clk`` have a ``dvss`` port, brought to the macro's ``dvss``. ``poiram_ls_down`` keeps an ``avss`` port for its NMOS body, which is the substrate, so its ports are ``in out dvdd dvss avss`` where the plan's table lists ``in out dvdd dvss``. Every bench ties ``dvss`` to ground through 1 Ohm and supplies DVDD from ``dvss``.
+     - ``ls_up_crossing`` at slow with ``dvss`` 50 mV above and below ``avss`` (``--at dvss_shift=0.05`` and ``-0.05``): clock shifter delay 0.93 and 1.25 ns, duty 52.6% and 54.3%, control shifter delay 1.31 and 1.59 ns. ``comp_polarity`` at slow, the same shifts: 0 wrong decisions, 1.94 and 2.19 ns. Recorded in ``doc/notes/logic_ground.md``.
+   * - R24
+     - The sampler's pedestal was neither measured nor modelled. On the plain gate it was -0.66 LSB at 0.25 V and +0.27 LSB at 1.75 V at tt, and it bent where the PMOS takes over, a bow of 0.234 LSB at fast.
+     - medium
+     - A charge dummy of one switch finger on each side of the gate, on the opposite phase. The model adds the measured pedestal to the held input.
+     - ``sh_pedestal`` with the rows ``pedestal_bow`` (0.25 LSB: 0.023, 0.020 and 0.044 LSB at tt, slow and fast), ``pedestal_peak`` (1 LSB: 0.213, 0.147 and 0.260 LSB) and ``track_settling`` (0.1 LSB). ``model`` prints ``pedestal_bow_lsb``. Recorded in ``doc/notes/sampler_pedestal.md``.
+   * - R25
+     - TRANSFER_FAILING
+     - medium
+     - TRANSFER_FIX
+     - TRANSFER_RUN
+   * - R26
+     - The comparator benches held the ramp's other input on an ideal 4 pF capacitor while C_H is five 1 pF MIM units, loaded the comparator with wires other than the converter's, and the co-simulated logic drove the level shifters from ideal sources.
+     - low
+     - ``comp_offset``, ``comp_polarity``, ``preamp_headroom`` and ``hold_coupling`` hold ``vhold`` on five MIM units and carry the converter bench's wire loads. The control bits reach the shifters through the kit's ``sg13g2_buf_1``. Each block's power comes from ``convert_full`` itself, through a measurement copy of the top.
+     - ``hold_coupling`` at 1.75 V: 0.168, 0.121 and 0.239 LSB at tt, slow and fast (0.3 LSB). ``ctrl_cosim``, ``servo_settle``, ``convert`` and ``convert_full`` with the drivers, in ``doc/notes/control_drivers.md``; the power split in ``doc/notes/block_power.md``.
+   * - R27
+     - The input-referred noise estimate left out the latch, whose input pair integrates its own noise over the regeneration window.
+     - low
+     - The ``noise`` bench runs ``.noise`` of the latch's pair at its evaluating operating point with its drains held at mid-integration, integrates it over the window from the clock edge to regeneration, and divides it by the preamplifier's gain squared. It is labelled an estimate, since ngspice has no periodic noise analysis. The model takes the same latch part into its comparator noise.
+     - ``noise`` with the row ``input_noise_margin`` (300 uV at every corner): 248, 213 and 270 uV rms at tt, slow and fast, of which the latch 144, 115 and 157 uV. Recorded in ``doc/notes/latch_noise.md``.

@@ -15,6 +15,7 @@ import poiram_model as model  # noqa: E402
 from convert import body, require_environment, run_deck, write_spiceinit  # noqa: E402
 from noise_estimate import SENSE_GAIN, latch_noise, load_spectrum, preamp_noise, ramp_noise  # noqa: E402
 from ramp_no_varactor import strip_varactor, trimmed_ramp  # noqa: E402
+import transfer  # noqa: E402
 
 OFFSET_SAMPLES = 8
 DENSITY_SAMPLES = 2 ** 21
@@ -204,6 +205,13 @@ def main():
                delimiter=",", fmt=["%d", "%.5f", "%.5f"], comments="", header="code,dnl_lsb,inl_lsb")
     snr_db, sinad_db = coherent_snr(converter, bottom, top, rng)
 
+    # the transfer bench's levels, converted without noise, for its endpoint INL beside the transistors'
+    levels_text = os.environ.get(transfer.LEVELS_VARIABLE)
+    transfer_levels = transfer.parse_levels(levels_text, bottom, top) if levels_text else list(transfer.LEVELS)
+    transfer_codes = model.quiet_codes(converter, transfer_levels)
+    transfer_errors = transfer.code_errors(transfer_levels, dict(zip(transfer_levels, transfer_codes)), bottom, top)
+    transfer_inl, transfer_peak = transfer.endpoint_inl(transfer_levels, transfer_errors)
+
     # report
     lsb = (top - bottom) / 1023
     figures = {
@@ -247,6 +255,11 @@ def main():
         "sinad_db": sinad_db,
         "enob": (sinad_db - 1.76) / 6.02,
     }
+    for level, code, point in zip(transfer_levels, transfer_codes, transfer_inl):
+        tag = transfer.convert.level_tag(level)
+        figures[f"transfer_code_{tag}"] = int(code)
+        figures[f"transfer_inl_{tag}_lsb"] = point
+    figures["transfer_inl_peak_lsb"] = transfer_peak
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -204,6 +204,13 @@ class Converter:
         return np.where(decided, code_from_trip(trip), COUNTS)
 
 
+def quiet_codes(converter, inputs):
+    """Codes without noise and without the comparator's offset, as a transistor run without mismatch gives them."""
+    quiet = replace(converter, noise=Noise(comparator_v=0.0, ramp_source_end_v=0.0, hold_ktc_v=0.0, ramp_ktc_v=0.0),
+                    offset_v=0.0)
+    return quiet.convert(inputs, np.random.default_rng(0))
+
+
 def sine_histogram(codes, centre_v, amplitude_v):
     """Transition levels T(1) to T(1023) from the code density of a random-phase sine.
 

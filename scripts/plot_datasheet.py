@@ -22,8 +22,8 @@ SETTLE_CONVERSIONS = 16
 SETTLE_LIMIT_MV = 4.0
 OFFSET_SAMPLES = 40
 OFFSET_LIMIT_MV = 4.0
-NOISE_PARTS = ["ramp_source_uv", "preamp_uv", "ktc_hold_uv", "ktc_ramp_uv", "input_uv"]
-NOISE_LABELS = ["ramp source", "preamplifier", "kT/C hold", "kT/C ramp", "total"]
+NOISE_PARTS = ["ramp_source_uv", "preamp_uv", "latch_uv", "ktc_hold_uv", "ktc_ramp_uv", "input_uv"]
+NOISE_LABELS = ["ramp source", "preamplifier", "latch", "kT/C hold", "kT/C ramp", "total"]
 NOISE_LIMIT_UV = 500
 CODE_FIRST, CODE_LAST = 1, 1022
 FIGURE_SIZE = (6.4, 4.0)
@@ -300,11 +300,11 @@ def plot_noise_breakdown(build, out, benches):
 
     # draw one group of bars a corner
     figure, axes = new_figure()
-    width = 0.16
+    width = 0.8 / len(NOISE_PARTS)
     positions = np.arange(len(CORNERS))
     for index, (name, label) in enumerate(zip(NOISE_PARTS, NOISE_LABELS)):
         heights = [figures[corner][name] for corner in CORNERS]
-        axes.bar(positions + (index - 2) * width, heights, width, label=label)
+        axes.bar(positions + (index - (len(NOISE_PARTS) - 1) / 2) * width, heights, width, label=label)
     axes.axhline(NOISE_LIMIT_UV, color="tab:red", linestyle="--", linewidth=1, label=f"limit {NOISE_LIMIT_UV} uV")
     axes.set_xticks(positions, list(CORNERS))
     axes.set_ylabel("input-referred noise (uV rms)")

@@ -1,5 +1,6 @@
 """Tests of the converter model and its fits"""
 import os
+from dataclasses import replace
 import sys
 
 import numpy as np
@@ -300,3 +301,17 @@ def test_pedestal_fit_rejects_missing_and_garbled_runs():
     # a pedestal printed in volts or microvolts instead of LSB
     with pytest.raises(ValueError):
         fit.pedestal(pedestal_log(values=(-900, -700, -500, -300, -100, 200, 500)), 0.25, 1.75)
+
+
+def test_quiet_codes_leave_out_noise_and_offset():
+    print("model test: the transfer's codes drop the noise and the offset but keep the pedestal")
+    noisy = replace(ideal_converter(), noise=model.Noise(comparator_v=5 * LSB, ramp_source_end_v=5 * LSB,
+                                                         hold_ktc_v=5 * LSB, ramp_ktc_v=5 * LSB),
+                    offset_v=-7 * LSB)
+    inputs = 0.25 + np.array([0.5, 102.3, 511.5, 1022.5]) * LSB
+    assert list(model.quiet_codes(noisy, inputs)) == [1, 103, 512, 1023]
+    # the offset alone moves the codes of the full converter down by 7
+    plain = replace(noisy, noise=ideal_converter().noise)
+    assert list(plain.convert(inputs[1:3], np.random.default_rng(4))) == [96, 505]
+    pedestal = model.Pedestal(level_v=np.array([0.25, 1.75]), pedestal_v=np.array([2.0, 2.0]) * LSB)
+    assert list(model.quiet_codes(replace(noisy, pedestal=pedestal), inputs[:3])) == [3, 105, 514]

@@ -7,7 +7,7 @@ PERIOD = 10e-9
 START = 1e-6
 SUPPLIES = {"tt": 3.3, "slow": 3.0, "fast": 3.6}
 OFFSETS_MV = np.linspace(-6.0, 6.0, 40)
-NOISE = {"ramp_source_uv": 80.0, "preamp_uv": 120.0, "ktc_hold_uv": 29.0, "ktc_ramp_uv": 23.0, "input_uv": 148.0}
+NOISE = {"ramp_source_uv": 80.0, "preamp_uv": 120.0, "latch_uv": 60.0, "ktc_hold_uv": 29.0, "ktc_ramp_uv": 23.0, "input_uv": 159.0}
 
 
 def ramp_waveform(supply, bump_count=400, bump_v=1.0e-3, step=2e-9):

@@ -17,7 +17,8 @@ The input span is 0.25 V (VRB) to 1.75 V (VRT), so one LSB is 1.5 V / 1023 = 1.4
  avdd ─[V-to-I]─[4:1 mirror]─[cascode]─[steering]                               │                   2-FF sync, code, valid
            ▲                                                                    │                         │
            └────────────────────────────────────────────────────────────────────┘                         │
- clk, control bits (DVDD) ──[poiram_ls_up x8]── latch clock, rst, src_en, trk, samp, sbot, xfer, srst ◄──┘
+ clk (DVDD) ──[poiram_ls_clk, beside the latch]── latch clock                                             │
+ control bits (DVDD) ──[poiram_ls_up x7]── rst, src_en, trk, samp, sbot, xfer, srst ◄─────────────────────┘
  poiram_bias: constant-gm bias for the op-amp, the preamplifier and the ramp cascode
 ```
 
@@ -86,14 +87,15 @@ Each is recorded in `doc/notes/` with the command and its figures.
 
 | cell | file | contents |
 |---|---|---|
-| `poiram_sh` | `ip/poiram_sh.spice` | hv transmission gate, C_H of five 1 pF MIM units |
+| `poiram_sh` | `ip/poiram_sh.spice` | hv transmission gate of two-finger switches, a one-finger charge dummy on each side, C_H of five 1 pF MIM units |
 | `poiram_ramp` | `ip/poiram_ramp.spice` | NMOS V-to-I with 105 kOhm rppd degeneration, 4:1 PMOS mirror of unit devices, cascode, steering pair, C0 of eight 1 pF MIM units, PMOS varactor on an rppd divider tap, reset switch with a charge dummy; drawn by `layout/poiram_ramp.py` |
 | `poiram_opamp` | `ip/poiram_opamp.spice` | two-stage Miller op-amp, NMOS input pair of 144 um² a device |
 | `poiram_servo` | `ip/poiram_servo.spice` | the op-amp, C1 of 1.5 pF, C2 of 0.5 pF, bottom-plate sampling switches, transfer switches that open after the bottom plate returns to VRT, integrator reset switches |
-| `poiram_preamp` | `ip/poiram_preamp.spice` | PMOS-input preamplifier with its wells on AVDD, a current limiter in each branch, drain cascodes, and diode plus cross-coupled NMOS loads |
-| `poiram_latch` | `ip/poiram_latch.spice` | PMOS-input StrongARM latch and a NOR SR latch |
-| `poiram_ls_up` | `ip/poiram_ls_up.spice` | cross-coupled hv level shifter, DVDD to AVDD, both polarities |
-| `poiram_ls_down` | `ip/poiram_ls_down.spice` | hv inverter on DVDD |
+| `poiram_preamp` | `ip/poiram_preamp.spice` | PMOS-input preamplifier with its wells on AVDD on 13 units of a 1 uA reference, a current limiter in each branch, drain cascodes, and diode plus cross-coupled NMOS loads; every ratio a count of one unit device |
+| `poiram_latch` | `ip/poiram_latch.spice` | PMOS-input StrongARM latch that evaluates while `clk_b` is low, and a NOR SR latch |
+| `poiram_ls_clk` | `ip/poiram_ls_clk.spice` | the latch's clock shifter beside it: the `poiram_ls_up` circuit with only the output that the latch uses |
+| `poiram_ls_up` | `ip/poiram_ls_up.spice` | cross-coupled hv level shifter, DVDD to AVDD, both polarities, its input inverter on `dvdd` and `dvss` |
+| `poiram_ls_down` | `ip/poiram_ls_down.spice` | hv inverter on `dvdd` and `dvss`, its NMOS body on the substrate (`avss`) |
 | `poiram_bias` | `ip/poiram_bias.spice` | constant-gm bias with an rppd resistor, a start-up branch and the cascode bias |
 | `poiram_top` | `ip/poiram_top.spice` | instantiates the blocks above; the control logic sits beside it |
 | `poiram_ctrl` | `rtl/poiram_ctrl.sv` | frame counter, phases, reset synchroniser, comparator synchroniser, code capture and `valid` |

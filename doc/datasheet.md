@@ -19,7 +19,8 @@ The analog blocks use sg13_hv MOS on AVDD, and the conversion control runs on DV
  avdd ─[V-to-I]─[4:1 mirror]─[cascode]─[steering]                               │                   2-FF sync, code, valid
            ▲                                                                    │                         │
            └────────────────────────────────────────────────────────────────────┘                         │
- clk, control bits (DVDD) ──[poiram_ls_up x8]── latch clock, rst, src_en, trk, samp, sbot, xfer, srst ◄──┘
+ clk (DVDD) ──[poiram_ls_clk, beside the latch]── latch clock                                             │
+ control bits (DVDD) ──[poiram_ls_up x7]── rst, src_en, trk, samp, sbot, xfer, srst ◄─────────────────────┘
  poiram_bias: constant-gm bias for the op-amp, the preamplifier and the ramp cascode
 ```
 

@@ -17,3 +17,15 @@ The 40-sample sigma of 3.59 mV left 10% to the limit, while the standard error o
 | 1.60 V | 40 | 3.10 mV | -6.24 to 5.65 mV |
 
 The first 40 of the 200 samples are the CI set, which lies at the high end of the spread. Sigma stands near 3.1 mV at both ends of the span, so the preamplifier was not resized, and the 0.3 LSB hold-coupling bars keep the pair's gate area where it is.
+
+## Today's comparator
+
+The preamplifier now runs 12.8 uA, with its limiters and loads drawn as counts of one unit device, and the latch is smaller (see the note "Comparator power"). The bench now holds `vhold` on five MIM units and carries the converter's wire loads. The same runs, tt, schematic:
+
+| held input | samples | offset sigma | range | run |
+|---|---|---|---|---|
+| 0.30 V | 40 (CI) | 2.39 mV | -4.66 to 4.54 mV | `signoff sim signoff/poiram.toml comp_offset --corner tt --samples 40` |
+| 0.30 V | 200 | 2.96 mV | -9.17 to 6.88 mV | `make comp-offset-200 JOBS=3` |
+| 1.60 V | 40 | 2.24 mV | -4.78 to 4.72 mV | `make comp-offset-200 JOBS=3` |
+
+This time the CI's 40 samples lie at the low end of the spread, and the 200-sample sigma is 0.6 mV higher. Both are under the row `comparator_offset_margin` (3.6 mV), which holds the CI's figure 10% under the specification's 4 mV. The 200-sample run took 58 CPU minutes for both parts on 3 cores.

@@ -30,7 +30,7 @@ The bench of the sample-and-hold, ramp and comparator alone took about 12 CPU mi
 
 ## Over the span and the corners
 
-The converter benches judge the change at 0.55 V at every corner and at 1.60 V at tt only, and it grows with the input level. A whole-converter conversion near the top of the span costs about 11 CPU minutes, so the bench `hold_coupling` was written for the sweep. It holds the input on the real sample-and-hold, clocks the real comparator chain at 100 MHz, and brings the ramp node quickly to 0.3 V below the held level before it runs at one LSB a period through 1 kOhm into 8.7 pF. The coupling builds up only over the last part of the ramp, because the pair's branch currents sit at their limits until then. At tt it gave 0.218 LSB at 1.60 V and 0.174 LSB at 0.55 V, against 0.22 and 0.17 LSB from the whole converter, and a 0.6 V approach changed the 1.60 V figure by under 0.001 LSB. One run takes about 35 CPU seconds.
+The converter benches judge the change at 0.55 V at every corner and at 1.60 V at tt only, and it grows with the input level. A whole-converter conversion near the top of the span costs about 11 CPU minutes, so the bench `hold_coupling` was written for the sweep. It holds the input on the real sample-and-hold, clocks the real comparator chain at 100 MHz, and brings the ramp node quickly to 0.3 V below the held level before it runs at one LSB a period through 1 kOhm into 8.7 pF. The coupling builds up only over the last part of the ramp, because the pair's branch currents sit at their limits until then. At tt it gave 0.218 LSB at 1.60 V and 0.174 LSB at 0.55 V, against 0.22 and 0.17 LSB from the whole converter, and a 0.6 V approach changed the 1.60 V figure by under 0.001 LSB. One run took about 35 CPU seconds on the 4 pF C_H and the first comparator, and takes about 52 CPU seconds on five MIM units and today's comparator.
 
 The sweep (`signoff sim signoff/poiram.toml hold_coupling --corner tt,slow,fast --at level=...`, schematic, 4 pF C_H) gave:
 
@@ -46,3 +46,7 @@ The sweep (`signoff sim signoff/poiram.toml hold_coupling --corner tt,slow,fast 
 | 1.75 V | 0.221 | 0.158 | 0.316 |
 
 The change rises steadily with the input and is worst at the top of the span at fast, where it passed 0.3 LSB from about 1.4 V up. C_H is now five 1 pF units. With 5 pF the same bench gave 0.177, 0.127 and 0.254 LSB at 1.75 V at tt, slow and fast. A scratch run of the sample-and-hold alone at slow showed a full-span step settling with a time constant of about 18 ns with 6 pF, so tracking from R0 to R50 is not at risk. The row `hold_coupling_top` judges the bench at 1.75 V at every corner.
+
+## On today's comparator
+
+The preamplifier now runs 12.8 uA from 13 reference units, and each branch limiter holds its branch near 9.9 uA, so the held-side device keeps about 3 uA while the ramp is below the held voltage (see the note "Comparator power"). The bench now holds `vhold` on five 1 pF MIM units as in `poiram_sh`, and clocks the latch from `poiram_ls_clk`. `signoff sim signoff/poiram.toml hold_coupling --corner tt,slow,fast` (schematic) gave 0.168, 0.121 and 0.239 LSB at 1.75 V, against 0.177, 0.127 and 0.253 LSB on the first comparator. `convert` gave 0.094 and 0.200 LSB at 0.55 V at slow and fast, and `convert_full` 0.166 LSB at 1.60 V at tt (extracted ramp core).

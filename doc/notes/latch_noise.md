@@ -4,7 +4,7 @@ The `noise` bench used to estimate the input-referred noise from the ramp source
 
 ## Method
 
-A `poiram_latch` is biased in evaluation with its clock held at `latch_evaluate`, a single `.param` that is `{vdd}` for today's latch, which evaluates while `clk` is high. A latch that evaluates while its clock is low needs only that parameter set to 0. Both inputs sit at the preamplifier's output level from the same run. The pair's drains (`xlat.da` and `xlat.db`) are held by voltage sources at the middle of their integration, and two current-controlled sources in series give the difference of their currents. `.noise` of that difference, with the latch's positive input as the input source, gives the latch's input-referred density.
+A `poiram_latch` is biased in evaluation with its clock held at `latch_evaluate`, a single `.param`. It is 0, because the latch evaluates while its `clk_b` from `poiram_ls_clk` is low. The first latch, which evaluated while its `clk` was high, had it at `{vdd}`. Both inputs sit at the preamplifier's output level from the same run. The pair's drains (`xlat.da` and `xlat.db`) are held by voltage sources at the middle of their integration, and two current-controlled sources in series give the difference of their currents. `.noise` of that difference, with the latch's positive input as the input source, gives the latch's input-referred density.
 
 A second copy of the latch, clocked from reset into evaluation through 200 Ohm with a 150 ps edge, sets the integration window. It runs from the clock's mid-level until `xa` leaves ground by 0.1 V, at which point the drains drive current through XM3 and XM4 into the cross-coupled stage. The drain level at that moment, halved, is the hold level for the noise run. The inputs of this copy are fed through 50 kOhm, about the preamplifier's output resistance.
 
@@ -12,14 +12,24 @@ The latch's variance is the input density weighted by sinc²(πfT) and integrate
 
 ## Results
 
-From `signoff sim signoff/poiram.toml noise --corner tt,slow,fast`, no mismatch samples, extracted ramp core and the schematics of the other blocks:
+From `signoff sim signoff/poiram.toml noise --corner tt,slow,fast`, no mismatch samples, extracted ramp core and the schematics of the other blocks. The first table is the first latch (4 um by 0.5 um pair, clocked through its own inverter), the second the latch of today (1.2 um by 1.25 um pair, clocked from `poiram_ls_clk`) with the preamplifier on 12.8 uA.
 
-| corner | window | drain level at regeneration | preamplifier gain | `latch_uv` | `input_uv` before | `input_uv` now |
+First latch:
+
+| corner | window | drain level at regeneration | preamplifier gain | `latch_uv` | `input_uv` without the latch | `input_uv` |
 |---|---|---|---|---|---|---|
 | tt | 270 ps | 1.83 V | 7.08 | 75.4 uV | 205.8 uV | 219.2 uV |
 | slow | 369 ps | 1.77 V | 7.11 | 59.4 uV | 183.4 uV | 192.7 uV |
 | fast | 229 ps | 1.87 V | 7.39 | 82.7 uV | 222.6 uV | 237.5 uV |
 
-At tt the latch's density is about 12 nV/√Hz white with its flicker corner near 3 MHz. Its noise at the latch input is 534 uV rms, and the flicker part makes up 7 to 10% of its variance at the three corners. The row `input_noise_margin` holds `input_uv` to the specification's stretch figure of 300 uV at every corner. The bench takes about 9 CPU seconds a corner, against about 4 before.
+Latch of today:
 
-The `model` bench runs the same deck but still takes the comparator's noise from the preamplifier alone. The latch part was measured on today's latch and must be rerun on a new one. If its internal nodes `da`, `db` and `xa` are renamed, the deck must follow.
+| corner | window | drain level at regeneration | preamplifier gain | `preamp_uv` | `latch_uv` | `input_uv` |
+|---|---|---|---|---|---|---|
+| tt | 449 ps | 1.80 V | 7.43 | 123.0 uV | 143.8 uV | 248.2 uV |
+| slow | 584 ps | 1.75 V | 7.54 | 108.7 uV | 115.3 uV | 213.5 uV |
+| fast | 385 ps | 1.83 V | 7.70 | 128.8 uV | 157.4 uV | 270.3 uV |
+
+Referred to the latch's own input (`latch_uv` times the gain), the noise over the window is 1.07 mV rms at tt against 0.53 mV for the first latch, although the window is 1.7 times longer, so the smaller pair's noise density is several times higher and the latch's share roughly doubled. The row `input_noise_margin` holds `input_uv` to the specification's stretch figure of 300 uV at every corner, and the least margin is 30 uV at fast. The bench takes about 9 CPU seconds a corner, against about 4 without the latch.
+
+The `model` bench runs the same deck and adds the latch's part to the comparator's noise with the same function, so its `comparator_noise_uv` (189.2 uV at tt) is the preamplifier's and the latch's parts together. If the latch's internal nodes `da`, `db` and `xa` are renamed, the deck must follow.

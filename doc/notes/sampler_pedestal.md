@@ -86,16 +86,16 @@ A full-span step at the start of tracking leaves `vhold` within 0.005 LSB of its
 
 ## Hold coupling and noise
 
-These runs are on the comparator of this revision (schematic). Its preamplifier and latch are being redesigned, so the figures must be taken again with the new comparator.
+The first runs below are on the first release's comparator (schematic), the last column on today's comparator, whose preamplifier runs on 12.8 uA (see the note "Comparator power").
 
-| run | plain gate | with dummies |
-|---|---|---|
-| `hold_coupling` at 1.75 V, tt, slow, fast (`hold_coupling_top`, 0.3 LSB) | 0.1773, 0.1269, 0.2537 LSB | 0.1766, 0.1262, 0.2530 LSB |
-| `noise` at tt, C_H read by the deck | 5.0158 pF | 5.0206 pF |
-| `noise` at tt, input-referred estimate | 205.8 uV rms | 205.8 uV rms |
+| run | plain gate | with dummies | with dummies, today's comparator |
+|---|---|---|---|
+| `hold_coupling` at 1.75 V, tt, slow, fast (`hold_coupling_top`, 0.3 LSB) | 0.1773, 0.1269, 0.2537 LSB | 0.1766, 0.1262, 0.2530 LSB | 0.1685, 0.1207, 0.2394 LSB |
+| `noise` at tt, C_H read by the deck | 5.0158 pF | 5.0206 pF | 5.0206 pF |
+| `noise` at tt, input-referred estimate | 205.8 uV rms | 205.8 uV rms | 248.2 uV rms, with the latch's part |
 
-The dummies add about 5 fF to `vhold`, so the preamplifier's coupling falls by under 0.001 LSB and the kT/C of C_H does not move. A `hold_coupling` run takes about 84 CPU seconds.
+The dummies add about 5 fF to `vhold`, so the preamplifier's coupling falls by under 0.001 LSB and the kT/C of C_H does not move. A `hold_coupling` run took about 84 CPU seconds on the first comparator and 52 CPU seconds on today's. `sh_pedestal` on today's comparator, whose preamplifier is the bench's load, gave the same pedestals to within 0.001 LSB at all three corners.
 
 ## Not covered
 
-The sampler has no layout yet, so every figure is from its schematic, and the match between a dummy and its switch finger is not checked on extracted parasitics. No mismatch run of the pedestal was made. The corner crossings and the whole-converter benches (`convert`, `convert_full`) were not rerun with the dummies.
+The sampler has no layout yet, so every figure is from its schematic, and the match between a dummy and its switch finger is not checked on extracted parasitics. No mismatch run of the pedestal was made. The corner crossings were not rerun with the dummies. The whole-converter benches were rerun with the dummies and today's comparator together (`convert` at slow and fast, `convert_full` at tt; the figures are in the note "Comparator power"), so the dummies' own share of those figures is not separated.
