@@ -13,7 +13,7 @@ Cwire_vcas vcas 0 20f
 
 * preamplifier input diode
 Vsense_pre avdd pre_src 0
-XMPRE ibias_pre ibias_pre pre_src pre_src sg13_hv_pmos w=4u l=2u ng=1
+XMPRE ibias_pre ibias_pre pre_src pre_src sg13_hv_pmos w=8u l=2u ng=2
 
 * op-amp input diode
 Vsense_op op_src 0 0

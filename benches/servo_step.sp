@@ -8,7 +8,7 @@ Cvrt vrt 0 2p
 
 * bias with its other loads
 Xbias ibias ibias_pre vcas avdd 0 poiram_bias
-XMPRE ibias_pre ibias_pre avdd avdd sg13_hv_pmos w=4u l=2u
+XMPRE ibias_pre ibias_pre avdd avdd sg13_hv_pmos w=8u l=2u ng=2
 Cvcas vcas 0 60f
 
 * ramp clipped 0.5 V high for two frames, then held at VRT+20 mV, VRT-20 mV and VRT

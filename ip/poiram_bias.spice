@@ -25,9 +25,8 @@ XMS2 pull avss avdd avdd sg13_hv_pmos w=0.5u l=100u    ; second half of the weak
 XMS3 sense nbias avss avss sg13_hv_nmos w=2u l=4u      ; can sink about nine times the pull-up once the core runs
 XMS4 pbias sense nbias avss sg13_hv_nmos w=0.5u l=2u   ; injects current from pbias into nbias while sense is high
 
-* preamplifier sink, 1 uA
-XMO1 ibias_preamp nbias o1 avss sg13_hv_nmos w=2u l=4u     ; two XMN1 units in series sink half its current
-XMO1B o1 nbias avss avss sg13_hv_nmos w=2u l=4u            ; lower unit of the pair
+* preamplifier sink, 2 uA
+XMO1 ibias_preamp nbias avss avss sg13_hv_nmos w=2u l=4u   ; same unit as XMN1, drain near 2.3 V
 
 * op-amp source, 1 uA
 XMO2 ibias_opamp pbias avdd avdd sg13_hv_pmos w=2u l=4u   ; half of XMP1

@@ -2,7 +2,7 @@
 .subckt poiram_preamp inp inn outp outn ibias avdd avss
 
 * tail mirror, 4 um by 2 um units
-XMB ibias ibias avdd avdd sg13_hv_pmos w=4u l=2u ng=1    ; one unit, 1 uA from poiram_bias
+XMB ibias ibias avdd avdd sg13_hv_pmos w=8u l=2u ng=2    ; two units, 2 uA from poiram_bias, 1 uA a unit
 XMT tail ibias avdd avdd sg13_hv_pmos w=52u l=2u ng=13   ; 13 units, 12 uA to the pair and 1 uA to XML0, low Vdsat for 1.75 V inputs
 XMR nref ibias avdd avdd sg13_hv_pmos w=4u l=2u ng=1     ; one unit, 1 uA for the limiter bias
 

@@ -76,7 +76,8 @@ The ramp core is 109 um by 116 um. C0 fills the lower half, the reset row and th
 
 | run | command | result | source |
 |---|---|---|---|
-| comparator offset, 200 samples at 0.30 V and 40 at 1.60 V | `make comp-offset-200` | 3.13 mV and 3.10 mV sigma | schematic |
+| comparator offset, 200 samples at 0.30 V and 40 at 1.60 V | `make comp-offset-200` | 2.96 mV and 2.24 mV sigma | schematic |
+| ten conversions over the span at tt, slow and fast, beside the model | `make transfer` | TRANSFER_RESULT | extracted core and model |
 | 1.80 V conversion | `make out-of-span` | code 1023 with its strobe | extracted core |
 | 1 us clock stop at count 500, then `servo_init` | `make clock-gap` | back within 4 mV at the 6th conversion | schematic |
 | each block's shortest bench at four crossings of the ranges | `make crossings` | every row met | extracted core and schematics |
@@ -142,9 +143,10 @@ The project needs ngspice 45 with XSPICE and `d_cosim` for Icarus, Icarus Verilo
 | `make crossings` | runs each block's shortest bench at the crossings of the supply, temperature and process ranges |
 | `make comp-offset-200` | runs the comparator offset with 200 samples, then with the held input at 1.60 V |
 | `make out-of-span` | converts 1.80 V from transistors at tt |
+| `make transfer` | converts ten inputs over the span from transistors at tt, slow and fast, and sets each code's error and endpoint INL beside the model's |
 | `make clock-gap` | stops the clock for 1 us with the servo locked and counts the frames to relock |
 
-The last four run `signoff sim` on `signoff/long/poiram_long.toml` or `signoff/poiram.toml` outside CI. Set `JOBS` for the cores they may use.
+The last five run `signoff sim` on `signoff/long/poiram_long.toml` or `signoff/poiram.toml` outside CI. Set `JOBS` for the cores they may use, and for `make transfer` also `TRANSFER_JOBS`, the conversions that each corner runs at once.
 
 `.ci/run` installs what the tests use and calls `make test`.
 
