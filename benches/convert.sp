@@ -38,7 +38,9 @@ Cw_vin vin 0 20f
 
 * Loosen the tolerance and integrate by the trapezoidal rule, which took 28% fewer
 * time points than gear here with the same code, held-voltage change and power.
-.option reltol=1e-3 method=trap
+* A 1 TOhm shunt on every node lets the operating point converge at slow with
+* inputs from 0.73 V up, where it failed without; it leaks about 2 pA.
+.option reltol=1e-3 method=trap rshunt=1e12
 
 * servo preset near lock
 .ic v(xtop.vctrl)=@VLOCK@ v(xtop.xservo.sum)=@VRT@

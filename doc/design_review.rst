@@ -115,8 +115,8 @@ The plan was reviewed before design by working concrete cases through it, and wa
    * - R21
      - The first release drew 284 uW from AVDD over a frame at tt against the plan's 200 uW: the preamplifier 84 uW, the latch 61 uW and its clock shifter 63 uW. With the clock stopped the latch and the shifter draw under 1 nA, so their share is charge per clock edge.
      - high
-     - The latch evaluates while its clock is low and takes it from a new cell, ``poiram_ls_clk``: the ``poiram_ls_up`` circuit with only the output inverter that the latch uses, placed beside the latch (5 fF of clock wire). The latch has lost its own clock inverter, so its port is ``clk_b`` where the plan's Blocks table has ``clk``. The latch's devices are narrowed, and the preamplifier runs 13 units of a 1 uA reference. The bias replica and the gated latch clock were not needed.
-     - ``convert_full`` at tt with the rows ``power_budget`` (173.6 uW, 200 uW), ``preamp_power`` (53.0 uW, 60 uW), ``latch_clock_power`` (44.7 uW, 50 uW) and ``bias_power`` (25.0 uW, 30 uW). ``comp_polarity`` with ``latch_delay`` (at most 4.5 ns: 1.58, 2.04 and 1.55 ns at tt, slow and fast), ``ls_up_crossing`` with ``clock_shifter_delay`` and ``clock_shifter_duty`` (1.16 ns and 54.5% at slow with AVDD 3.6 V). Recorded in ``doc/notes/comparator_power.md``.
+     - The latch evaluates while its clock is low and takes it from a new cell, ``poiram_ls_clk``: the ``poiram_ls_up`` circuit with only the output inverter that the latch uses, placed beside the latch (5 fF of clock wire). The latch has lost its own clock inverter, so its port is ``clk_b`` where the plan's Blocks table has ``clk``. The latch's devices are narrowed, and the preamplifier's tail is 13 units of a reference of two units, fed 2 uA by the bias. The bias replica and the gated latch clock were not needed.
+     - ``convert_full`` at tt with the rows ``power_budget`` (176.9 uW, 200 uW), ``preamp_power`` (56.4 uW, 60 uW), ``latch_clock_power`` (44.7 uW, 50 uW) and ``bias_power`` (25.0 uW, 30 uW). ``comp_polarity`` with ``latch_delay`` (at most 4.5 ns: 1.58, 2.04 and 1.55 ns at tt, slow and fast), ``ls_up_crossing`` with ``clock_shifter_delay`` and ``clock_shifter_duty`` (1.16 ns and 54.5% at slow with AVDD 3.6 V). Recorded in ``doc/notes/comparator_power.md``.
    * - R22
      - The preamplifier's ratios could not be drawn as matched units: the branch limiters (50 fingers of 8 um) copied XML0 (6 fingers of 10 um), and the cross-coupled loads (2.67 um) were two thirds of the diode loads (4 um). The limiters' current sets both the offset and the hold coupling, and the load ratio sets the gain.
      - medium

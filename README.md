@@ -92,7 +92,7 @@ Each is recorded in `doc/notes/` with the command and its figures.
 | `poiram_ramp` | `ip/poiram_ramp.spice` | NMOS V-to-I with 105 kOhm rppd degeneration, 4:1 PMOS mirror of unit devices, cascode, steering pair, C0 of eight 1 pF MIM units, PMOS varactor on an rppd divider tap, reset switch with a charge dummy; drawn by `layout/poiram_ramp.py` |
 | `poiram_opamp` | `ip/poiram_opamp.spice` | two-stage Miller op-amp, NMOS input pair of 144 um² a device |
 | `poiram_servo` | `ip/poiram_servo.spice` | the op-amp, C1 of 1.5 pF, C2 of 0.5 pF, bottom-plate sampling switches, transfer switches that open after the bottom plate returns to VRT, integrator reset switches |
-| `poiram_preamp` | `ip/poiram_preamp.spice` | PMOS-input preamplifier with its wells on AVDD on 13 units of a 1 uA reference, a current limiter in each branch, drain cascodes, and diode plus cross-coupled NMOS loads; every ratio a count of one unit device |
+| `poiram_preamp` | `ip/poiram_preamp.spice` | PMOS-input preamplifier with its wells on AVDD, its tail 13 units of a two-unit reference fed 2 uA, a current limiter in each branch, drain cascodes, and diode plus cross-coupled NMOS loads; every ratio a count of one unit device |
 | `poiram_latch` | `ip/poiram_latch.spice` | PMOS-input StrongARM latch that evaluates while `clk_b` is low, and a NOR SR latch |
 | `poiram_ls_clk` | `ip/poiram_ls_clk.spice` | the latch's clock shifter beside it: the `poiram_ls_up` circuit with only the output that the latch uses |
 | `poiram_ls_up` | `ip/poiram_ls_up.spice` | cross-coupled hv level shifter, DVDD to AVDD, both polarities, its input inverter on `dvdd` and `dvss` |

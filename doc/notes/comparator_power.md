@@ -14,7 +14,7 @@ The first release drew 284.0 uW from AVDD over a frame at tt (`convert_full`, ex
 
 - The latch evaluates while its clock is low and takes it straight from a new cell, `poiram_ls_clk`: the `poiram_ls_up` circuit with only the output inverter that the latch uses. Its pull-down pair is 2 um wide and its cross-coupled PMOS 0.3 um by 0.9 um. The latch has lost its clock inverter, and its port is now `clk_b`. `poiram_ls_clk` sits beside the latch in `poiram_top`, so the clock wire is 5 fF instead of 20 fF.
 - The latch's devices were narrowed, and it still decides within the timing budget at slow (below): 0.45 um tail, 1.2 um by 1.25 um pair (1.5 um², 3.7 mV sigma a device, so under 1 mV at the comparator input after the preamplifier's gain of about 7), 0.6 um and 0.3 um regenerative devices and SR latch devices, 0.3 um reset switches.
-- The preamplifier's reference is 1 uA from two of the bias's 2 uA units in series, its tail 13 units of the reference device (12.8 uA), and its limiter bias branch 1 uA.
+- The preamplifier's reference is two units of 4 um by 2 um, fed 2 uA by the bias, so each unit carries 1 uA. Its tail is 13 of the same units (12.8 uA at tt), and its limiter bias branch one unit (1 uA). A first version fed a one-unit reference from two bias sink units in series, which halved the bias current and took the bias current after start-up to 0.81 uA at slow, under the specification's 1 uA (`bias_startup`); the two-unit reference keeps the same tail on the bias's own 2 uA.
 
 The plan's further estimates, the bias's cascode replica halved (-3 uW) and the latch clock gated off in R0 to R49 (-4 uW), were not taken, since the total is under the budget without them.
 
@@ -24,15 +24,15 @@ The plan's further estimates, the bias's cascode replica halved (-3 uW) and the 
 
 | figure | before | after | line |
 |---|---|---|---|
-| `preamp_uw` | 84.44 uW | 53.04 uW | 60 uW |
+| `preamp_uw` | 84.44 uW | 56.39 uW | 60 uW |
 | `latch_clock_uw` | 123.77 uW | 44.73 uW | 50 uW |
 | `bias_uw` | 24.98 uW | 24.98 uW | 30 uW |
 | `ramp_uw` | 20.89 uW | 20.89 uW | 21 uW |
 | `servo_uw` | 29.63 uW | 29.63 uW | 30 uW |
 | `control_shifters_uw` | 0.28 uW | 0.29 uW | 5 uW |
-| `avdd_uw` | 284.00 uW | 173.56 uW | 200 uW |
+| `avdd_uw` | 284.00 uW | 176.92 uW | 200 uW |
 
-In `comp_polarity` at tt, with its own loads, the latch draws 18.4 uW and the clock shifter 28.4 uW.
+In `comp_polarity` at tt, with its own loads, the latch draws 18.4 uW, the clock shifter 28.4 uW and the preamplifier 56.5 uW.
 
 The margins of the project's own, each on the schematic comparator:
 
