@@ -133,10 +133,10 @@ The plan was reviewed before design by working concrete cases through it, and wa
      - A charge dummy of one switch finger on each side of the gate, on the opposite phase. The model adds the measured pedestal to the held input.
      - ``sh_pedestal`` with the rows ``pedestal_bow`` (0.25 LSB: 0.023, 0.020 and 0.044 LSB at tt, slow and fast), ``pedestal_peak`` (1 LSB: 0.213, 0.147 and 0.260 LSB) and ``track_settling`` (0.1 LSB). ``model`` prints ``pedestal_bow_lsb``. Recorded in ``doc/notes/sampler_pedestal.md``.
    * - R25
-     - TRANSFER_FAILING
+     - The converter's transfer was judged on transistors at three inputs only (0.30, 0.55 and 1.60 V), so no run showed the transfer's shape over the span, and the model's code-density INL had nothing on transistors to stand beside.
      - medium
-     - TRANSFER_FIX
-     - TRANSFER_RUN
+     - A ``transfer`` bench converts ten inputs off a regular grid, from 0.27 V to 1.71 V, in the whole converter at tt, slow and fast, and ``make transfer`` runs it outside CI with the model's codes for the same inputs beside it.
+     - ``make transfer``: every code within 2.76 LSB of ideal, endpoint INL peak -0.69, -0.47 and +0.74 LSB at tt, slow and fast. At tt the codes are the model's plus one. At slow and fast 9 of 20 levels lie 0.55 to 0.94 LSB from the model's INL, a whole code of quantization of a comparator delay and a hold coupling that the model lacks; they stay listed in ``signoff/pending``. Recorded in ``doc/notes/transfer.md``.
    * - R26
      - The comparator benches held the ramp's other input on an ideal 4 pF capacitor while C_H is five 1 pF MIM units, loaded the comparator with wires other than the converter's, and the co-simulated logic drove the level shifters from ideal sources.
      - low

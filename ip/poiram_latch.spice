@@ -11,7 +11,7 @@ XM2 db inn tail avdd sg13_hv_pmos w=1.2u l=1.25u         ; matches XM1
 * regenerative pairs
 XM3 xa xb da avdd sg13_hv_pmos w=0.6u l=0.45u            ; narrow, their drains charge every cycle
 XM4 xb xa db avdd sg13_hv_pmos w=0.6u l=0.45u            ; matches XM3
-XM5 xa xb avss avss sg13_hv_nmos w=0.3u l=0.45u          ; narrowest device, regenerates within 1 ns at slow
+XM5 xa xb avss avss sg13_hv_nmos w=0.3u l=0.45u          ; narrowest device, comp still follows the clock within 2.2 ns at slow
 XM6 xb xa avss avss sg13_hv_nmos w=0.3u l=0.45u          ; matches XM5
 
 * reset switches

@@ -77,7 +77,7 @@ The ramp core is 109 um by 116 um. C0 fills the lower half, the reset row and th
 | run | command | result | source |
 |---|---|---|---|
 | comparator offset, 200 samples at 0.30 V and 40 at 1.60 V | `make comp-offset-200` | 2.96 mV and 2.24 mV sigma | schematic |
-| ten conversions over the span at tt, slow and fast, beside the model | `make transfer` | TRANSFER_RESULT | extracted core and model |
+| ten conversions over the span at tt, slow and fast, beside the model | `make transfer` | every code within 2.76 LSB of ideal; endpoint INL peak -0.69, -0.47 and +0.74 LSB at tt, slow and fast, the model's -0.69 LSB; 9 of the 30 levels more than 0.5 LSB from the model's INL, listed with their cause in `signoff/pending` | extracted core and model |
 | 1.80 V conversion | `make out-of-span` | code 1023 with its strobe | extracted core |
 | 1 us clock stop at count 500, then `servo_init` | `make clock-gap` | back within 4 mV at the 6th conversion | schematic |
 | each block's shortest bench at four crossings of the ranges | `make crossings` | every row met | extracted core and schematics |

@@ -29,6 +29,26 @@ The locked corners pair slow transistors with a low, cold supply and fast transi
 
 The op-amp and servo rows come from a rerun of those two benches after the servo's switches were changed (design review R17). No block stopped working or missed a row at a crossing, so no crossing became a row of its own. The lock point of vctrl, found by the trim in `ramp_inl`, moved from 1.19 V at `hot_low` to 1.62 V at `cold_high`, inside the servo's range.
 
+## Rerun on today's comparator
+
+After the comparator's power was brought down (see the note "Comparator power") and the preamplifier's reference became two units fed 2 uA, `make crossings JOBS=2` was run again on the same four crossings (extracted ramp core, schematics of the other blocks). `ls_up_crossing` now times the clock shifter `poiram_ls_clk` and, beside it, a control shifter `poiram_ls_up` with 20 fF on each output.
+
+| block | bench | figure | limit | hot_low | cold_high | ss_bcs | ff_wcs | met |
+|---|---|---|---|---|---|---|---|---|
+| `poiram_bias` | `bias_startup` | start-up time | 20 us | 2.04 us | 1.61 us | 1.83 us | 1.85 us | yes |
+| `poiram_bias` | `bias_startup` | bias current | at least 1 uA | 2.80 uA | 1.66 uA | 2.22 uA | 2.08 uA | yes |
+| `poiram_preamp` | `preamp_headroom` | least margin | at least 0 mV | 103.8 mV | 144.1 mV | 134.0 mV | 115.4 mV | yes |
+| `poiram_latch`, `poiram_ls_clk`, `poiram_ls_down` | `comp_polarity` | wrong decisions | 0 | 0 | 0 | 0 | 0 | yes |
+| same | `comp_polarity` | latch clock edge to `comp` | 4.5 ns | 1.81 ns | 1.71 ns | 2.06 ns | 1.40 ns | yes |
+| comparator chain | `comp_offset` | offset, nominal devices | none | -0.56 mV | -0.38 mV | +0.15 mV | -0.91 mV | |
+| `poiram_ls_clk` | `ls_up_crossing` | delay at 100 MHz | 2.5 ns | 0.72 ns | 1.16 ns | 1.04 ns | 0.57 ns | yes |
+| `poiram_ls_clk` | `ls_up_crossing` | duty cycle | 40 to 60% | 49.1% | 54.5% | 53.3% | 48.5% | yes |
+| `poiram_ls_up` | `ls_up_crossing` | control shifter delay | 2.5 ns | 0.96 ns | 1.44 ns | 1.41 ns | 0.70 ns | yes |
+| `poiram_sh` with the comparator | `hold_coupling` | `vhold` change at 1.75 V | 0.3 LSB | 0.229 LSB | 0.125 LSB | 0.171 LSB | 0.168 LSB | yes |
+| `poiram_ramp` | `ramp_inl` | INL, endpoint fit, extracted | 2.5 mV | 0.054 mV | 0.191 mV | 0.195 mV | 0.089 mV | yes |
+
+`opamp_loop` and `servo_step` ran again in the same command, and their figures are within 0.1 deg and 0.001 of the table above. The whole command took about 8 CPU minutes on a machine running seven other simulations.
+
 ## Failure met
 
 The first run of `hold_coupling` at `hot_low` stopped with "Timestep too small" on the bias's internal node at 2.53 us, near the crossing, with the bench's tolerance at `reltol=1e-3`. With `reltol=1e-4` it ran through and gave the figure above, and the fast corner moved by under 0.001 LSB. The bench now uses `reltol=1e-4`, at about 70 CPU seconds a run.
