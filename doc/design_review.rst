@@ -121,7 +121,7 @@ The plan was reviewed before design by working concrete cases through it, and wa
      - The preamplifier's ratios could not be drawn as matched units: the branch limiters (50 fingers of 8 um) copied XML0 (6 fingers of 10 um), and the cross-coupled loads (2.67 um) were two thirds of the diode loads (4 um). The limiters' current sets both the offset and the hold coupling, and the load ratio sets the gain.
      - medium
      - Every ratio in the comparator and the sampler that matters is a count of one unit device: the tail 13 units of the 4 um by 2 um reference device, the limiters 37 units of XML0's 10 um by 1 um finger against its 4, the loads 3 and 2 units of 1.33 um by 7.5 um, C_H five 1 pF MIM units, and each sampler dummy one finger of its switch.
-     - ``comp_offset`` at tt, 40 samples: 2.39 mV sigma, held by the row ``comparator_offset_margin`` (3.6 mV). ``make comp-offset-200``: 2.96 mV over 200 samples at 0.30 V and 2.24 mV over 40 at 1.60 V. ``preamp_headroom`` 110 mV least margin, at fast. ``hold_coupling`` below R16's bar (R26).
+     - ``comp_offset`` at tt, 40 samples: 2.97 mV sigma, held by the row ``comparator_offset_margin`` (3.6 mV). ``make comp-offset-200``: 2.80 mV over 200 samples at 0.30 V and 2.69 mV over 40 at 1.60 V. ``preamp_headroom`` 110 mV least margin, at fast. ``hold_coupling`` below R16's bar (R26).
    * - R23
      - ``poiram_ls_up`` returned its DVDD input inverter to ``avss`` and ``poiram_ls_down`` its NMOS, while the macro has a ``dvss`` port, so a logic ground bounce would reach the shifters' input threshold without a path of its own.
      - medium
@@ -141,9 +141,9 @@ The plan was reviewed before design by working concrete cases through it, and wa
      - The comparator benches held the ramp's other input on an ideal 4 pF capacitor while C_H is five 1 pF MIM units, loaded the comparator with wires other than the converter's, and the co-simulated logic drove the level shifters from ideal sources.
      - low
      - ``comp_offset``, ``comp_polarity``, ``preamp_headroom`` and ``hold_coupling`` hold ``vhold`` on five MIM units and carry the converter bench's wire loads. The control bits reach the shifters through the kit's ``sg13g2_buf_1``. Each block's power comes from ``convert_full`` itself, through a measurement copy of the top.
-     - ``hold_coupling`` at 1.75 V: 0.168, 0.121 and 0.239 LSB at tt, slow and fast (0.3 LSB). ``ctrl_cosim``, ``servo_settle``, ``convert`` and ``convert_full`` with the drivers, in ``doc/notes/control_drivers.md``; the power split in ``doc/notes/block_power.md``.
+     - ``hold_coupling`` at 1.75 V: 0.168, 0.120 and 0.239 LSB at tt, slow and fast (0.3 LSB). ``ctrl_cosim``, ``servo_settle``, ``convert`` and ``convert_full`` with the drivers, in ``doc/notes/control_drivers.md``; the power split in ``doc/notes/block_power.md``.
    * - R27
      - The input-referred noise estimate left out the latch, whose input pair integrates its own noise over the regeneration window.
      - low
      - The ``noise`` bench runs ``.noise`` of the latch's pair at its evaluating operating point with its drains held at mid-integration, integrates it over the window from the clock edge to regeneration, and divides it by the preamplifier's gain squared. It is labelled an estimate, since ngspice has no periodic noise analysis. The model takes the same latch part into its comparator noise.
-     - ``noise`` with the row ``input_noise_margin`` (300 uV at every corner): 248, 213 and 270 uV rms at tt, slow and fast, of which the latch 144, 115 and 157 uV. Recorded in ``doc/notes/latch_noise.md``.
+     - ``noise`` with the row ``input_noise_margin`` (300 uV at every corner): 248, 214 and 270 uV rms at tt, slow and fast, of which the latch 144, 115 and 157 uV. Recorded in ``doc/notes/latch_noise.md``.

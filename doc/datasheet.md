@@ -39,6 +39,8 @@ The analog blocks use sg13_hv MOS on AVDD, and the conversion control runs on DV
 | `avdd`, `avss` | | supply | analog supply, 3.3 V |
 | `dvdd`, `dvss` | | supply | logic supply, 1.2 V |
 
+`dvss` is the logic ground. The level shifters return their DVDD devices to it, and the macro keeps it apart from `avss` inside, so you can bring the two grounds to the macro separately. A run with `dvss` 50 mV above and below `avss` at slow kept every shifter and comparator figure within its limit (`doc/notes/logic_ground.md`).
+
 The references carry the varactor bias divider between them (rppd, about 300 kOhm by design, so about 5 uA). In every frame the reset switch also returns the ramp's charge of about 12 pC (8 pF over 1.5 V) to `vrb`, so you should drive both references from low-impedance sources.
 
 ## Operating conditions
@@ -108,71 +110,102 @@ The figures below come from one whole CI run (`.ci/run` in a clean clone, which 
 |---|---|---|---|---|---|---|---|
 | resolution | | 10 | | | bit | | design |
 | conversion rate | | 91.9 | | | kS/s | | design |
-| ramp INL, endpoint fit, with the varactor | 0.127 | 0.127 | 0.185 | ≤ 2.5 | mV | `ramp_inl` | extracted core |
-| ramp INL, endpoint fit, core rebuilt without its varactor | 0.288 | 0.323 | 0.356 | ≤ 2.5 (own) | mV | `ramp_inl_novar` | extracted core |
-| ramp end against VRT, 16th conversion after `servo_init` | -0.179 | -0.015 | +0.795 | ±4 | mV | `servo_settle` | extracted core, schematic servo |
+| ramp INL, endpoint fit, with the varactor | 0.119 | 0.120 | 0.163 | ≤ 2.5 | mV | `ramp_inl` | extracted core |
+| ramp INL, endpoint fit, core rebuilt without its varactor | 0.304 | 0.342 | 0.387 | ≤ 2.5 (own) | mV | `ramp_inl_novar` | extracted core |
+| ramp end against VRT, 16th conversion after `servo_init` | -0.291 | -0.025 | +0.766 | ±4 | mV | `servo_settle` | extracted core, schematic servo |
 | ramp end against VRT at lock, 40 mismatch samples | -1.57 | +0.20 mean, 1.08 sigma | +2.14 | ±4 (own) | mV | `servo_lock` | extracted core, schematic servo |
-| conversion error, 0.30 V input | 0.1 | 0.1 | 0.9 | ≤ 4 | LSB | `convert` | extracted core |
-| conversion error, 0.55 V input | 0.4 | 0.4 | 1.4 | ≤ 4 | LSB | `convert` | extracted core |
-| conversion error, 1.60 V input | | 1.3 | | ≤ 4 | LSB | `convert_full` | extracted core |
+| conversion error, 0.30 V input | 1.9 | 1.9 | 1.9 | ≤ 4 | LSB | `convert` | extracted core |
+| conversion error, 0.55 V input | 1.4 | 2.4 | 2.4 | ≤ 4 | LSB | `convert` | extracted core |
+| conversion error, 1.60 V input | | 2.3 | | ≤ 4 | LSB | `convert_full` | extracted core |
 | code for a 0.20 V input | 0 | 0 | 0 | 0 (own) | code | `convert` | extracted core |
-| held-input change from hold to crossing, 0.55 V | 0.097 | 0.140 | 0.208 | ±0.3 (own) | LSB | `convert` | extracted core |
-| held-input change from hold to crossing, 1.60 V | | 0.175 | | ±0.3 (own) | LSB | `convert_full` | extracted core |
-| held-input change from hold to crossing, 1.75 V | 0.127 | 0.177 | 0.253 | ±0.3 (own) | LSB | `hold_coupling` | schematic |
-| code-density INL, largest | 0.104 | 0.104 | 0.158 | | LSB | `model` | model |
-| code-density DNL, largest | 0.032 | 0.032 | 0.036 | | LSB | `model` | model |
+| held-input change from hold to crossing, 0.55 V | 0.092 | 0.133 | 0.198 | ±0.3 (own) | LSB | `convert` | extracted core |
+| held-input change from hold to crossing, 1.60 V | | 0.151 | | ±0.3 (own) | LSB | `convert_full` | extracted core |
+| held-input change from hold to crossing, 1.75 V | 0.120 | 0.168 | 0.239 | ±0.3 (own) | LSB | `hold_coupling` | schematic |
+| sample-and-hold pedestal (held less input), bow against its end points | 0.020 | 0.023 | 0.044 | ≤ 0.25 (own) | LSB | `sh_pedestal` | schematic |
+| sample-and-hold pedestal, largest magnitude | 0.147 | 0.213 | 0.260 | ≤ 1 (own) | LSB | `sh_pedestal` | schematic |
+| tracking error at hold after a full-span step | 0.001 | 0.002 | 0.002 | ≤ 0.1 (own) | LSB | `sh_pedestal` | schematic |
+| code-density INL, largest | 0.101 | 0.119 | 0.129 | | LSB | `model` | model |
+| code-density DNL, largest | 0.032 | 0.038 | 0.039 | | LSB | `model` | model |
 | missing codes | 0 | 0 | 0 | | | `model` | model |
-| SNR, sine 0.1 dB below full span | 60.97 | 61.05 | 61.19 | | dB | `model` | model |
-| SINAD | 60.87 | 60.97 | 61.08 | | dB | `model` | model |
-| model ramp INL against the transistors | 0.007 | 0.007 | 0.026 | ≤ 0.5 | mV | `model` | model and extracted core |
-| input-referred noise, estimate from .noise plus kT/C | 183 | 206 | 223 | ≤ 500 | uV rms | `noise` | extracted core |
-| comparator offset sigma, 40 mismatch samples | | 3.59 | | ≤ 4 | mV | `comp_offset` | schematic |
-| AVDD power, averaged over one frame | | 284 | | ≤ 330 | uW | `convert_full` | extracted core |
-| preamplifier headroom, least Vds minus Vdsat | 102 | 117 | 119 | ≥ 0 | mV | `preamp_headroom` | schematic |
+| SNR, sine 0.1 dB below full span | 60.44 | 60.66 | 61.00 | | dB | `model` | model |
+| SINAD | 60.40 | 60.59 | 60.89 | | dB | `model` | model |
+| model ramp INL against the transistors | 0.015 | 0.016 | 0.042 | ≤ 0.5 | mV | `model` | model and extracted core |
+| input-referred noise, estimate from .noise plus kT/C, with the latch | 214 | 248 | 270 | ≤ 500; ≤ 300 (own) | uV rms | `noise` | extracted core |
+| comparator offset sigma, 40 mismatch samples | | 2.97 | | ≤ 4; ≤ 3.6 (own) | mV | `comp_offset` | schematic |
+| latch clock edge to `comp`, 10 mV step | 1.55 | 1.58 | 2.04 | ≤ 4.5 (own) | ns | `comp_polarity` | schematic |
+| latch clock shifter delay at 100 MHz | 0.57 | 0.62 | 1.04 | ≤ 2.5 (own) | ns | `ls_up_crossing` | schematic |
+| latch clock duty cycle, evaluation | 48.5 | 49.6 | 53.3 | 40 to 60 (own) | % | `ls_up_crossing` | schematic |
+| control shifter delay, 20 fF on each output | 0.70 | 0.88 | 1.41 | ≤ 2.5 (own) | ns | `ls_up_crossing` | schematic |
+| AVDD power, averaged over one frame | | 176.9 | | ≤ 330; ≤ 200 (own) | uW | `convert_full` | extracted core |
+| of which the preamplifier | | 56.4 | | ≤ 60 (own) | uW | `convert_full` | extracted core |
+| of which the latch, SR latch and clock shifter | | 44.7 | | ≤ 50 (own) | uW | `convert_full` | extracted core |
+| of which the bias | | 25.0 | | ≤ 30 (own) | uW | `convert_full` | extracted core |
+| of which the ramp, the servo and the control shifters | | 20.9, 29.6, 0.3 | | | uW | `convert_full` | extracted core |
+| preamplifier headroom, least Vds minus Vdsat | 110 | 124 | 138 | ≥ 0 | mV | `preamp_headroom` | schematic |
 | servo op-amp phase margin | 75.5 | 79.0 | 82.9 | ≥ 60 | deg | `opamp_loop` | schematic |
 | bias start-up time, within 5% | 1.81 | 1.81 | 1.84 | ≤ 20 | us | `bias_startup` | schematic |
-| bias current after start-up | 1.62 | 2.13 | 2.86 | ≥ 1 | uA | `bias_startup` | schematic |
+| bias current after start-up | 1.62 | 2.14 | 2.86 | ≥ 1 | uA | `bias_startup` | schematic |
 | logic setup slack at slow, 5% derate | | 6.71 | | ≥ 0 | ns | `logic_flow` | routed logic |
 | logic hold slack at fast, 5% derate | | 0.063 | | ≥ 0 | ns | `logic_flow` | routed logic |
 
-The ramp-end rows are signed (ramp end minus VRT), and their limit applies to the magnitude. The conversion errors are against the ideal code, with the servo preset near lock. The specification's stretch aims of 1.2 mV for the ramp INL and 300 uV rms for the noise are met at every corner.
+The ramp-end rows are signed (ramp end minus VRT), and their limit applies to the magnitude. The conversion errors are against the ideal code, with the servo preset near lock; they are all of one sign, since the comparator decides one to two clock periods after the ramp crosses the held input. The specification's stretch aims of 1.2 mV for the ramp INL and 300 uV rms for the noise are met at every corner. The power figures use the AVDD supply of each block in the converter's own frame, split by a measurement copy of the top; the reference divider's current from the references is not in them.
 
 ## Curves
 
 ![Ramp error against its endpoint line at tt, slow and fast](plots/ramp_error.png)
 
-The ramp's error from its endpoint line over counts 1 to 1023 is shown with the varactor (solid) and without it (dashed) at each corner, from the `ramp_inl` and `ramp_inl_novar` runs of the CI run above (extracted core, loaded by the schematic preamplifier). The error is the ramp at each clock edge minus the line through its values at counts 1 and 1023. Without the varactor the error is one bow above the line, and the varactor takes its peak down by a factor of 1.8 to 2.5.
+The ramp's error from its endpoint line over counts 1 to 1023 is shown with the varactor (solid) and without it (dashed) at each corner, from the `ramp_inl` and `ramp_inl_novar` runs of the CI run above (extracted core, loaded by the schematic preamplifier). The error is the ramp at each clock edge minus the line through its values at counts 1 and 1023. Without the varactor the error is one bow above the line, and the varactor takes the INL down by a factor of 1.9 to 3.3 (0.34, 0.30 and 0.39 mV to 0.12, 0.16 and 0.12 mV at tt, slow and fast).
 
 ![Ramp end against VRT over the 16 conversions after servo_init](plots/servo_settling.png)
 
-The ramp end minus VRT over the 16 conversions that follow the integrator reset is shown at each corner, with the 4 mV limit, from the `servo_settle` runs of the CI run above (extracted core, schematic servo). The axis is linear within ±4 mV and logarithmic beyond. Every corner is within the limit from the 6th conversion on.
+The ramp end minus VRT over the 16 conversions that follow the integrator reset is shown at each corner, with the 4 mV limit, from the `servo_settle` runs of the CI run above (extracted core, schematic servo). The axis is linear within ±4 mV and logarithmic beyond. Every corner is within the limit from the 6th conversion on, slow with the least room there (3.90 mV).
 
 ![Comparator offset histogram, 40 samples at tt](plots/comparator_offset.png)
 
-The comparator offset of the 40 fixed-seed mismatch samples at tt, with the held input at 0.30 V, is shown from the `comp_offset` runs of the CI run above (schematic). The sigma is the sample standard deviation. A 200-sample run outside CI gave 3.13 mV at 0.30 V, and 40 samples at 1.60 V gave 3.10 mV (schematic).
+The comparator offset of the 40 fixed-seed mismatch samples at tt, with the held input at 0.30 V, is shown from the `comp_offset` runs of the CI run above (schematic). The sigma is the sample standard deviation. A 200-sample run outside CI (`make comp-offset-200`) gave 2.80 mV at 0.30 V, and 40 samples at 1.60 V gave 2.69 mV (schematic).
 
 ![Input-referred noise by source at each corner](plots/noise_breakdown.png)
 
-The input-referred noise estimate is broken down at each corner into the ramp source, the preamplifier, the kT/C of the hold capacitor and of the ramp capacitor, and their total, from the `noise` runs of the CI run above (extracted core, schematic preamplifier). The ramp source's part includes the servo's suppression of slow noise, and the parts add in power.
+The input-referred noise estimate is broken down at each corner into the ramp source, the preamplifier, the latch (its input pair's noise over its integration window, divided by the preamplifier's gain), the kT/C of the hold capacitor and of the ramp capacitor, and their total, from the `noise` runs of the CI run above (extracted core, schematic preamplifier). The ramp source's part includes the servo's suppression of slow noise, and the parts add in power.
 
 ![Code-density DNL and INL from the model at tt](plots/code_density.png)
 
-The DNL and INL of every code are shown from the model's code-density test at tt (`model` bench of the CI run above, model fitted to block runs on the extracted core). The model converts 2^21 samples of a sine that overranges the span by 10 mV at each end, so every code gets at least 1253 hits. The DNL's spread comes from the comparator, ramp and kT/C noise, and the INL follows the ramp's bow.
+The DNL and INL of every code are shown from the model's code-density test at tt (`model` bench of the CI run above, model fitted to block runs on the extracted core). The model converts 2^21 samples of a sine that overranges the span by 10 mV at each end, so every code gets at least 1259 hits at tt. The DNL's spread comes from the comparator, ramp and kT/C noise, and the INL follows the ramp's bow.
 
 ## Model
 
-The converter's behavioural model (`model/poiram_model.py`, NumPy and SciPy) makes the code-density INL and DNL and the SNR. The `model` bench fits it at each corner to block runs on the extracted ramp core, and compares its ramp with the transistor ramp at the same vctrl. Its ramp INL agrees with the transistors within 0.03 mV at every corner, with and without the varactor. The model is described in `doc/notes/model.md`.
+The converter's behavioural model (`model/poiram_model.py`, NumPy and SciPy) makes the code-density INL and DNL and the SNR. The `model` bench fits it at each corner to block runs on the extracted ramp core, and compares its ramp with the transistor ramp at the same vctrl. Its ramp INL agrees with the transistors within 0.05 mV at every corner, with and without the varactor. It carries the sampler's pedestal from `sh_pedestal`, and its comparator noise includes the latch's part. The model is described in `doc/notes/model.md`.
+
+## Transfer over the span
+
+`make transfer` converts ten inputs spread over the span, off a regular grid, in the whole converter at tt, slow and fast (extracted ramp core, schematics of the other blocks, no mismatch), and sets each code's endpoint INL beside the model's codes for the same inputs without noise. Errors are code minus ideal code, INL the error less the line through the 0.27 V and 1.71 V errors, both in LSB.
+
+| input | tt error, INL | slow error, INL | fast error, INL | model INL |
+|---|---|---|---|---|
+| 0.27 V | +1.36, 0 | +2.36, 0 | +1.36, 0 | 0 |
+| 0.41 V | +1.88, +0.43 | +1.88, -0.47 | +1.88, +0.53 | +0.43 |
+| 0.58 V | +1.94, +0.38 | +1.94, -0.40 | +1.94, +0.60 | +0.38 |
+| 0.73 V | +1.64, -0.01 | +2.64, +0.31 | +1.64, +0.31 | -0.01 |
+| 0.92 V | +2.06, +0.29 | +2.06, -0.26 | +2.06, +0.74 | +0.29 |
+| 1.07 V | +1.76, -0.11 | +2.76, +0.44 | +1.76, +0.44 | -0.11 |
+| 1.26 V | +2.18, +0.19 | +2.18, -0.13 | +1.18, -0.13 | +0.19 |
+| 1.44 V | +1.42, -0.69 | +2.42, +0.13 | +1.42, +0.13 | -0.69 |
+| 1.62 V | +1.66, -0.56 | +2.66, +0.38 | +1.66, +0.38 | -0.56 |
+| 1.71 V | +2.28, 0 | +2.28, 0 | +1.28, 0 | 0 |
+
+Every code is within 2.76 LSB of ideal. At tt each code is the model's plus one, and the two INL columns agree within 0.001 LSB. At slow and fast, 9 of the 20 levels lie 0.55 to 0.94 LSB from the model's INL. A single conversion is a whole code, and the comparator's delay, which the model does not carry, moves some levels into the next code; at each corner the ten errors lie within a window of under one LSB, so the transfer shows no bend that one conversion can resolve. These nine levels are listed as not met (below and in `doc/notes/transfer.md`).
 
 ## What is not met or not run
 
 | item | state |
 |---|---|
-| sign-off | `signoff run` ends `SIGNOFF PASS` on `signoff/poiram.toml` and on `signoff/ramp_core.toml`. The plan's per-block power budget lines are outside both and are listed below. |
-| block power | The block budgets are not met. At tt (schematic, `comp_polarity`), `poiram_preamp` takes 85 uW, `poiram_latch` 72 uW and the clock's `poiram_ls_up` 62 uW, against budget lines of 70, 65 and 40 uW. The total AVDD power of 284 uW is within its 330 uW limit. No DVDD power figure is reported. |
-| model's servo | The model locks the ramp end 0.35 to 0.48 mV below VRT, while `servo_settle` ends 0.02 to 0.79 mV from it. The difference is not explained yet (design review R20). |
-| code density | The INL, DNL and SNR come from the model only. No transistor run converts a full sine. |
+| sign-off | `signoff run` ends `SIGNOFF PASS` on `signoff/poiram.toml` and on `signoff/ramp_core.toml`. |
+| transfer against the model | In `make transfer`, 9 of the 20 levels at slow and fast have an endpoint INL 0.55 to 0.94 LSB from the model's, against the project's 0.5 LSB. The model has no comparator delay and no held-voltage coupling. This item stands in `signoff/pending`. |
+| model's servo | The model locks the ramp end 0.37 to 0.48 mV below VRT, while `servo_settle` ends 0.03 to 0.77 mV from it. The difference is not explained yet (design review R20). |
+| code density | The INL, DNL and SNR come from the model only. No transistor run converts a full sine; the transistor transfer has ten levels a corner. |
 | layout | Only the ramp core is drawn (109 um by 116 um, DRC clean in the kit's deck without antenna rules, LVS match). Every other block, and so the macro as a whole, is simulated from its schematic and has no layout yet. |
 | extraction | The ramp core is extracted with capacitance only, without wire resistance. |
-| corners | The 1.60 V conversion, the AVDD power, the comparator offset and the servo lock with mismatch run at tt only. Each block's shortest bench ran outside CI at four crossings of the supply, temperature and process ranges, and every row was met there. |
+| power | No DVDD power figure is reported. The latch clock runs in every cycle, R0 to R63 included. |
+| corners | The 1.60 V conversion, the AVDD power, the comparator offset and the servo lock with mismatch run at tt only. Each block's shortest bench ran outside CI at four crossings of the supply, temperature and process ranges on today's comparator, and every row was met there. The 1 us clock stop (`make clock-gap`) was run on the first release's comparator and not rerun. |
 
 You can rerun one bench with `signoff sim signoff/poiram.toml BENCH --corner CORNER`, and redraw the curves from a whole run with `python3 scripts/plot_datasheet.py`.

@@ -18,17 +18,17 @@ The down-shifter `xls_comp` has no `avdd` pin and is left out. The rows `preamp_
 
 ## Results
 
-From `signoff sim signoff/poiram.toml convert_full --corner tt`, no mismatch samples, extracted ramp core and the schematics of the other blocks, with the control bits driven through `sg13g2_buf_1`. The first column is the first release's comparator (latch clocked from a `poiram_ls_up`), the second today's (see the note "Comparator power"), where `xls_clk` is a `poiram_ls_clk`.
+From `convert_full` at tt, no mismatch samples, extracted ramp core and the schematics of the other blocks, with the control bits driven through `sg13g2_buf_1`. The first column is a `signoff sim signoff/poiram.toml convert_full --corner tt` run on the first release's comparator (latch clocked from a `poiram_ls_up`), the second the whole CI run on today's comparator (see the note "Comparator power"), where `xls_clk` is a `poiram_ls_clk`.
 
 | figure | first comparator | today | row |
 |---|---|---|---|
-| `preamp_uw` | 84.44 uW | 56.39 uW | `preamp_power` (60 uW): met |
+| `preamp_uw` | 84.44 uW | 56.40 uW | `preamp_power` (60 uW): met |
 | `latch_clock_uw` | 123.77 uW (latch 61.17, clock shifter 62.60) | 44.73 uW | `latch_clock_power` (50 uW): met |
 | `bias_uw` | 24.98 uW | 24.98 uW | `bias_power` (30 uW): met |
 | `ramp_uw` | 20.89 uW | 20.89 uW | |
 | `servo_uw` | 29.63 uW | 29.63 uW | |
 | `control_shifters_uw` | 0.28 uW | 0.29 uW | |
 | `sampler_uw` | 0.00 uW | 0.00 uW | |
-| `avdd_uw` | 284.00 uW | 176.92 uW | `power_budget` (200 uW) and `analog_power` (330 uW): met |
+| `avdd_uw` | 284.00 uW | 176.93 uW | `power_budget` (200 uW) and `analog_power` (330 uW): met |
 
-The groups add up to `avdd_uw` to within 0.001 uW in both runs. The first run took 707 CPU seconds, 679 of them for the conversion, against 726 and 695 seconds for the same bench before the supply was split, so the 14 extra sources cost no measurable time. Today's run took 481 CPU seconds, 461 of them for the conversion, on a machine running seven other simulations.
+The groups add up to `avdd_uw` to within 0.001 uW in both runs. The first run took 707 CPU seconds, 679 of them for the conversion, against 726 and 695 seconds for the same bench before the supply was split, so the 14 extra sources cost no measurable time. In the CI run the conversion took 431 CPU seconds.

@@ -20,12 +20,15 @@ The first 40 of the 200 samples are the CI set, which lies at the high end of th
 
 ## Today's comparator
 
-The preamplifier now runs 12.8 uA, with its limiters and loads drawn as counts of one unit device, and the latch is smaller (see the note "Comparator power"). The bench now holds `vhold` on five MIM units and carries the converter's wire loads. The same runs, tt, schematic:
+The preamplifier now runs 12.8 uA, with its limiters and loads drawn as counts of one unit device, and the latch is smaller (see the note "Comparator power"). The bench now holds `vhold` on five MIM units and carries the converter's wire loads. The same runs, tt, schematic, first with the preamplifier's reference as one unit fed 1 uA from two bias units in series, then with today's reference of two units fed 2 uA by one bias unit:
 
-| held input | samples | offset sigma | range | run |
-|---|---|---|---|---|
-| 0.30 V | 40 (CI) | 2.39 mV | -4.66 to 4.54 mV | `signoff sim signoff/poiram.toml comp_offset --corner tt --samples 40` |
-| 0.30 V | 200 | 2.96 mV | -9.17 to 6.88 mV | `make comp-offset-200 JOBS=3` |
-| 1.60 V | 40 | 2.24 mV | -4.78 to 4.72 mV | `make comp-offset-200 JOBS=3` |
+| reference | held input | samples | offset sigma | range | run |
+|---|---|---|---|---|---|
+| one unit | 0.30 V | 40 (CI) | 2.39 mV | -4.66 to 4.54 mV | `signoff sim signoff/poiram.toml comp_offset --corner tt --samples 40` |
+| one unit | 0.30 V | 200 | 2.96 mV | -9.17 to 6.88 mV | `make comp-offset-200 JOBS=3` |
+| one unit | 1.60 V | 40 | 2.24 mV | -4.78 to 4.72 mV | `make comp-offset-200 JOBS=3` |
+| two units | 0.30 V | 40 (CI) | 2.97 mV | -5.30 to 7.06 mV | `signoff sim signoff/poiram.toml comp_offset --corner tt --samples 40` |
+| two units | 0.30 V | 200 | 2.80 mV | -9.81 to 7.82 mV | `make comp-offset-200 JOBS=1` |
+| two units | 1.60 V | 40 | 2.69 mV | -4.13 to 6.53 mV | `make comp-offset-200 JOBS=1` |
 
-This time the CI's 40 samples lie at the low end of the spread, and the 200-sample sigma is 0.6 mV higher. Both are under the row `comparator_offset_margin` (3.6 mV), which holds the CI's figure 10% under the specification's 4 mV. The 200-sample run took 58 CPU minutes for both parts on 3 cores.
+The two references carry the same unit current, and the spread between their runs comes mostly from the sample sets: the kit draws each device's mismatch in turn, so one device more or less in the netlist gives every later device a new draw. The 200-sample sigma stands at 2.8 to 3.0 mV, and each 40-sample figure is under the row `comparator_offset_margin` (3.6 mV), which holds the CI's figure 10% under the specification's 4 mV. The first 200-sample run took 58 CPU minutes for both parts on 3 cores, the second 51 CPU minutes on one.

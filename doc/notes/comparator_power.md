@@ -20,17 +20,17 @@ The plan's further estimates, the bias's cascode replica halved (-3 uW) and the 
 
 ## Results
 
-`convert_full` at tt (extracted ramp core, schematics of the other blocks):
+`convert_full` at tt (extracted ramp core, schematics of the other blocks), before from a `signoff sim` run on the first release, after from the whole CI run:
 
 | figure | before | after | line |
 |---|---|---|---|
-| `preamp_uw` | 84.44 uW | 56.39 uW | 60 uW |
+| `preamp_uw` | 84.44 uW | 56.40 uW | 60 uW |
 | `latch_clock_uw` | 123.77 uW | 44.73 uW | 50 uW |
 | `bias_uw` | 24.98 uW | 24.98 uW | 30 uW |
 | `ramp_uw` | 20.89 uW | 20.89 uW | 21 uW |
 | `servo_uw` | 29.63 uW | 29.63 uW | 30 uW |
 | `control_shifters_uw` | 0.28 uW | 0.29 uW | 5 uW |
-| `avdd_uw` | 284.00 uW | 176.92 uW | 200 uW |
+| `avdd_uw` | 284.00 uW | 176.93 uW | 200 uW |
 
 In `comp_polarity` at tt, with its own loads, the latch draws 18.4 uW, the clock shifter 28.4 uW and the preamplifier 56.5 uW.
 
@@ -38,19 +38,27 @@ The margins of the project's own, each on the schematic comparator:
 
 | figure | run | result | bar |
 |---|---|---|---|
-| offset sigma, 40 samples at 0.30 V | `comp_offset` at tt | 2.39 mV | 3.6 mV |
-| offset sigma, 200 samples at 0.30 V | `make comp-offset-200` | 2.96 mV (-9.17 to +6.88 mV) | 4 mV |
-| offset sigma, 40 samples at 1.60 V | `make comp-offset-200` | 2.24 mV | 4 mV |
+| offset sigma, 40 samples at 0.30 V | `comp_offset` at tt | 2.97 mV | 3.6 mV |
+| offset sigma, 200 samples at 0.30 V | `make comp-offset-200` | 2.80 mV (-9.81 to +7.82 mV) | 4 mV |
+| offset sigma, 40 samples at 1.60 V | `make comp-offset-200` | 2.69 mV | 4 mV |
 | latch clock edge to `comp`, after a 10 mV step | `comp_polarity` at tt, slow, fast | 1.58, 2.04, 1.55 ns | 4.5 ns |
 | wrong decisions 5 mV either side | `comp_polarity` at tt, slow, fast | 0, 0, 0 | 0 |
 | clock shifter delay, duty | `ls_up_crossing` at slow | 1.04 ns, 53.3% | 2.5 ns, 40 to 60% |
 | clock shifter delay, duty at AVDD 3.6 V | `ls_up_crossing --corner slow --at vdd=3.6` | 1.16 ns, 54.5% | 2.5 ns, 40 to 60% |
 | preamplifier headroom, least margin | `preamp_headroom` at tt, slow, fast | 124, 138, 110 mV | 0 mV |
-| `vhold` change at 1.75 V | `hold_coupling` at tt, slow, fast | 0.168, 0.121, 0.239 LSB | 0.3 LSB |
-| input-referred noise with the latch | `noise` at tt, slow, fast | 248, 213, 270 uV | 300 uV |
+| `vhold` change at 1.75 V | `hold_coupling` at tt, slow, fast | 0.168, 0.120, 0.239 LSB | 0.3 LSB |
+| input-referred noise with the latch | `noise` at tt, slow, fast | 248, 214, 270 uV | 300 uV |
 
 The timing budget for the latch decision at 100 MHz is 2 ns of regeneration, 0.5 ns of SR latch and 2 ns of down-shift, 4.5 ns in all, which the row `latch_delay` holds at every corner. In a scratch copy at slow with AVDD 3.6 V, the clock shifter's pull-down pair at 1 um still toggled with a delay of 3.53 ns, and at 0.7 um it stopped, so the 2 um pair has twice the width at which it works.
 
 ## What it costs
 
-The preamplifier's outputs settle more slowly on the smaller current, so the converter decides about one clock period later on a rising ramp. The conversions' errors grew by about 1 LSB, all of the same sign: `convert` gave 1.9 and 2.4 LSB at 0.30 V and 0.55 V at slow and 1.9 and 1.4 LSB at fast, against 0.9 and 1.4 and 0.1 and 0.4 LSB before, and `convert_full` 2.3 LSB at 1.60 V at tt against 1.3 LSB. The rows' limit is 4 LSB. A common delay is an offset that the endpoint fit of the transfer removes.
+The preamplifier's outputs settle more slowly on the smaller current, so the comparator decides one to two clock periods later on a rising ramp, and every conversion error grew by the same sign. From the whole CI run after the change (`.ci/run` in a clean clone, extracted ramp core) against the run before it:
+
+| conversion | tt | slow | fast |
+|---|---|---|---|
+| 0.30 V (`convert`) | 1.9 LSB, was 0.1 | 1.9 LSB, was 0.9 | 1.9 LSB, was 0.1 |
+| 0.55 V (`convert`) | 2.4 LSB, was 0.4 | 2.4 LSB, was 1.4 | 1.4 LSB, was 0.4 |
+| 1.60 V (`convert_full`) | 2.3 LSB, was 1.3 | | |
+
+The rows' limit is 4 LSB, so 1.6 LSB remain. A common delay is an offset that the endpoint fit of the transfer removes, and the note "Transfer over the span" shows that it stays within one code of constant over the span. The logic's latency constant of 3 could take one period of it back; it was left as it is, since the delay is one period at some corners and levels and two at others.

@@ -49,4 +49,4 @@ The change rises steadily with the input and is worst at the top of the span at 
 
 ## On today's comparator
 
-The preamplifier now runs 12.8 uA from 13 reference units, and each branch limiter holds its branch near 9.9 uA, so the held-side device keeps about 3 uA while the ramp is below the held voltage (see the note "Comparator power"). The bench now holds `vhold` on five 1 pF MIM units as in `poiram_sh`, and clocks the latch from `poiram_ls_clk`. `signoff sim signoff/poiram.toml hold_coupling --corner tt,slow,fast` (schematic) gave 0.168, 0.121 and 0.239 LSB at 1.75 V, against 0.177, 0.127 and 0.253 LSB on the first comparator. `convert` gave 0.094 and 0.200 LSB at 0.55 V at slow and fast, and `convert_full` 0.166 LSB at 1.60 V at tt (extracted ramp core).
+The preamplifier now runs 12.8 uA from 13 units of its reference device, and each branch limiter holds its branch near 9.9 uA, so the held-side device keeps about 3 uA while the ramp is below the held voltage (see the note "Comparator power"). The bench now holds `vhold` on five 1 pF MIM units as in `poiram_sh`, and clocks the latch from `poiram_ls_clk`. The whole CI run (schematic) gave 0.168, 0.120 and 0.239 LSB at 1.75 V in `hold_coupling`, against 0.177, 0.127 and 0.253 LSB on the first comparator, 0.133, 0.092 and 0.198 LSB at 0.55 V in `convert`, and 0.151 LSB at 1.60 V in `convert_full` (extracted ramp core).

@@ -12,7 +12,7 @@ The latch's variance is the input density weighted by sinc²(πfT) and integrate
 
 ## Results
 
-From `signoff sim signoff/poiram.toml noise --corner tt,slow,fast`, no mismatch samples, extracted ramp core and the schematics of the other blocks. The first table is the first latch (4 um by 0.5 um pair, clocked through its own inverter), the second the latch of today (1.2 um by 1.25 um pair, clocked from `poiram_ls_clk`) with the preamplifier on 12.8 uA.
+No mismatch samples, extracted ramp core and the schematics of the other blocks. The first table is from `signoff sim signoff/poiram.toml noise --corner tt,slow,fast` on the first latch (4 um by 0.5 um pair, clocked through its own inverter), the second from the whole CI run on the latch of today (1.2 um by 1.25 um pair, clocked from `poiram_ls_clk`) with the preamplifier on 12.8 uA.
 
 First latch:
 
@@ -26,10 +26,10 @@ Latch of today:
 
 | corner | window | drain level at regeneration | preamplifier gain | `preamp_uv` | `latch_uv` | `input_uv` |
 |---|---|---|---|---|---|---|
-| tt | 449 ps | 1.80 V | 7.43 | 123.0 uV | 143.8 uV | 248.2 uV |
-| slow | 584 ps | 1.75 V | 7.54 | 108.7 uV | 115.3 uV | 213.5 uV |
-| fast | 385 ps | 1.83 V | 7.70 | 128.8 uV | 157.4 uV | 270.3 uV |
+| tt | 449 ps | 1.80 V | 7.42 | 123.1 uV | 143.9 uV | 248.3 uV |
+| slow | 584 ps | 1.75 V | 7.53 | 108.8 uV | 115.4 uV | 213.6 uV |
+| fast | 385 ps | 1.83 V | 7.70 | 128.9 uV | 157.5 uV | 270.4 uV |
 
 Referred to the latch's own input (`latch_uv` times the gain), the noise over the window is 1.07 mV rms at tt against 0.53 mV for the first latch, although the window is 1.7 times longer, so the smaller pair's noise density is several times higher and the latch's share roughly doubled. The row `input_noise_margin` holds `input_uv` to the specification's stretch figure of 300 uV at every corner, and the least margin is 30 uV at fast. The bench takes about 9 CPU seconds a corner, against about 4 without the latch.
 
-The `model` bench runs the same deck and adds the latch's part to the comparator's noise with the same function, so its `comparator_noise_uv` (189.2 uV at tt) is the preamplifier's and the latch's parts together. If the latch's internal nodes `da`, `db` and `xa` are renamed, the deck must follow.
+The `model` bench runs the same deck and adds the latch's part to the comparator's noise with the same function, so its `comparator_noise_uv` (189.3 uV at tt in the CI run) is the preamplifier's and the latch's parts together. If the latch's internal nodes `da`, `db` and `xa` are renamed, the deck must follow.

@@ -18,7 +18,7 @@ The model (`model/poiram_model.py`) integrates the ramp from the source current 
 
 C0 is read alone from eight MIM units in the same deck. Cvar is the difference between the runs with and without the varactor, and Cother is the rest (the steering drain, the reset switch and its dummy, C2, the preamplifier's input and the extracted wiring). The core without the varactor is the same netlist with that one device removed (`strip_varactor` of `scripts/ramp_no_varactor.py`). No parameter comes from the ramp waveform that the model is compared with. The model takes only the transistor ramp's trimmed vctrl, so that both ramps run at the same source current.
 
-The converter part runs a coherent sine that overranges the span by 10 mV at each end, 2^21 conversions with phases on a uniform grid and the noise drawn from a fixed seed (20261225). Every code then gets about 1250 hits or more (1245 at tt with the pedestal), so one hit is 0.0008 LSB of DNL. The transition levels come from the cumulative histogram, T(k) = centre - amplitude cos(pi H(k)/N), and DNL and INL are read against the endpoint line. The SNR comes from a separate coherent record of 4096 conversions and 67 cycles, 0.1 dB below full span, with harmonics 2 to 5 left out.
+The converter part runs a coherent sine that overranges the span by 10 mV at each end, 2^21 conversions with phases on a uniform grid and the noise drawn from a fixed seed (20261225). Every code then gets about 1240 hits or more (1259, 1250 and 1239 at tt, slow and fast in the last CI run), so one hit is 0.0008 LSB of DNL. The transition levels come from the cumulative histogram, T(k) = centre - amplitude cos(pi H(k)/N), and DNL and INL are read against the endpoint line. The SNR comes from a separate coherent record of 4096 conversions and 67 cycles, 0.1 dB below full span, with harmonics 2 to 5 left out.
 
 ## Capacitance read at 1 MHz
 
@@ -79,3 +79,25 @@ These figures are from the CI run of the README's table, before the model carrie
 | comparator offset sigma, eight samples | 3.69 mV | 2.51 mV | 3.99 mV |
 
 Eight samples give the offset sigma to within about 25%. The 40-sample row `comparator_offset` holds the limit. The offset moves every code alike, so it changes neither DNL nor INL.
+
+## On today's comparator
+
+The comparator's noise in the model now adds the latch's part, from the `noise` bench's latch spectrum and integration window through the same function as the noise estimate, to the preamplifier's. The preamplifier and the latch changed for power (see the note "Comparator power"). The whole CI run on that comparator, with the pedestal, gave:
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| comparator noise, preamplifier and latch | 189.3 uV | 158.6 uV | 203.5 uV |
+| DNL, largest | 0.038 LSB | 0.032 LSB | 0.039 LSB |
+| INL, largest, code density | 0.119 LSB | 0.129 LSB | 0.101 LSB |
+| missing codes | 0 | 0 | 0 |
+| least hits a code | 1259 | 1250 | 1239 |
+| SNR | 60.66 dB | 61.00 dB | 60.44 dB |
+| SINAD | 60.59 dB | 60.89 dB | 60.40 dB |
+| comparator offset sigma, eight samples | 2.49 mV | 1.98 mV | 3.29 mV |
+| `model_agreement` | 0.016 mV | 0.015 mV | 0.042 mV |
+| `model_ramp_end` | -0.33 mV | -0.34 mV | -0.29 mV |
+| `model_ramp_error`, without the varactor | 0.034, 0.034 mV | 0.031, 0.031 mV | 0.043, 0.043 mV |
+
+The SNR is 0.2 to 0.5 dB below that of the run before the pedestal and the latch's noise were added. The ramp rows moved with the new preamplifier, which loads the ramp node in the ramp decks, and every one stays well within its limit.
+
+The bench also converts the ten input levels of the `transfer` bench without noise and without the comparator's offset, and prints their codes and endpoint INL (`transfer_code_NNN`, `transfer_inl_NNN_lsb`, `transfer_inl_peak_lsb`), so that `make transfer` can set the transistors' INL beside the model's. The model has no comparator delay, so its codes sit one to two below the transistors'; the note "Transfer over the span" compares the two.

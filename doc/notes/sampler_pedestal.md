@@ -86,13 +86,13 @@ A full-span step at the start of tracking leaves `vhold` within 0.005 LSB of its
 
 ## Hold coupling and noise
 
-The first runs below are on the first release's comparator (schematic), the last column on today's comparator, whose preamplifier runs on 12.8 uA (see the note "Comparator power").
+The first runs below are on the first release's comparator (schematic), the last column from the whole CI run on today's comparator, whose preamplifier runs on 12.8 uA (see the note "Comparator power").
 
 | run | plain gate | with dummies | with dummies, today's comparator |
 |---|---|---|---|
-| `hold_coupling` at 1.75 V, tt, slow, fast (`hold_coupling_top`, 0.3 LSB) | 0.1773, 0.1269, 0.2537 LSB | 0.1766, 0.1262, 0.2530 LSB | 0.1685, 0.1207, 0.2394 LSB |
+| `hold_coupling` at 1.75 V, tt, slow, fast (`hold_coupling_top`, 0.3 LSB) | 0.1773, 0.1269, 0.2537 LSB | 0.1766, 0.1262, 0.2530 LSB | 0.1678, 0.1200, 0.2394 LSB |
 | `noise` at tt, C_H read by the deck | 5.0158 pF | 5.0206 pF | 5.0206 pF |
-| `noise` at tt, input-referred estimate | 205.8 uV rms | 205.8 uV rms | 248.2 uV rms, with the latch's part |
+| `noise` at tt, input-referred estimate | 205.8 uV rms | 205.8 uV rms | 248.3 uV rms, with the latch's part |
 
 The dummies add about 5 fF to `vhold`, so the preamplifier's coupling falls by under 0.001 LSB and the kT/C of C_H does not move. A `hold_coupling` run took about 84 CPU seconds on the first comparator and 52 CPU seconds on today's. `sh_pedestal` on today's comparator, whose preamplifier is the bench's load, gave the same pedestals to within 0.001 LSB at all three corners.
 

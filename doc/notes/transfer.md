@@ -8,7 +8,7 @@ The `transfer` bench converts ten inputs spread over the span in the whole conve
 make transfer JOBS=3 TRANSFER_JOBS=2
 ```
 
-This runs `signoff sim signoff/long/poiram_long.toml transfer --corner tt,slow,fast -j $(JOBS)` into `build/signoff/transfer`. Each corner trims the lock point once and then converts `TRANSFER_JOBS` levels at a time, so up to `JOBS` times `TRANSFER_JOBS` simulations run at once. Set both so that their product fits the cores you may use. To convert other levels, set `TRANSFER_LEVELS` to a comma-separated list in volts (for example `TRANSFER_LEVELS=0.27,0.58,0.92`). Every level must lie inside the span, and the bench stops on a list it cannot read.
+This runs `signoff sim signoff/long/poiram_long.toml transfer --corner tt,slow,fast -j $(JOBS)` into `build/signoff/transfer`. Each corner trims the lock point once and then converts `TRANSFER_JOBS` levels at a time, so up to `JOBS` times `TRANSFER_JOBS` simulations run at once. Set both so that their product fits the cores you may use. To convert other levels, set `TRANSFER_LEVELS` to a comma-separated list in volts (for example `TRANSFER_LEVELS=0.27,0.58,0.92`). Every level must lie inside the span, and the bench stops on a list it cannot read. The `model` bench reads the same variable, so the comparison below follows it.
 
 The default levels are 0.27, 0.41, 0.58, 0.73, 0.92, 1.07, 1.26, 1.44, 1.62 and 1.71 V. They are off a regular grid, so each falls at a different place inside its code.
 
