@@ -97,6 +97,15 @@ The ramp core is 109 um by 116 um. C0 fills the lower half, the reset row and th
 
 Each is recorded in `doc/notes/` with the command and its figures.
 
+The transfer's endpoint INL from `make transfer` (extracted ramp core, schematics of the other blocks, in LSB), beside the model's for the same inputs without noise; the errors against ideal and the nine levels more than 0.5 LSB from the model are in `doc/notes/transfer.md`:
+
+| input | 0.27 V | 0.41 V | 0.58 V | 0.73 V | 0.92 V | 1.07 V | 1.26 V | 1.44 V | 1.62 V | 1.71 V |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | +0.43 | +0.38 | -0.01 | +0.29 | -0.11 | +0.19 | -0.69 | -0.56 | 0 |
+| slow | 0 | -0.47 | -0.40 | +0.31 | -0.26 | +0.44 | -0.13 | +0.13 | +0.38 | 0 |
+| fast | 0 | +0.53 | +0.60 | +0.31 | +0.74 | +0.44 | -0.13 | +0.13 | +0.38 | 0 |
+| model | 0 | +0.43 | +0.38 | -0.01 | +0.29 | -0.11 | +0.19 | -0.69 | -0.56 | 0 |
+
 ## Blocks
 
 | cell | file | contents |
