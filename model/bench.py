@@ -13,7 +13,7 @@ sys.path[:0] = [HERE, os.path.join(ROOT, "scripts")]
 import fit  # noqa: E402
 import poiram_model as model  # noqa: E402
 from convert import body, require_environment, run_deck, write_spiceinit  # noqa: E402
-from noise_estimate import SENSE_GAIN, latch_noise, load_spectrum, preamp_noise, ramp_noise  # noqa: E402
+from noise_estimate import SENSE_GAIN, comparator_noise, load_spectrum, ramp_noise  # noqa: E402
 from ramp_no_varactor import strip_varactor, trimmed_ramp  # noqa: E402
 import transfer  # noqa: E402
 
@@ -75,9 +75,7 @@ def noise_parts(directory, netlist):
     preamp_spectrum = load_spectrum(os.path.join(directory, "preamp_noise.dat"), 2)
     latch_spectrum = load_spectrum(os.path.join(directory, "latch_noise.dat"), 2)
     source = ramp_noise(ramp_spectrum[:, 0], (ramp_spectrum[:, 1] / SENSE_GAIN) ** 2, values["c_ramp_pf"] * 1e-12)
-    preamp, gain = preamp_noise(preamp_spectrum[:, 0], preamp_spectrum[:, 1], preamp_spectrum[:, 2])
-    # the latch's input noise over its integration window, referred through the preamplifier's gain
-    latch = latch_noise(latch_spectrum[:, 0], latch_spectrum[:, 2], values["latch_window_ns"] * 1e-9, gain)
+    preamp, latch, _ = comparator_noise(preamp_spectrum, latch_spectrum, values["latch_window_ns"] * 1e-9)
     comparator = preamp + latch
     return np.sqrt(comparator), np.sqrt(source), values["c_hold_pf"] * 1e-12
 

@@ -95,6 +95,18 @@ def latch_noise(frequency, input_density, window, preamp_gain):
     return window_noise(frequency, input_density ** 2, window) / preamp_gain ** 2
 
 
+def comparator_noise(preamp, latch, window):
+    """Preamplifier and latch variances at the comparator input, and the preamplifier's gain.
+
+    preamp holds frequency, output and input density columns; latch the same for the latch,
+    whose input density is integrated over its window and referred through that gain.
+    """
+    if not 1e-12 < window < 10e-9:
+        raise ValueError(f"latch window out of range ({window})")
+    preamp_variance, gain = preamp_noise(preamp[:, 0], preamp[:, 1], preamp[:, 2])
+    return preamp_variance, latch_noise(latch[:, 0], latch[:, 2], window, gain), gain
+
+
 def ktc(capacitance, temperature_c):
     return BOLTZMANN * (temperature_c + 273.15) / capacitance
 
@@ -123,14 +135,14 @@ def main():
         sys.exit(f"noise_estimate: capacitance out of range ({c_ramp}, {c_hold})")
 
     window = figures["latch_window_ns"] * 1e-9
-    if not 1e-12 < window < 10e-9:
-        sys.exit(f"noise_estimate: latch window out of range ({window})")
-
-    preamp_variance, preamp_gain = preamp_noise(preamp[:, 0], preamp[:, 1], preamp[:, 2])
+    try:
+        preamp_variance, latch_variance, preamp_gain = comparator_noise(preamp, latch, window)
+    except ValueError as error:
+        sys.exit(f"noise_estimate: {error}")
     parts = {
         "ramp_source_uv": ramp_noise(ramp[:, 0], (ramp[:, 1] / SENSE_GAIN) ** 2, c_ramp),
         "preamp_uv": preamp_variance,
-        "latch_uv": latch_noise(latch[:, 0], latch[:, 2], window, preamp_gain),
+        "latch_uv": latch_variance,
         "ktc_hold_uv": ktc(c_hold, temperature),
         "ktc_ramp_uv": ktc(c_ramp, temperature),
     }

@@ -78,6 +78,20 @@ def test_latch_noise_is_referred_through_the_preamplifier_gain():
         ne.latch_noise(frequency, density, 200e-12, 0.0)
 
 
+def test_comparator_noise_takes_the_latch_through_the_preamplifier_gain():
+    print("checking the comparator's two parts with a preamplifier gain of 5")
+    frequency = np.logspace(1, 11.3, 400)
+    preamp = np.column_stack([frequency, np.full_like(frequency, 5e-8), np.full_like(frequency, 1e-8)])
+    latch = np.column_stack([frequency, np.full_like(frequency, 1.0), np.full_like(frequency, 1e-8)])
+    preamp_variance, latch_variance, gain = ne.comparator_noise(preamp, latch, 200e-12)
+    assert gain == pytest.approx(5.0)
+    assert preamp_variance == pytest.approx(ne.preamp_noise(frequency, preamp[:, 1], preamp[:, 2])[0])
+    assert np.sqrt(latch_variance) == pytest.approx(1e-8 / np.sqrt(400e-12) / 5, rel=0.02)
+    for window in (0.0, 20e-9):
+        with pytest.raises(ValueError):
+            ne.comparator_noise(preamp, latch, window)
+
+
 LATCH_FREQUENCY = np.logspace(1, 11.3, 400)
 LATCH_DENSITY = 1e-8
 CASE_LOG = "c_ramp_pf = 8.7\nc_hold_pf = 4.0\nlatch_window_ns = 0.2\n"
