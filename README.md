@@ -24,7 +24,7 @@ The input span is 0.25 V (VRB) to 1.75 V (VRT), so one LSB is 1.5 V / 1023 = 1.4
 
 ## Results
 
-The figures below were read from the whole `.ci/run` in a clean clone of commit 9f72d1b, which differs from the commit of this table in its documents and plots only (`make test`, which runs `signoff run` on `signoff/poiram.toml` and `signoff/ramp_core.toml`), simulated in ngspice with the kit's models at the corner named. The ramp core `poiram_ramp` is drawn (`layout/poiram_ramp.py`), and every bench that holds it simulates the netlist extracted from its layout (capacitance only). The source column says which figures depend on that extracted core. Every other block is its schematic. Note that signoff's own table labels each figure of a kind-models configuration "met on the schematic", while its notes list the blocks simulated from schematics, and `poiram_ramp` is not among them. You can rerun one bench with `signoff sim signoff/poiram.toml BENCH --corner CORNER`. The limits of the rows marked "own" are the project's, from the design review, and the others are the specification's.
+The figures below were read from the whole `.ci/run` in a clean clone of commit 9f72d1b; a second whole run on commit b49db83, which shares the comparator's noise function between the noise estimate and the model, gave every row the same figure (`make test`, which runs `signoff run` on `signoff/poiram.toml` and `signoff/ramp_core.toml`), simulated in ngspice with the kit's models at the corner named. The ramp core `poiram_ramp` is drawn (`layout/poiram_ramp.py`), and every bench that holds it simulates the netlist extracted from its layout (capacitance only). The source column says which figures depend on that extracted core. Every other block is its schematic. Note that signoff's own table labels each figure of a kind-models configuration "met on the schematic", while its notes list the blocks simulated from schematics, and `poiram_ramp` is not among them. You can rerun one bench with `signoff sim signoff/poiram.toml BENCH --corner CORNER`. The limits of the rows marked "own" are the project's, from the design review, and the others are the specification's.
 
 | row | limit | tt | slow | fast | bench | source |
 |---|---|---|---|---|---|---|

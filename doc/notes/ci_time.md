@@ -18,4 +18,4 @@ With the converter's model, the ramp without its varactor and five faults added,
 
 The control bits now reach the level shifters through `sg13g2_buf_1`, which made `ctrl_cosim`, `servo_settle` and `convert` 8 to 20% slower at tt in single runs on a loaded machine (see the note "Control bit drivers" for the runs), while `convert_full` did not move. With the latch's share, `noise` takes about 9 CPU seconds a corner instead of 4. Over the three corners that adds about 7 CPU minutes to a whole run, and `convert_full` is still the longest bench.
 
-With the comparator brought under the power budget, its own margin rows and the sampler's pedestal bench, the whole `.ci/run` in a clean clone of commit 9f72d1b, with an empty HOME, took 17.2 minutes on 8 cores (122 CPU minutes), and ended `SIGNOFF PASS` for both configurations. For its first 5 minutes one other simulation ran beside it. `convert_full` took 431 CPU seconds for its conversion, and `sh_pedestal` adds under half a CPU minute over the three corners.
+With the comparator brought under the power budget, its own margin rows and the sampler's pedestal bench, the whole `.ci/run` in a clean clone of commit 9f72d1b, with an empty HOME, took 17.2 minutes on 8 cores (122 CPU minutes), and ended `SIGNOFF PASS` for both configurations. For its first 5 minutes one other simulation ran beside it. `convert_full` took 431 CPU seconds for its conversion, and `sh_pedestal` adds under half a CPU minute over the three corners. A second whole run in a clean clone of commit b49db83, with nothing else running, took 16.5 minutes (120 CPU minutes) and gave every row the same figure.
