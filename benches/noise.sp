@@ -1,6 +1,6 @@
 poiram input noise estimate from .noise plus kT/C
 
-.options sparse itl1=1000
+.options sparse itl1=1000 rshunt=1e12
 
 * supplies and references
 Vavdd avdd 0 {vdd}

@@ -37,8 +37,11 @@ foreach vin 0.25 1.75
   let mt = @n.xdut.xmt.nsg13_hv_pmos[vds] - @n.xdut.xmt.nsg13_hv_pmos[vdss]
   let tailua = @n.xdut.xmt.nsg13_hv_pmos[ids] * 1e6
   echo "input $vin V: pair $&m1 $&m2 V, tail $&mt V, tail current $&tailua uA, outputs $&v(outp) $&v(outn) V"
-  if tailua lt 10
-    echo "ERROR: tail current $&tailua uA, the operating point is not valid"
+  let reference_ua = @n.xdut.xmb.nsg13_hv_pmos[ids] * 1e6
+  * The tail is 12 units of the two-unit reference, so a tail under 90% of six times
+  * the reference has left the mirror's operating point.
+  if tailua lt 5.4 * reference_ua
+    echo "ERROR: tail current $&tailua uA against $&reference_ua uA in the reference, the operating point is not valid"
     quit 1
   end
   if m1 lt margin

@@ -3,21 +3,28 @@
 
 * tail mirror, 4 um by 2 um units
 XMB ibias ibias avdd avdd sg13_hv_pmos w=8u l=2u ng=2    ; two units, 2 uA from poiram_bias, 1 uA a unit
-XMT tail ibias avdd avdd sg13_hv_pmos w=52u l=2u ng=13   ; 13 units, 12 uA to the pair and 1 uA to XML0, low Vdsat for 1.75 V inputs
-XMR nref ibias avdd avdd sg13_hv_pmos w=4u l=2u ng=1     ; one unit, 1 uA for the limiter bias
+XMT tail ibias avdd avdd sg13_hv_pmos w=48u l=2u ng=12   ; 12 units, 12 uA to the pair, low Vdsat for 1.75 V inputs
+XMR nref ibias avdd avdd sg13_hv_pmos w=4u l=2u ng=1     ; one unit, 1 uA for the limiter bias sink
+XMS s2r ibias avdd avdd sg13_hv_pmos w=4u l=2u ng=1      ; one unit, 1 uA for the held-side replica
 
-* limiter bias
-XMN1 nref nref avss avss sg13_hv_nmos w=2u l=4u ng=1     ; long L, same unit as the bias sink
-XMN2 glim nref avss avss sg13_hv_nmos w=2u l=4u ng=1     ; pulls 1 uA out of the tail through XML0
-XML0 glim glim tail avdd sg13_hv_pmos w=40u l=1u ng=4    ; four 10 um by 1 um units in weak inversion at 1 uA
+* limiter bias from a replica of the held side
+* The limiter gate glim hangs from s2r, a copy of the held side's source that only the
+* held input moves. The ramp never moves glim, so nothing is left to slew back after a
+* ramp at VRT, and glim follows an input step within the tracking cycles.
+XMN1 nref nref avss avss sg13_hv_nmos w=4u l=4u ng=2     ; two units of the bias sink, 0.5 uA each
+XMN2 glim nref avss avss sg13_hv_nmos w=2u l=4u ng=1     ; one unit, 0.5 uA through XML0
+XMRP avss inn s2r avdd sg13_hv_pmos w=4u l=0.6u ng=1     ; one XM2 finger at 0.5 uA, the held side's density while limited
+XML0 glim glim s2r s2r sg13_hv_pmos w=4.8u l=0.9u ng=2   ; two 2.4 um by 0.9 um units at 0.5 uA, well on its source
 
 * branch limiters
-* Each branch takes at most about 9.9 of the 12.8 uA, so the held-side device keeps
-* about 3 uA while the ramp is below the held voltage. The tail then sits one Vsg
-* above the held voltage instead of following the ramp, and the held-side gate
-* charge stays put until the crossing.
-XMLA s1 glim tail avdd sg13_hv_pmos w=370u l=1u ng=37    ; 37 units against XML0's four limit the branch near 9.9 uA
-XMLB s2 glim tail avdd sg13_hv_pmos w=370u l=1u ng=37    ; matches XMLA
+* The ramp-side branch takes at most about 9 of the 12 uA, so the held-side device keeps
+* 3 to 5 uA while the ramp is below the held voltage. The tail then sits one Vsg above the
+* held voltage instead of following the ramp, and the held-side gate charge stays put
+* until the crossing. Above the crossing the held side takes the whole tail. The wells sit
+* on the tail, so glim's gate charge moves with the tail and the 0.5 uA sink slews it
+* across the span within the tracking cycles.
+XMLA s1 glim tail tail sg13_hv_pmos w=38.4u l=0.9u ng=16  ; 16 units against XML0's two, 38 um2 for matching
+XMLB s2 glim tail tail sg13_hv_pmos w=38.4u l=0.9u ng=16  ; matches XMLA
 
 * input pair
 XM1 d1 inp s1 avdd sg13_hv_pmos w=28u l=0.6u ng=7        ; 16.8 um2 for offset, more gate area moves vhold by over 0.3 LSB
