@@ -56,6 +56,8 @@ ramp-inl: layout
 crossings: rtl layout
 	signoff sim $(LONG) bias_startup opamp_loop servo_step preamp_headroom comp_polarity comp_offset \
 	    ls_up_crossing hold_coupling ramp_inl --corner $(CROSSINGS) -j $(JOBS) --out build/signoff/crossings
+	signoff sim $(LONG) comp_recovery --corner $(CROSSINGS) --at held=0.25,0.30,1.75 --at slope=1,4 \
+	    -j $(JOBS) --out build/signoff/crossings_recovery
 
 comp-offset-200:
 	signoff sim signoff/poiram.toml comp_offset --corner tt --samples 200 -j $(JOBS) --out build/signoff/comp_offset_200

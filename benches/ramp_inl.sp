@@ -31,15 +31,21 @@ XMload ibias_opamp ibias_opamp 0 0 sg13_hv_nmos w=2u l=4u
 * ramp core
 xramp ramp vctrl vcas src_en src_en_b rst vrt vrb avdd 0 poiram_ramp
 
-* C2 tracking the ramp, and the preamplifier with its other input at mid-span
+* C2 tracking the ramp, and the preamplifier with its other input at mid-span unless a
+* run holds another input
+.param held=1.0
 XC2 ramp c2_bottom cap_cmim w=18.3u l=18.3u
 Rc2 c2_bottom vrt 2k
-Vmid mid_src 0 1.0
+Vmid mid_src 0 {held}
 Rmid mid_src mid 1k
 Cmid mid 0 4p
 xpre ramp mid outp outn ibias_preamp avdd 0 poiram_preamp
 Coutp outp 0 15f
 Coutn outn 0 15f
+
+* a run that sets vctrl_fixed takes that vctrl once instead of trimming
+.param vctrl_fixed=0
+.csparam vctrl_fixed={vctrl_fixed}
 
 .control
 set num_threads=1
@@ -47,6 +53,9 @@ save v(ramp) v(rst)
 
 * trim vctrl by secant steps so that the ramp ends on VRT at count 1023
 set vc = 1.45
+if vctrl_fixed gt 0
+  set vc = $&vctrl_fixed
+end
 set vprev = 0
 set eprev = 0
 set done = 0
@@ -69,7 +78,7 @@ repeat 8
   end
   let err = vend - 1.75
   echo "trim: vctrl $vc ramp end $&vend"
-  if abs(err) lt 0.3m
+  if abs(err) lt 0.3m | vctrl_fixed gt 0
     set done = 1
     break
   end

@@ -30,6 +30,12 @@ XMLB s2 glim tail tail sg13_hv_pmos w=38.4u l=0.9u ng=16  ; matches XMLA
 XM1 d1 inp s1 avdd sg13_hv_pmos w=28u l=0.6u ng=7        ; 16.8 um2 for offset, more gate area moves vhold by over 0.3 LSB
 XM2 d2 inn s2 avdd sg13_hv_pmos w=28u l=0.6u ng=7        ; matches XM1
 
+* drain bleeds
+* Above the held input the ramp-side device carries nothing, and a bleed keeps its
+* drain and output at a defined level instead of floating on leakage.
+XMK1 d1 ibias avdd avdd sg13_hv_pmos w=0.4u l=4u ng=1    ; about 50 nA, a twentieth of a tail unit
+XMK2 d2 ibias avdd avdd sg13_hv_pmos w=0.4u l=4u ng=1    ; matches XMK1
+
 * drain cascodes
 * The gates sit on AVSS: the cascode Vsg, about 1.25 V with its well on AVDD, holds
 * the pair drains just under the pair's saturation limit at a 0.25 V input, and the

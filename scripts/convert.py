@@ -1,14 +1,30 @@
 #!/usr/bin/env python3
-"""Whole-converter conversions on transistors, with the servo preset near lock."""
+"""Whole-converter conversions on transistors, each after a full frame, with the servo preset near lock."""
 import argparse
 import os
 import re
 import subprocess
 import sys
 import threading
+from collections import namedtuple
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
-LEVELS = {"short": [0.20, 0.30, 0.55], "full": [1.60], "above": [1.80]}
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+
+import ramp_inl  # noqa: E402
+
+# A run starts where the frame before it left the converter: its ramp at VRT, its input
+# on C_H and the sequence parked at R32. It then converts one input a frame.
+Run = namedtuple("Run", "previous frames")
+Frame = namedtuple("Frame", "level tag")
+RUNS = {
+    "short": [Run(0.20, (Frame(0.20, "020"),)), Run(0.30, (Frame(0.30, "030"),)),
+              Run(0.55, (Frame(0.55, "055"),)), Run(1.75, (Frame(0.30, "175_030"),))],
+    "full": [Run(0.25, (Frame(1.60, "160"), Frame(0.30, "160_030")))],
+    "above": [Run(1.80, (Frame(1.80, "180"),))],
+}
+# input steps whose first frame also reports the servo's lock to the previous input
+LOCK_SHIFTS = {"short": [(1.75, 0.30, "175_030")], "full": [(0.25, 1.60, "160")], "above": []}
 WHOLE_FRAME = ("full", "above")
 INCLUDES = ["ip/poiram_servo.spice"]
 TOP = "ip/poiram_top.spice"
@@ -16,8 +32,12 @@ TOP_COPY = "poiram_top_power.spice"
 SUPPLY = "avdd"
 COSIM = "benches/ctrl_cosim.inc"
 LOGIC = "build/rtl/poiram_ctrl_cosim.vvp"
-FRAME_STOP = 11.3e-6
-FIRST_COUNT = 0.4e-6
+TRIM_DECK = "benches/ramp_inl.sp"
+PERIOD = 10e-9
+FRAME = 1088 * PERIOD
+RAMP_COUNTS = 1023
+FIRST_COUNT = 0.34e-6
+STEP_AFTER = 1026 * PERIOD
 MARGIN_COUNTS = 40
 DECK_TIMEOUT = 3000
 ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",
@@ -36,11 +56,36 @@ POWER_GROUPS = {
 POWER_TOLERANCE_UW = 0.5
 
 
-def stop_time(level, bottom, top, mode):
-    """A whole frame for the power figure or a code of 1023, else just past the code's strobe."""
+def stop_time(run, bottom, top, mode):
+    """Just past the last frame's strobe, or past a whole first frame for the power figure or a code of 1023."""
+    frames = len(run.frames)
+    last = run.frames[-1].level
+    end = FIRST_COUNT + (frames - 1) * FRAME + (expected_code(last, bottom, top) + MARGIN_COUNTS) * PERIOD
     if mode in WHOLE_FRAME:
-        return FRAME_STOP
-    return FIRST_COUNT + (expected_code(level, bottom, top) + MARGIN_COUNTS) * 10e-9
+        end = max(end, FIRST_COUNT + FRAME + MARGIN_COUNTS * PERIOD)
+    return end
+
+
+def input_wave(run):
+    """The input source: one level, or a step to each later frame's input in the recovery before it."""
+    levels = [frame.level for frame in run.frames]
+    if len(levels) == 1:
+        return f"{levels[0]}"
+    points = [f"0 {levels[0]}"]
+    for index, level in enumerate(levels[1:]):
+        step = FIRST_COUNT + index * FRAME + STEP_AFTER
+        points.append(f"{step:.5g} {levels[index]} {step + PERIOD:.5g} {level}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def with_params(text, **values):
+    """A deck with the value of each named .param line replaced; a name it lacks is an error."""
+    for name, value in values.items():
+        pattern = re.compile(rf"^\.param {name}=\S+$", re.M)
+        if len(pattern.findall(text)) != 1:
+            raise ValueError(f"the deck has no single .param {name} line")
+        text = pattern.sub(f".param {name}={value}", text)
+    return text
 
 
 def figures(text):
@@ -72,8 +117,11 @@ def code_error(code, level, bottom, top):
 
 
 def level_tag(level):
-    """Three-digit tag of an input level in units of 10 mV, as in code_055."""
-    return f"{round(level * 100):03d}"
+    """Tag of an input level: three digits in units of 10 mV (code_055), four in mV where finer (code_1234)."""
+    millivolts = round(level * 1000)
+    if millivolts % 10 == 0:
+        return f"{millivolts // 10:03d}"
+    return f"{millivolts:04d}"
 
 
 def body(path):
@@ -236,21 +284,17 @@ def header(title):
 
 
 class Converter:
-    """The trimmed lock point and the generated netlists of one run folder, for any number of levels."""
+    """The trimmed lock points and the generated netlists of one run folder, for any number of runs."""
 
     def __init__(self, tool, directory):
         self.tool = tool
         self.directory = directory
         self.bottom = float(os.environ["SIGNOFF_VRB"])
         self.top = float(os.environ["SIGNOFF_VRT"])
+        self.locks = {}
+        self.lock_guards = {}
+        self.guard = threading.Lock()
         write_spiceinit(directory)
-
-        # find the lock point on the ramp core
-        print(f"{tool}: trimming vctrl on the ramp core", file=sys.stderr)
-        trim, _ = run_deck(directory, "trim", header("poiram lock trim") + "\n" + body("benches/ramp_inl.sp") + "\n.end\n")
-        if "vctrl_v" not in trim:
-            sys.exit(f"{tool}: trim gave no lock point")
-        self.lock = trim["vctrl_v"]
 
         # write the top with one supply node an instance
         with open(os.path.join(ROOT, TOP)) as source:
@@ -273,16 +317,60 @@ class Converter:
         with open(os.path.join(ROOT, COSIM)) as cosim:
             self.includes += "\n" + cosim.read().replace("$ROOT/" + LOGIC, "ctrl.vvp")
         self.frame = body("benches/convert.sp")
+        self.trim_deck = body(TRIM_DECK)
 
-    def deck(self, level, mode):
+    def ramp(self, held, name, vctrl=None):
+        """Run the ramp core loaded as the held input loads it, trimmed to end on VRT unless vctrl is given.
+
+        Each run has a folder of its own, since the deck writes its waveform under a fixed name.
+        Returns the figures and the ramp's waveform.
+        """
+        folder = os.path.join(self.directory, name)
+        os.makedirs(folder, exist_ok=True)
+        write_spiceinit(folder)
+        values = {"held": held}
+        if vctrl is not None:
+            values["vctrl_fixed"] = f"{vctrl:.6f}"
+        text = header(f"poiram ramp held at {held} V") + "\n" + with_params(self.trim_deck, **values) + "\n.end\n"
+        result, _ = run_deck(folder, name, text)
+        if "vctrl_v" not in result:
+            raise RuntimeError(f"{name}: the ramp gave no vctrl")
+        return result, ramp_inl.load_waveform(os.path.join(folder, ramp_inl.WAVEFORM))
+
+    def lock(self, held):
+        """vctrl at which the ramp ends on VRT with the preamplifier holding this input, trimmed once."""
+        with self.guard:
+            guard = self.lock_guards.setdefault(held, threading.Lock())
+        with guard:
+            if held not in self.locks:
+                print(f"{self.tool}: trimming vctrl with {held:.2f} V held", file=sys.stderr)
+                result, waveform = self.ramp(held, f"trim_{level_tag(held)}")
+                self.locks[held] = (result["vctrl_v"], waveform)
+            return self.locks[held]
+
+    def lock_shift(self, previous, level):
+        """Counts by which the ramp passes level later on the lock to the previous input than on its own.
+
+        Both ramps hold the converted input, as the converter does in the frame after a step.
+        """
+        vctrl, _ = self.lock(previous)
+        _, own = self.lock(level)
+        _, stepped = self.ramp(level, f"lock_{level_tag(previous)}_{level_tag(level)}", vctrl=vctrl)
+        return ramp_inl.crossing_count(*stepped, level) - ramp_inl.crossing_count(*own, level)
+
+    def deck(self, run, mode):
         supply = os.environ["SIGNOFF_VDD"]
+        vctrl, _ = self.lock(run.previous)
         replacements = {
-            "@VIN@": f"{level}",
-            "@VLOCK@": f"{self.lock:.5f}",
-            "@TSTOP@": f"{stop_time(level, self.bottom, self.top, mode):.4g}",
+            "@VIN@": input_wave(run),
+            "@VPREVIOUS@": f"{run.previous}",
+            "@VLOCK@": f"{vctrl:.5f}",
+            "@TSTOP@": f"{stop_time(run, self.bottom, self.top, mode):.4g}",
             "@VDD@": supply,
             "@VRT@": os.environ["SIGNOFF_VRT"],
-            "@INSPAN@": "1" if in_span(level, self.bottom, self.top) else "0",
+            "@FRAMES@": f"{len(run.frames)}",
+            "@INSPAN@": " ".join("1" if in_span(frame.level, self.bottom, self.top) else "0"
+                                 for frame in run.frames),
             "@POWER_SAVE@": power_saves(self.instances),
             "@POWER_MEASURES@": power_measures(self.instances, supply),
         }
@@ -291,22 +379,41 @@ class Converter:
             if key not in text:
                 raise ValueError(f"benches/convert.sp has no {key}")
             text = text.replace(key, value)
-        return header(f"poiram conversion of {level} V") + "\n" + self.includes + "\n" + text + "\n.end\n"
+        title = ", then ".join(f"{frame.level} V" for frame in run.frames)
+        return (header(f"poiram conversion of {title} after {run.previous} V") + "\n" + self.includes + "\n"
+                + text + "\n.end\n")
 
-    def convert(self, level, mode):
-        """Convert one level; return the figures that the mode needs and the CPU seconds."""
-        print(f"{self.tool}: converting {level:.2f} V", file=sys.stderr)
-        result, cpu = run_deck(self.directory, f"convert_{level_tag(level)}", self.deck(level, mode))
-        needed = ["code"]
-        if in_span(level, self.bottom, self.top):
-            needed.append("vhold_change_mv")
+    def convert(self, run, mode):
+        """Convert the frames of one run; return the figures that the mode needs and the CPU seconds."""
+        name = f"convert_{run.frames[0].tag}"
+        print(f"{self.tool}: converting {', '.join(frame.tag for frame in run.frames)}", file=sys.stderr)
+        result, cpu = run_deck(self.directory, name, self.deck(run, mode))
+        needed = []
+        for index, frame in enumerate(run.frames, start=1):
+            needed.append(f"code_{index}")
+            if in_span(frame.level, self.bottom, self.top):
+                needed.append(f"vhold_change_mv_{index}")
         if mode == "full":
             needed += ["avdd_uw"] + [f"power_{name}_uw" for name in self.instances]
         missing = [name for name in needed if name not in result]
         if missing:
-            raise RuntimeError(f"{', '.join(missing)} missing for {level} V")
-        print(f"{self.tool}: {level:.2f} V gave code {int(result['code'])} in {cpu:.0f} s", file=sys.stderr)
+            raise RuntimeError(f"{', '.join(missing)} missing for {name}")
+        codes = ", ".join(f"{int(result[f'code_{index}'])}" for index in range(1, len(run.frames) + 1))
+        print(f"{self.tool}: {name} gave codes {codes} in {cpu:.0f} s", file=sys.stderr)
         return result, cpu
+
+    def frame_figures(self, run, result):
+        """Code, error and held-voltage change of each frame, under the frame's tag."""
+        lsb = (self.top - self.bottom) / RAMP_COUNTS
+        lines = []
+        for index, frame in enumerate(run.frames, start=1):
+            code = result[f"code_{index}"]
+            lines.append(f"code_{frame.tag} = {int(code)}")
+            lines.append(f"error_{frame.tag}_lsb = {code_error(code, frame.level, self.bottom, self.top):.3f}")
+            if in_span(frame.level, self.bottom, self.top):
+                change = result[f"vhold_change_mv_{index}"] * 1e-3 / lsb
+                lines.append(f"vhold_change_{frame.tag}_lsb = {change:.4f}")
+        return lines
 
 
 def print_power(result, instances):
@@ -321,32 +428,28 @@ def print_power(result, instances):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--mode", choices=sorted(LEVELS), required=True)
+    parser.add_argument("--mode", choices=sorted(RUNS), required=True)
     args = parser.parse_args()
 
     require_environment("convert", ENVIRONMENT)
     converter = Converter("convert", os.environ["SIGNOFF_DIR"])
-    print(f"lock_vctrl_v = {converter.lock:.5f}")
-    lsb = (converter.top - converter.bottom) / 1023
 
-    # convert each level from the reset state
-    for level in LEVELS[args.mode]:
-        tag = level_tag(level)
-        try:
-            result, cpu = converter.convert(level, args.mode)
-        except RuntimeError as error:
-            sys.exit(f"convert: {error}")
-        print(f"code_{tag} = {int(result['code'])}")
-        print(f"error_{tag}_lsb = {code_error(result['code'], level, converter.bottom, converter.top):.3f}")
-        if in_span(level, converter.bottom, converter.top):
-            print(f"vhold_change_{tag}_lsb = {result['vhold_change_mv'] * 1e-3 / lsb:.4f}")
-        print(f"cpu_{tag}_s = {cpu:.1f}")
-        if args.mode == "full":
-            print(f"avdd_uw = {result['avdd_uw']:.2f}")
-            try:
+    # convert each run from the state a full frame leaves
+    try:
+        for run in RUNS[args.mode]:
+            result, cpu = converter.convert(run, args.mode)
+            print(f"lock_vctrl_{level_tag(run.previous)}_v = {converter.lock(run.previous)[0]:.5f}")
+            print("\n".join(converter.frame_figures(run, result)))
+            print(f"cpu_{run.frames[0].tag}_s = {cpu:.1f}")
+            if args.mode == "full":
+                print(f"avdd_uw = {result['avdd_uw']:.2f}")
                 print_power(result, converter.instances)
-            except ValueError as error:
-                sys.exit(f"convert: {error}")
+
+        # the servo's lock to the previous input, on the ramp core
+        for previous, level, tag in LOCK_SHIFTS[args.mode]:
+            print(f"lock_shift_{tag}_lsb = {converter.lock_shift(previous, level):.3f}")
+    except (RuntimeError, ValueError) as error:
+        sys.exit(f"convert: {error}")
 
 
 if __name__ == "__main__":

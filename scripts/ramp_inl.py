@@ -8,6 +8,7 @@ import numpy as np
 
 PERIOD = 10e-9
 COUNTS = 1023
+WAVEFORM = "ramp.dat"
 
 
 def load_waveform(path):
@@ -31,6 +32,20 @@ def falling_edge(time, signal, level):
     i = index[0]
     fraction = (signal[i] - level) / (signal[i] - signal[i + 1])
     return time[i] + fraction * (time[i + 1] - time[i])
+
+
+def crossing_count(time, ramp, reset, level, period=PERIOD):
+    """Clock periods from the ramp's start, the falling edge of rst, to its rising crossing of level."""
+    start = falling_edge(time, reset, (reset.max() + reset.min()) / 2)
+    after = time >= start
+    time, ramp = time[after], ramp[after]
+    above = ramp >= level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    if index.size == 0:
+        raise ValueError(f"the ramp never passes {level} V")
+    i = index[0]
+    fraction = (level - ramp[i]) / (ramp[i + 1] - ramp[i])
+    return (time[i] + fraction * (time[i + 1] - time[i]) - start) / period
 
 
 def endpoint_error(samples):
@@ -62,7 +77,7 @@ def main():
     args = parser.parse_args()
 
     directory = os.environ.get("SIGNOFF_DIR", ".")
-    path = args.waveform or os.path.join(directory, "ramp.dat")
+    path = args.waveform or os.path.join(directory, WAVEFORM)
     supply = args.supply or float(os.environ.get("SIGNOFF_VDD", "0"))
     if supply <= 0:
         sys.exit("ramp_inl: supply level unknown (give --supply or SIGNOFF_VDD)")

@@ -10,8 +10,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import convert  # noqa: E402
 
-# Off a regular grid, so no two levels share a position inside their code.
-LEVELS = (0.27, 0.41, 0.58, 0.73, 0.92, 1.07, 1.26, 1.44, 1.62, 1.71)
+# Off a regular grid, so no two levels share a position inside their code. 1.234 V once
+# stopped a conversion at slow with the time step collapsed on rst.
+LEVELS = (0.27, 0.41, 0.58, 0.73, 0.92, 1.07, 1.234, 1.26, 1.44, 1.62, 1.71)
 LEVELS_VARIABLE = "TRANSFER_LEVELS"
 JOBS_VARIABLE = "TRANSFER_JOBS"
 MODE = "transfer"
@@ -88,11 +89,11 @@ def main():
         sys.exit(f"transfer: {error}")
     print(f"transfer: {len(levels)} levels, {jobs} at a time", file=sys.stderr)
     converter = convert.Converter("transfer", os.environ["SIGNOFF_DIR"])
-    print(f"lock_vctrl_v = {converter.lock:.5f}")
 
-    # convert the levels side by side
+    # convert each level in the frame after one at the same input, side by side
+    runs = {level: convert.Run(level, (convert.Frame(level, convert.level_tag(level)),)) for level in levels}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {level: pool.submit(converter.convert, level, MODE) for level in levels}
+        futures = {level: pool.submit(converter.convert, runs[level], MODE) for level in levels}
     results = {}
     for level, future in futures.items():
         try:
@@ -101,7 +102,7 @@ def main():
             sys.exit(f"transfer: {level} V: {error}")
 
     # errors against ideal and the endpoint fit
-    codes = {level: results[level][0]["code"] for level in levels}
+    codes = {level: results[level][0]["code_1"] for level in levels}
     try:
         errors = code_errors(levels, codes, bottom, top)
         inl, peak = endpoint_inl(levels, errors)
@@ -114,7 +115,7 @@ def main():
         print(f"code_{tag} = {int(codes[level])}")
         print(f"error_{tag}_lsb = {error:.3f}")
         print(f"inl_{tag}_lsb = {point:.3f}")
-        print(f"vhold_change_{tag}_lsb = {figures['vhold_change_mv'] * 1e-3 / lsb:.4f}")
+        print(f"vhold_change_{tag}_lsb = {figures['vhold_change_mv_1'] * 1e-3 / lsb:.4f}")
         print(f"cpu_{tag}_s = {cpu:.1f}")
     print(f"inl_peak_lsb = {peak:.3f}")
     print(f"inl_lsb = {abs(peak):.3f}")

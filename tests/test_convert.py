@@ -52,14 +52,64 @@ def test_figures_take_the_last_value_and_skip_other_lines():
     assert found == {"code": 34.0, "vhold_change_mv": -0.25}
 
 
+def single(level, previous=None):
+    return convert.Run(level if previous is None else previous, (convert.Frame(level, convert.level_tag(level)),))
+
+
 def test_stop_time_covers_the_crossing():
-    short = convert.stop_time(0.55, 0.25, 1.75, "short")
+    short = convert.stop_time(single(0.55), 0.25, 1.75, "short")
     assert short > convert.FIRST_COUNT + convert.ideal_code(0.55, 0.25, 1.75) * 10e-9
-    assert short < convert.stop_time(0.30, 0.25, 1.75, "short") + 2.1e-6
-    assert convert.stop_time(0.30, 0.25, 1.75, "full") == convert.FRAME_STOP
-    assert convert.stop_time(1.80, 0.25, 1.75, "above") == convert.FRAME_STOP
-    below = convert.stop_time(0.20, 0.25, 1.75, "short")
-    assert convert.FIRST_COUNT + 20e-9 < below < convert.stop_time(0.30, 0.25, 1.75, "short")
+    assert short < convert.stop_time(single(0.30), 0.25, 1.75, "short") + 2.1e-6
+    below = convert.stop_time(single(0.20), 0.25, 1.75, "short")
+    assert convert.FIRST_COUNT + 20e-9 < below < convert.stop_time(single(0.30), 0.25, 1.75, "short")
+
+
+def test_stop_time_of_a_whole_frame_and_of_frame_after_frame():
+    print("checking the stop of a whole frame and of a second frame at 0.30 V")
+    assert convert.stop_time(single(1.80), 0.25, 1.75, "above") > convert.FIRST_COUNT + convert.FRAME
+    two = convert.Run(0.25, (convert.Frame(1.60, "160"), convert.Frame(0.30, "160_030")))
+    stop = convert.stop_time(two, 0.25, 1.75, "full")
+    crossing = convert.FIRST_COUNT + convert.FRAME + convert.ideal_code(0.30, 0.25, 1.75) * 10e-9
+    assert crossing < stop < crossing + 1e-6
+
+
+def test_input_wave_steps_in_the_recovery_before_the_next_frame():
+    assert convert.input_wave(single(0.55, previous=1.75)) == "0.55"
+    two = convert.Run(0.25, (convert.Frame(1.60, "160"), convert.Frame(0.30, "160_030")))
+    wave = convert.input_wave(two)
+    assert wave.startswith("pwl(0 1.6 ")
+    fields = [float(field) for field in wave[4:-1].split()]
+    times, levels = fields[0::2], fields[1::2]
+    assert levels == [1.6, 1.6, 0.3]
+    ramp_end = convert.FIRST_COUNT + 1023 * 10e-9
+    hold = convert.FIRST_COUNT + 1074 * 10e-9
+    assert ramp_end < times[1] < times[2] < hold
+
+
+def test_with_params_replaces_one_line_each():
+    text = ".param held=1.0\nR1 a 0 1k\n.param vctrl_fixed=0\n"
+    changed = convert.with_params(text, held=0.3, vctrl_fixed="1.2")
+    assert ".param held=0.3\n" in changed
+    assert ".param vctrl_fixed=1.2\n" in changed
+    assert "R1 a 0 1k" in changed
+    with pytest.raises(ValueError):
+        convert.with_params(text, missing=1)
+    with pytest.raises(ValueError):
+        convert.with_params(text + ".param held=2\n", held=1)
+
+
+def test_trim_deck_takes_the_held_input_and_a_fixed_vctrl():
+    text = convert.with_params(convert.body(convert.TRIM_DECK), held=0.3, vctrl_fixed=1.5)
+    assert "Vmid mid_src 0 {held}" in text
+
+
+def test_every_run_names_its_frames_once():
+    tags = [frame.tag for runs in convert.RUNS.values() for run in runs for frame in run.frames]
+    assert len(tags) == len(set(tags))
+    assert {"030", "055", "160"} <= set(tags)
+    for runs in convert.RUNS.values():
+        for run in runs:
+            assert 0.2 <= run.previous <= 1.8
 
 
 def test_body_drops_title_and_end(tmp_path, monkeypatch):
@@ -203,7 +253,8 @@ def test_power_measures_check_each_source():
 
 def test_conversion_deck_has_every_placeholder():
     text = convert.body("benches/convert.sp")
-    for key in ("@VIN@", "@VLOCK@", "@TSTOP@", "@VDD@", "@VRT@", "@INSPAN@", "@POWER_SAVE@", "@POWER_MEASURES@"):
+    for key in ("@VIN@", "@VPREVIOUS@", "@VLOCK@", "@TSTOP@", "@VDD@", "@VRT@", "@FRAMES@", "@INSPAN@",
+                "@POWER_SAVE@", "@POWER_MEASURES@"):
         assert key in text
 
 
@@ -211,3 +262,9 @@ def test_level_tags_in_ten_millivolts():
     assert convert.level_tag(0.55) == "055"
     assert convert.level_tag(1.07) == "107"
     assert convert.level_tag(0.2) == "020"
+
+
+def test_level_tags_of_finer_levels_in_millivolts():
+    assert convert.level_tag(1.234) == "1234"
+    assert convert.level_tag(0.305) == "0305"
+    assert convert.level_tag(1.23) != convert.level_tag(1.234)

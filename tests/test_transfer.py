@@ -76,7 +76,7 @@ def test_a_missing_code_fails():
 
 def test_levels_from_the_environment():
     assert transfer.parse_levels("1.07,0.27, 0.92", 0.25, 1.75) == [0.27, 0.92, 1.07]
-    for text in ("", "0.27,,0.92", "0.27;0.92", "0.20,0.92", "1.80", "0.271,0.272"):
+    for text in ("", "0.27,,0.92", "0.27;0.92", "0.20,0.92", "1.80", "0.2711,0.2712"):
         with pytest.raises(ValueError):
             transfer.parse_levels(text, 0.25, 1.75)
 
