@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by working concrete cases through it, and was reviewed again later for the logic's reset behaviour and, after the first complete converter, for its corners, margins and CI time. Rows R18 to R20 are disagreements between the converter's model and the transistors. Rows R21 to R27 come from a review of the comparator's and the sampler's netlists before they are drawn. Each finding below gives the failing case, its severity, the fix, and the test or run that covers it. A run named as ``signoff sim BENCH`` is a run of the project's configuration ``signoff/poiram.toml``, in which the ramp core is the netlist extracted from its layout and every other block is its schematic. Figures from before the ramp core was drawn are schematic figures.
+The plan was reviewed before design by working concrete cases through it, and was reviewed again later for the logic's reset behaviour and, after the first complete converter, for its corners, margins and CI time. Rows R18 to R20 are disagreements between the converter's model and the transistors. Rows R21 to R27 come from a review of the comparator's and the sampler's netlists before they are drawn, and rows R28 to R32 from a review of continuous operation, frame after frame. Each finding below gives the failing case, its severity, the fix, and the test or run that covers it. A run named as ``signoff sim BENCH`` is a run of the project's configuration ``signoff/poiram.toml``, in which the ramp core is the netlist extracted from its layout and every other block is its schematic. Figures from before the ramp core was drawn are schematic figures.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +147,28 @@ The plan was reviewed before design by working concrete cases through it, and wa
      - low
      - The ``noise`` bench runs ``.noise`` of the latch's pair at its evaluating operating point with its drains held at mid-integration, integrates it over the window from the clock edge to regeneration, and divides it by the preamplifier's gain squared. It is labelled an estimate, since ngspice has no periodic noise analysis. The model takes the same latch part into its comparator noise.
      - ``noise`` with the row ``input_noise_margin`` (300 uV at every corner): 248, 214 and 270 uV rms at tt, slow and fast, of which the latch 144, 115 and 157 uV. Recorded in ``doc/notes/latch_noise.md``.
+   * - R28
+     - Every conversion bench converted the first frame after a DC operating point, with the ramp and the comparator at rest. Frame after frame the first release failed: its limiter gate ``glim`` hung from the tail, rode up with the ramp to about 1.76 V, and after the reset only about 1 uA pulled it back across 0.9 pF of gates, about 4 us at tt against 640 ns to count 0. Both limiters then carried equal currents, the latch chattered, and in a copy of the conversion deck that read the second frame 0.30 V converted to code 0 at tt, slow and fast. A full-span input step also let ``vhold`` drift by 0.81 LSB while ``glim`` recovered.
+     - high
+     - The limiter gate hangs from ``s2r``, a one-finger replica of the held-side device with its own 1 uA, which only the held input moves. The limiters are 16 units of 2.4 um by 0.9 um with their wells on the tail, so ``glim`` follows an input step within the tracking cycles, and bleeds of about 50 nA keep the pair drains defined above the crossing. Every conversion now starts in the R32 state with the ramp at VRT and ``vhold`` at the previous input, and converts through the converter's own 32-cycle recovery. ``convert`` adds the step from 1.75 V to 0.30 V, and ``convert_full`` converts 1.60 V after 0.25 V and then 0.30 V in the next frame with nothing preset, at every corner. The ports of ``poiram_preamp`` are unchanged.
+     - ``comp_recovery`` with the rows ``comparator_recovery``, ``comparator_recovery_crossing`` and ``comparator_recovery_cycles``; the fault ``preamp_limiter_bias_on_tail``. ``convert`` and ``convert_full`` with the rows ``step_down_030``, ``step_down_030_hold``, ``step_up_160``, ``hold_coupling_160``, ``next_frame_030`` and ``next_frame_030_hold``. Recorded in ``doc/notes/comparator_recovery.md`` and ``doc/notes/convert_frame_after_frame.md``.
+   * - R29
+     - The preamplifier's ramp-side input capacitance is larger while the ramp is above the held input, so the servo locks the ramp's charge to the last frame's input, and the first frame after a step from 0.25 V to 1.60 V reads 1.60 V low. The trim search loaded the ramp with the preamplifier held at mid-span whatever the previous input.
+     - medium
+     - The trim search holds the previous frame's input on the preamplifier, and ``scripts/convert.py`` measures the lock's effect on the ramp core at every corner. The model still takes the capacitance at a held input of 1.0 V, listed in ``signoff/pending``.
+     - ``convert`` (``lock_shift_175_030_lsb``) and ``convert_full`` (``lock_shift_160_lsb``) at every corner, with the step rows of R28.
+   * - R30
+     - The first wording of the recovery criterion (gain within 10% and offset within 0.2 LSB at count 0) named no held input, missed a change of the comparator's delay (1 ns is 0.1 LSB), left out the two-step mode's four-times slope and the first frame after ``rst_n``, and tied the 10% to no budget.
+     - medium
+     - The measure is the shift of the decision on the real slope against a run from rest, at most 0.2 LSB, with the held input at 0.25, 0.30 and 1.75 V, at one and four LSB a period, at every corner and at ss, -40 C, AVDD 3.6 V, after 32 cycles of recovery.
+     - ``comp_recovery`` (R28).
+   * - R31
+     - At slow a conversion of 1.234 V in the deck of ``make transfer`` stopped a few cycles after its crossing, 7.107 us in, with the time step collapsed on ``xtop.rst``.
+     - medium
+     - The conversion deck sets ``gmin=1e-13``. The node named is only the one with the largest error there. A current tolerance of 0.1 pA also ran 1.234 V through at slow but stopped 0.55 V at fast, so it was not kept.
+     - The 1.234 V deck at slow in a clone of commit 8a84663 stopped at 7.107 us as it stood and gave code 673 with ``gmin=1e-13``. 1.234 V is among the levels of ``make transfer``. Recorded in ``doc/notes/unfinished_conversion.md``.
+   * - R32
+     - With the preamplifier of R28, the ``noise`` bench's operating point for the latch's ``.noise`` failed at slow through gmin stepping, source stepping and ngspice's transient fallback, which had carried it before.
+     - low
+     - The noise deck sets ``rshunt=1e12``, as the conversion deck does, and its operating point converges at every corner without the fallback.
+     - ``noise`` at tt, slow and fast.

@@ -23,8 +23,6 @@ RUNS = {
     "full": [Run(0.25, (Frame(1.60, "160"), Frame(0.30, "160_030")))],
     "above": [Run(1.80, (Frame(1.80, "180"),))],
 }
-# input steps whose first frame also reports the servo's lock to the previous input
-LOCK_SHIFTS = {"short": [(1.75, 0.30, "175_030")], "full": [(0.25, 1.60, "160")], "above": []}
 WHOLE_FRAME = ("full", "above")
 INCLUDES = ["ip/poiram_servo.spice"]
 TOP = "ip/poiram_top.spice"
@@ -445,9 +443,11 @@ def main():
                 print(f"avdd_uw = {result['avdd_uw']:.2f}")
                 print_power(result, converter.instances)
 
-        # the servo's lock to the previous input, on the ramp core
-        for previous, level, tag in LOCK_SHIFTS[args.mode]:
-            print(f"lock_shift_{tag}_lsb = {converter.lock_shift(previous, level):.3f}")
+        # the servo's lock to the previous input after each input step, on the ramp core
+        for run in RUNS[args.mode]:
+            first = run.frames[0]
+            if first.level != run.previous:
+                print(f"lock_shift_{first.tag}_lsb = {converter.lock_shift(run.previous, first.level):.3f}")
     except (RuntimeError, ValueError) as error:
         sys.exit(f"convert: {error}")
 

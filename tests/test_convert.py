@@ -268,3 +268,27 @@ def test_level_tags_of_finer_levels_in_millivolts():
     assert convert.level_tag(1.234) == "1234"
     assert convert.level_tag(0.305) == "0305"
     assert convert.level_tag(1.23) != convert.level_tag(1.234)
+
+
+def test_frame_figures_name_each_frame_by_its_tag():
+    print("checking the figures of a two-frame run")
+    converter = object.__new__(convert.Converter)
+    converter.bottom, converter.top = 0.25, 1.75
+    two = convert.Run(0.25, (convert.Frame(1.60, "160"), convert.Frame(0.30, "160_030")))
+    result = {"code_1": 922, "vhold_change_mv_1": 1.5 / 1023 * 1e3, "code_2": 32, "vhold_change_mv_2": -0.0733}
+    found = convert.figures("\n".join(converter.frame_figures(two, result)))
+    assert found["code_160"] == 922
+    assert found["error_160_lsb"] == pytest.approx(1.3, abs=1e-3)
+    assert found["vhold_change_160_lsb"] == pytest.approx(1.0, abs=1e-4)
+    assert found["code_160_030"] == 32
+    assert found["error_160_030_lsb"] == pytest.approx(2.1, abs=1e-3)
+    assert found["vhold_change_160_030_lsb"] == pytest.approx(-0.05, abs=1e-3)
+
+
+def test_frame_figures_skip_the_held_change_outside_the_span():
+    converter = object.__new__(convert.Converter)
+    converter.bottom, converter.top = 0.25, 1.75
+    found = convert.figures("\n".join(converter.frame_figures(single(0.20), {"code_1": 0})))
+    assert found == {"code_020": 0, "error_020_lsb": 0.0}
+    with pytest.raises(KeyError):
+        converter.frame_figures(single(0.30), {"code_1": 36})

@@ -99,3 +99,24 @@ def test_script_fails_on_garbled_file():
     result = run_script(os.path.join(HERE, "cases", "garbled_ramp.dat"))
     assert result.returncode != 0
     assert "inl_mv" not in result.stdout
+
+
+def test_crossing_count_of_a_known_ramp():
+    print("checking the count at which a straight ramp passes 1.0 V")
+    time, ramp, reset = make_ramp([])
+    # The reset's edge falls between two samples, a tenth of a count before the ramp starts.
+    assert ramp_inl.crossing_count(time, ramp, reset, 1.0) == pytest.approx(511.6, abs=0.02)
+    assert ramp_inl.crossing_count(time, ramp, reset, 1.6) == pytest.approx(920.8, abs=0.02)
+
+
+def test_crossing_count_moves_with_the_slope():
+    time, ramp, reset = make_ramp([])
+    faster = 0.25 + (ramp - 0.25) * 1.01
+    assert ramp_inl.crossing_count(time, faster, reset, 1.6) < ramp_inl.crossing_count(time, ramp, reset, 1.6)
+    assert ramp_inl.crossing_count(time, faster, reset, 1.6) == pytest.approx(920.7 / 1.01 + 0.1, abs=0.02)
+
+
+def test_crossing_count_fails_where_the_ramp_never_gets():
+    time, ramp, reset = make_ramp([])
+    with pytest.raises(ValueError):
+        ramp_inl.crossing_count(time, ramp, reset, 1.9)

@@ -114,7 +114,7 @@ The transfer's endpoint INL from `make transfer` (extracted ramp core, schematic
 | `poiram_ramp` | `ip/poiram_ramp.spice` | NMOS V-to-I with 105 kOhm rppd degeneration, 4:1 PMOS mirror of unit devices, cascode, steering pair, C0 of eight 1 pF MIM units, PMOS varactor on an rppd divider tap, reset switch with a charge dummy; drawn by `layout/poiram_ramp.py` |
 | `poiram_opamp` | `ip/poiram_opamp.spice` | two-stage Miller op-amp, NMOS input pair of 144 um² a device |
 | `poiram_servo` | `ip/poiram_servo.spice` | the op-amp, C1 of 1.5 pF, C2 of 0.5 pF, bottom-plate sampling switches, transfer switches that open after the bottom plate returns to VRT, integrator reset switches |
-| `poiram_preamp` | `ip/poiram_preamp.spice` | PMOS-input preamplifier with its wells on AVDD, its tail 13 units of a two-unit reference fed 2 uA, a current limiter in each branch, drain cascodes, and diode plus cross-coupled NMOS loads; every ratio a count of one unit device |
+| `poiram_preamp` | `ip/poiram_preamp.spice` | PMOS-input preamplifier with its pair's wells on AVDD, its tail 12 units of a two-unit reference fed 2 uA, a current limiter in each branch biased from a replica of the held side that the ramp does not move, drain bleeds, drain cascodes, and diode plus cross-coupled NMOS loads; every ratio a count of one unit device |
 | `poiram_latch` | `ip/poiram_latch.spice` | PMOS-input StrongARM latch that evaluates while `clk_b` is low, and a NOR SR latch |
 | `poiram_ls_clk` | `ip/poiram_ls_clk.spice` | the latch's clock shifter beside it: the `poiram_ls_up` circuit with only the output that the latch uses |
 | `poiram_ls_up` | `ip/poiram_ls_up.spice` | cross-coupled hv level shifter, DVDD to AVDD, both polarities, its input inverter on `dvdd` and `dvss` |
@@ -140,6 +140,8 @@ The transfer's endpoint INL from `make transfer` (extracted ramp core, schematic
 Each frame starts on the clock edge on which `rst` falls (count 0). The ramp runs for exactly 1023 clock periods, and C2 samples it at count 1023. The 64 cycles that follow (R0 to R63) reset the ramp, move the servo by -(C2/C1)(Vend - VRT), track the next input and hold it at R50. The current source turns on at R56 into the closed reset switch, so its charge clears before the ramp starts.
 
 The comparator decides on every clock edge. Its output crosses two synchroniser flip-flops, and the code is the count at which the synchronised `comp` first reads 1, less a latency of 3. The code is published as soon as it is known, and `valid` is high for one cycle at count k + 4 for a crossing at count k. An input at or below VRB gives 0. A frame in which the comparator never trips gives 1023 with its strobe in R3. `code` holds its value until the next strobe.
+
+Each frame starts from the state that the last one left: the ramp at VRT, the comparator driven hard with its ramp side high, and `vhold` at the previous input. The preamplifier's limiters take their gate bias from a replica of the held side, which the ramp never moves, so the comparator is back at rest within the 32 cycles of recovery that the first frame after `rst_n` has. Every conversion figure in the results table is taken in a frame that follows a full ramp and the converter's own reset and recovery.
 
 After power-up, after a clock stop and after a reset long enough for C1 to droop, you must pulse `servo_init`. It resets the integrator for one frame, which puts vctrl at VRT above the lock point at every corner, and `valid` then stays low for 16 frames while the servo settles. `rst_n` parks the sequence in the R32 state (`rst`, `trk`, `samp` and `sbot` high) and leaves the integrator alone, so no charge transfer follows a partial ramp. The clock must run whenever `rst_n` is high.
 

@@ -33,3 +33,7 @@ Latch of today:
 Referred to the latch's own input (`latch_uv` times the gain), the noise over the window is 1.07 mV rms at tt against 0.53 mV for the first latch, although the window is 1.7 times longer, so the smaller pair's noise density is several times higher and the latch's share roughly doubled. The row `input_noise_margin` holds `input_uv` to the specification's stretch figure of 300 uV at every corner, and the least margin is 30 uV at fast. The bench takes about 9 CPU seconds a corner, against about 4 without the latch.
 
 The `model` bench runs the same deck and adds the latch's part to the comparator's noise with the same function, so its `comparator_noise_uv` (189.3 uV at tt in the CI run) is the preamplifier's and the latch's parts together. If the latch's internal nodes `da`, `db` and `xa` are renamed, the deck must follow.
+
+## Operating point at slow
+
+The latch's `.noise` operating point never converged as an operating point at slow. gmin and source stepping failed, and ngspice's transient fallback carried it. With the preamplifier whose limiters hang from a replica of the held side (note "Comparator recovery frame after frame"), the fallback failed too, and the bench gave no figure at slow. The deck now sets `rshunt=1e12`, as the conversion deck does, and the operating point of every analysis converged at tt, slow and fast with no failed gmin or source stepping and no transient fallback (`signoff sim signoff/poiram.toml noise --corner tt,slow,fast`, schematic preamplifier). The shunts add a thermal noise current of 0.13 fA/√Hz at each node, far under the devices' own.
