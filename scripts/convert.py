@@ -122,6 +122,13 @@ def level_tag(level):
     return f"{millivolts:04d}"
 
 
+def tag_level(tag):
+    """The input level of a tag from level_tag, in V."""
+    if not re.fullmatch(r"\d{3,4}", tag):
+        raise ValueError(f"not a level tag: {tag!r}")
+    return int(tag) / (100 if len(tag) == 3 else 1000)
+
+
 def body(path):
     """A deck without its title line and without .end."""
     with open(os.path.join(ROOT, path)) as deck:

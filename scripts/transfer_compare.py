@@ -31,7 +31,8 @@ def read_figures(path):
 
 def tags(figures):
     """Level tags of the transfer's codes, in level order."""
-    found = sorted(match.group(1) for name in figures if (match := re.fullmatch(r"code_(\d{3})", name)))
+    found = sorted((match.group(1) for name in figures if (match := re.fullmatch(r"code_(\d{3,4})", name))),
+                   key=convert.tag_level)
     if len(found) < 3:
         raise ValueError(f"the transfer gives {len(found)} levels, at least three are needed")
     return found
@@ -77,7 +78,7 @@ def main():
             print(f"{corner}: level, code, error, INL, model INL, INL less the model's (LSB)")
             for tag, code, error, inl, model_inl, delta, miss in rows:
                 mark = "  MISS" if miss else ""
-                print(f"{corner} {int(tag) / 100:.2f} V  {code:4d}  {error:+.3f}  {inl:+.3f}  {model_inl:+.3f}  {delta:+.3f}{mark}")
+                print(f"{corner} {convert.tag_level(tag):.{len(tag) - 1}f} V  {code:4d}  {error:+.3f}  {inl:+.3f}  {model_inl:+.3f}  {delta:+.3f}{mark}")
             print(f"{corner}_worst_error_lsb = {signed_worst([row[2] for row in rows]):.3f}")
             print(f"{corner}_worst_inl_lsb = {signed_worst([row[3] for row in rows]):.3f}")
             print(f"{corner}_worst_model_delta_lsb = {signed_worst([row[5] for row in rows]):.3f}")

@@ -101,3 +101,17 @@ def test_missing_or_garbled_input_fails(tmp_path, case):
     result = run(str(tmp_path), "tt,slow" if case == "corner missing" else "tt")
     assert result.returncode != 0
     assert "transfer_compare:" in result.stderr
+
+
+def test_levels_tagged_in_millivolts_sort_among_the_others():
+    print("checking that 1.234 V sorts between 1.07 V and 1.26 V")
+    figures = {"code_107": 559, "code_1234": 673, "code_126": 690, "code_027": 15}
+    assert transfer_compare.tags(figures) == ["027", "107", "1234", "126"]
+
+
+def test_tag_level_reads_both_widths_and_refuses_others():
+    assert transfer_compare.convert.tag_level("055") == pytest.approx(0.55)
+    assert transfer_compare.convert.tag_level("1234") == pytest.approx(1.234)
+    for text in ("55", "12345", "1.2", "abc"):
+        with pytest.raises(ValueError):
+            transfer_compare.convert.tag_level(text)
