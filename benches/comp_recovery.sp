@@ -36,6 +36,10 @@ Vramp_rest ramp_rest_src 0 pwl(0 {vrb} {t_count0} {vrb}
 Vramp_top ramp_top_src 0 pwl(0 {vrt} {t_reset} {vrt} {t_reset+5n} {vrb} {t_count0} {vrb}
 + {t_count0+10n} {run_start} {t_count0+10n+periods*10n} {run_start+periods*slope*lsb})
 
+* The preamplifier's outputs carry unequal wire loads, 5 and 6 fF, as drawn wires do.
+* With equal loads, a comparator that had lost its gain, as under the planted fault,
+* left the latch at an exact balance for many cycles, where the time step collapsed.
+
 * comparator from rest, with its own bias
 Rramp_rest ramp_rest_src ramp_rest 1k
 Cramp_rest ramp_rest 0 8.7p
@@ -54,7 +58,7 @@ xlat_rest pre_p_rest pre_n_rest latch_clk_b_rest out_rest out_b_rest avdd 0 poir
 xlsd_rest out_b_rest comp_rest dvdd 0 0 poiram_ls_down
 Cw_vhold_rest vhold_rest 0 20f
 Cw_pre_p_rest pre_p_rest 0 5f
-Cw_pre_n_rest pre_n_rest 0 5f
+Cw_pre_n_rest pre_n_rest 0 6f
 Cw_clk_a_b_rest latch_clk_b_rest 0 5f
 Cw_comp_rest comp_rest 0 10f
 
@@ -76,7 +80,7 @@ xlat_top pre_p_top pre_n_top latch_clk_b_top out_top out_b_top avdd 0 poiram_lat
 xlsd_top out_b_top comp_top dvdd 0 0 poiram_ls_down
 Cw_vhold_top vhold_top 0 20f
 Cw_pre_p_top pre_p_top 0 5f
-Cw_pre_n_top pre_n_top 0 5f
+Cw_pre_n_top pre_n_top 0 6f
 Cw_clk_a_b_top latch_clk_b_top 0 5f
 Cw_comp_top comp_top 0 10f
 

@@ -61,7 +61,9 @@ Coutn outn 0 15f
 
 * Keep the block benches' reltol and tighten the charge tolerance. The ramp end at lock rests
 * on a few fC of switch charge, and reltol=1e-3 with the default chgtol moved it by 0.13 mV.
-.option reltol=1e-4 chgtol=1e-16 rshunt=1e12
+* With the preamplifier biased from its held-side replica, the operating point at fast failed
+* within the default 100 iterations and through every fallback; 500 let it converge.
+.option reltol=1e-4 chgtol=1e-16 rshunt=1e12 itl1=500
 
 .control
 set num_threads=1

@@ -93,6 +93,8 @@ The comparator output crosses two synchroniser flip-flops, and `code` is the cou
 
 An input at or below VRB gives code 0. A frame in which the comparator never trips gives 1023, with its strobe in R3. `code` holds its value until the next strobe.
 
+The converter converts in every frame, so each frame starts from the state that the last one left: the ramp at VRT, the comparator driven hard with its ramp side high, and the held input at the previous frame's input. The preamplifier's branch limiters take their bias from a replica of the held side, which the ramp never moves, so the comparator is back at rest within 32 cycles of recovery, the recovery of the first frame after `rst_n`. Its decision then moves by at most 0.2 LSB against a conversion from rest (see the electrical characteristics). The servo locks the ramp's charge with the last frame's input held, because the preamplifier's ramp-side input capacitance steps at the held input, so the first frame after a full-span input step converts with the old lock.
+
 ## Starting the converter
 
 1. Hold `rst_n` low while the supplies come up, and start the clock.
