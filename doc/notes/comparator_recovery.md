@@ -37,7 +37,7 @@ Above the crossing the ramp-side device now carries nothing, so its drain `d1` a
 
 With the held input at 0.25 V the ramp rests on the held input for the whole recovery, and the latch starts every cycle near balance. At the kit's default absolute current tolerance of 1 pA, 4 of 54 runs of the bench stopped with the time step collapsed, at different places from run to run. With `abstol=1e-13` none of the 54 did, in the same CPU time. A tighter `trtol` also ran through but took twice the time, and the trapezoidal rule stopped 7 of the 54.
 
-Under the planted fault the comparator has lost its gain for most of the run, so the latch sits near balance on many cycles. In the whole CI run the fault's run at 1.75 V and one LSB a period stopped in the same way, so the row gave no figure and the fault was not counted as caught. Equal wire loads on the preamplifier's outputs leave the two latch inputs exactly alike. With 5 and 6 fF, as drawn wires would give, none of the six runs of the fault's row stopped, nor any of 54 runs of the design, with the same shifts as before to 0.001 LSB. Under the fault, 6 of 54 runs over the corners and supplies still stopped, all at tt with AVDD 3.0 or 3.6 V, which no row runs.
+Under the planted fault the comparator has lost its gain for most of the run, so the latch sits near balance on many cycles. In the whole CI run the fault's run at 1.75 V and one LSB a period stopped in the same way, so the row gave no figure and the fault was not counted as caught. Equal wire loads on the preamplifier's outputs leave the two latch inputs exactly alike. With 5 and 6 fF, as drawn wires would give, none of the six runs of the fault's row stopped, nor any of 54 runs of the design, with the same shifts as before to 0.001 LSB. Under the fault, 6 of 36 runs at the three corners with AVDD 3.0 and 3.6 V still stopped, all at tt, where no row runs at those supplies.
 
 ## Results
 
