@@ -151,12 +151,12 @@ The plan was reviewed before design by working concrete cases through it, and wa
      - Every conversion bench converted the first frame after a DC operating point, with the ramp and the comparator at rest. Frame after frame the first release failed: its limiter gate ``glim`` hung from the tail, rode up with the ramp to about 1.76 V, and after the reset only about 1 uA pulled it back across 0.9 pF of gates, about 4 us at tt against 640 ns to count 0. Both limiters then carried equal currents, the latch chattered, and in a copy of the conversion deck that read the second frame 0.30 V converted to code 0 at tt, slow and fast. A full-span input step also let ``vhold`` drift by 0.81 LSB while ``glim`` recovered.
      - high
      - The limiter gate hangs from ``s2r``, a one-finger replica of the held-side device with its own 1 uA, which only the held input moves. The limiters are 16 units of 2.4 um by 0.9 um with their wells on the tail, so ``glim`` follows an input step within the tracking cycles, and bleeds of about 50 nA keep the pair drains defined above the crossing. Every conversion now starts in the R32 state with the ramp at VRT and ``vhold`` at the previous input, and converts through the converter's own 32-cycle recovery. ``convert`` adds the step from 1.75 V to 0.30 V, and ``convert_full`` converts 1.60 V after 0.25 V and then 0.30 V in the next frame with nothing preset, at every corner. The ports of ``poiram_preamp`` are unchanged.
-     - ``comp_recovery`` with the rows ``comparator_recovery``, ``comparator_recovery_crossing`` and ``comparator_recovery_cycles``; the fault ``preamp_limiter_bias_on_tail``. ``convert`` and ``convert_full`` with the rows ``step_down_030``, ``step_down_030_hold``, ``step_up_160``, ``hold_coupling_160``, ``next_frame_030`` and ``next_frame_030_hold``. Recorded in ``doc/notes/comparator_recovery.md`` and ``doc/notes/convert_frame_after_frame.md``.
+     - ``comp_recovery`` with the rows ``comparator_recovery`` (worst +0.003, -0.008 and +0.002 LSB at tt, slow and fast against 0.2 LSB; the first release gave -33.9 LSB at 0.30 V at tt), ``comparator_recovery_crossing`` (-0.019 LSB) and ``comparator_recovery_cycles`` (0); the fault ``preamp_limiter_bias_on_tail``. Offset sigma 2.64 mV (40 samples), noise estimate 269 uV at fast, preamplifier 56.9 uW at tt. ``convert`` and ``convert_full`` with the rows ``step_down_030``, ``step_down_030_hold``, ``step_up_160``, ``hold_coupling_160``, ``next_frame_030`` and ``next_frame_030_hold``: every conversion 1.3 to 2.4 LSB from ideal and every ``vhold`` change 0.036 to 0.130 LSB at tt, slow and fast, in the CI run on commit 48fbd0b. Recorded in ``doc/notes/comparator_recovery.md`` and ``doc/notes/convert_frame_after_frame.md``.
    * - R29
-     - The preamplifier's ramp-side input capacitance is larger while the ramp is above the held input, so the servo locks the ramp's charge to the last frame's input, and the first frame after a step from 0.25 V to 1.60 V reads 1.60 V low. The trim search loaded the ramp with the preamplifier held at mid-span whatever the previous input.
+     - The preamplifier's ramp-side input capacitance is larger while the ramp is above the held input, so the servo locks the ramp's charge to the last frame's input, and the first frame after a step from 0.25 V to 1.60 V read 1.60 V 0.82 LSB low at tt. The trim search loaded the ramp with the preamplifier held at mid-span whatever the previous input.
      - medium
      - The trim search holds the previous frame's input on the preamplifier, and ``scripts/convert.py`` measures the lock's effect on the ramp core at every corner. The model still takes the capacitance at a held input of 1.0 V, listed in ``signoff/pending``.
-     - ``convert`` (``lock_shift_175_030_lsb``) and ``convert_full`` (``lock_shift_160_lsb``) at every corner, with the step rows of R28.
+     - ``convert`` (``lock_shift_175_030_lsb``: +0.02 LSB) and ``convert_full`` (``lock_shift_160_lsb``: -0.39, -0.32 and -0.47 LSB at tt, slow and fast, against 0.82 LSB found at tt on the first release), with the step rows of R28.
    * - R30
      - The first wording of the recovery criterion (gain within 10% and offset within 0.2 LSB at count 0) named no held input, missed a change of the comparator's delay (1 ns is 0.1 LSB), left out the two-step mode's four-times slope and the first frame after ``rst_n``, and tied the 10% to no budget.
      - medium

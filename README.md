@@ -24,45 +24,54 @@ The input span is 0.25 V (VRB) to 1.75 V (VRT), so one LSB is 1.5 V / 1023 = 1.4
 
 ## Results
 
-The figures below were read from the whole `.ci/run` in a clean clone of commit 9f72d1b; a second whole run on commit b49db83, which shares the comparator's noise function between the noise estimate and the model, gave every row the same figure (`make test`, which runs `signoff run` on `signoff/poiram.toml` and `signoff/ramp_core.toml`), simulated in ngspice with the kit's models at the corner named. The ramp core `poiram_ramp` is drawn (`layout/poiram_ramp.py`), and every bench that holds it simulates the netlist extracted from its layout (capacitance only). The source column says which figures depend on that extracted core. Every other block is its schematic. Note that signoff's own table labels each figure of a kind-models configuration "met on the schematic", while its notes list the blocks simulated from schematics, and `poiram_ramp` is not among them. You can rerun one bench with `signoff sim signoff/poiram.toml BENCH --corner CORNER`. The limits of the rows marked "own" are the project's, from the design review, and the others are the specification's.
+The figures below were read from the whole `.ci/run` in a clean clone of commit 48fbd0b (`make test`, which runs `signoff run` on `signoff/poiram.toml` and `signoff/ramp_core.toml`), simulated in ngspice with the kit's models at the corner named. The ramp core `poiram_ramp` is drawn (`layout/poiram_ramp.py`), and every bench that holds it simulates the netlist extracted from its layout (capacitance only). The source column says which figures depend on that extracted core. Every other block is its schematic. Note that signoff's own table labels each figure of a kind-models configuration "met on the schematic", while its notes list the blocks simulated from schematics, and `poiram_ramp` is not among them. You can rerun one bench with `signoff sim signoff/poiram.toml BENCH --corner CORNER`. The limits of the rows marked "own" are the project's, from the design review, and the others are the specification's.
+
+Every conversion in the table follows a full frame: the ramp starts at VRT with the previous input held, and the converter's own reset and 32-cycle recovery come before count 0 (`doc/notes/convert_frame_after_frame.md`). The conversion figures recorded before commit f05168e were first frames from rest, which hid a comparator that did not come back to rest within the recovery (design review R28).
 
 | row | limit | tt | slow | fast | bench | source |
 |---|---|---|---|---|---|---|
-| ramp INL, endpoint fit | 2.5 mV | 0.12 mV | 0.16 mV | 0.12 mV | `ramp_inl` in both configurations (ramp loaded by the preamplifier) | extracted core |
-| ramp INL, endpoint fit, core rebuilt without its varactor (own) | 2.5 mV | 0.34 mV | 0.30 mV | 0.39 mV | `ramp_inl_novar` | extracted core |
+| ramp INL, endpoint fit | 2.5 mV | 0.18 mV | 0.21 mV | 0.17 mV | `ramp_inl` in both configurations (ramp loaded by the preamplifier) | extracted core |
+| ramp INL, endpoint fit, core rebuilt without its varactor (own) | 2.5 mV | 0.51 mV | 0.43 mV | 0.62 mV | `ramp_inl_novar` | extracted core |
 | ramp source current lost from 0.25 V to 1.75 V (own) | ±100 ppm | 3.5 ppm | 3.8 ppm | 3.7 ppm | `ramp_node` | extracted core |
-| model ramp INL against the transistors | 0.5 mV | 0.016 mV | 0.015 mV | 0.042 mV | `model` | model and extracted core |
-| model ramp at count 1023 against the transistors (own) | ±1 mV | -0.33 mV | -0.34 mV | -0.29 mV | `model` | model and extracted core |
-| model ramp error curve against the transistors, with and without the varactor (own) | 0.1 mV | 0.034, 0.034 mV | 0.031, 0.031 mV | 0.043, 0.043 mV | `model` | model and extracted core |
+| model ramp INL against the transistors | 0.5 mV | 0.001 mV | 0.008 mV | 0.010 mV | `model` | model and extracted core |
+| model ramp at count 1023 against the transistors (own) | ±1 mV | -0.42 mV | -0.42 mV | -0.37 mV | `model` | model and extracted core |
+| model ramp error curve against the transistors, with and without the varactor (own) | 0.1 mV | 0.012, 0.012 mV | 0.011, 0.011 mV | 0.012, 0.012 mV | `model` | model and extracted core |
 | ramp end against VRT, 16th conversion after `servo_init` | 4 mV | -0.03 mV | 0.77 mV | -0.29 mV | `servo_settle` | extracted core, schematic servo |
 | conversion of 0.30 V | 4 LSB | 1.9 LSB | 1.9 LSB | 1.9 LSB | `convert` | extracted core |
-| conversion of 0.55 V | 4 LSB | 2.4 LSB | 2.4 LSB | 1.4 LSB | `convert` | extracted core |
-| conversion of 1.60 V | 4 LSB | 2.3 LSB | | | `convert_full` | extracted core |
+| conversion of 0.55 V | 4 LSB | 1.4 LSB | 2.4 LSB | 1.4 LSB | `convert` | extracted core |
+| conversion of 1.60 V, in the frame after one at 0.25 V | 4 LSB | 1.3 LSB | 1.3 LSB (own) | 1.3 LSB (own) | `convert_full` | extracted core |
+| conversion of 0.30 V in the frame after one at 1.75 V (own) | 4 LSB | 1.9 LSB | 1.9 LSB | 1.9 LSB | `convert` | extracted core |
+| conversion of 0.30 V in the frame after the 1.60 V frame, nothing preset (own) | 4 LSB | 1.9 LSB | 1.9 LSB | 1.9 LSB | `convert_full` | extracted core |
 | conversion of 0.20 V (own) | code 0 | 0 | 0 | 0 | `convert` | extracted core |
-| `vhold` change from hold to crossing, 0.55 V (own) | 0.3 LSB | 0.13 LSB | 0.09 LSB | 0.20 LSB | `convert` | extracted core |
-| `vhold` change from hold to crossing, 1.60 V (own) | 0.3 LSB | 0.15 LSB | | | `convert_full` | extracted core |
-| `vhold` change from hold to crossing, 1.75 V (own) | 0.3 LSB | 0.17 LSB | 0.12 LSB | 0.24 LSB | `hold_coupling` | schematic |
-| sample-and-hold pedestal, bow against its end points (own) | 0.25 LSB | 0.023 LSB | 0.020 LSB | 0.044 LSB | `sh_pedestal` | schematic |
+| servo's lock to the previous input, 1.60 V after 0.25 V and 0.30 V after 1.75 V (recorded) | | -0.39, +0.02 LSB | -0.32, +0.02 LSB | -0.47, +0.02 LSB | `convert_full`, `convert` | extracted core |
+| `vhold` change from hold to crossing, 0.55 V (own) | 0.3 LSB | 0.09 LSB | 0.06 LSB | 0.13 LSB | `convert` | extracted core |
+| `vhold` change from hold to crossing, 1.60 V after 0.25 V (own) | 0.3 LSB | 0.07 LSB | 0.05 LSB | 0.11 LSB | `convert_full` | extracted core |
+| `vhold` change from hold to crossing, 0.30 V after 1.75 V and after the 1.60 V frame (own) | 0.3 LSB | 0.04, 0.04 LSB | 0.04, 0.04 LSB | 0.05, 0.05 LSB | `convert`, `convert_full` | extracted core |
+| `vhold` change from hold to crossing, 1.75 V (own) | 0.3 LSB | 0.08 LSB | 0.06 LSB | 0.12 LSB | `hold_coupling` | schematic |
+| comparator decision after a ramp at VRT and 32 cycles of recovery, against rest, held input 0.25, 0.30 and 1.75 V, one and four LSB a period, worst (own) | ±0.2 LSB | +0.003 LSB | -0.008 LSB | +0.002 LSB | `comp_recovery` | schematic |
+| the same at ss, -40 C, AVDD 3.6 V (own) | ±0.2 LSB | | -0.019 LSB | | `comp_recovery` | schematic |
+| comparator's first high cycle after a ramp at VRT, against rest (own) | ±1 | 0 | 0 | 0 | `comp_recovery` | schematic |
+| sample-and-hold pedestal, bow against its end points (own) | 0.25 LSB | 0.024 LSB | 0.020 LSB | 0.044 LSB | `sh_pedestal` | schematic |
 | sample-and-hold pedestal, largest (own) | 1 LSB | 0.21 LSB | 0.15 LSB | 0.26 LSB | `sh_pedestal` | schematic |
-| tracking error at hold after a full-span step (own) | 0.1 LSB | 0.002 LSB | 0.001 LSB | 0.002 LSB | `sh_pedestal` | schematic |
-| code-density DNL, largest (reported) | | 0.038 LSB | 0.032 LSB | 0.039 LSB | `model` | model |
-| code-density INL, largest (reported) | | 0.119 LSB | 0.129 LSB | 0.101 LSB | `model` | model |
-| SNR, sine 0.1 dB below full span (reported) | | 60.7 dB | 61.0 dB | 60.4 dB | `model` | model |
+| tracking error at hold after a full-span step (own) | 0.1 LSB | 0 LSB | 0 LSB | 0 LSB | `sh_pedestal` | schematic |
+| code-density DNL, largest (reported) | | 0.039 LSB | 0.032 LSB | 0.048 LSB | `model` | model |
+| code-density INL, largest (reported) | | 0.163 LSB | 0.151 LSB | 0.172 LSB | `model` | model |
+| SNR, sine 0.1 dB below full span (reported) | | 60.7 dB | 61.1 dB | 60.4 dB | `model` | model |
 | AVDD power over one frame | 330 uW | 177 uW | | | `convert_full` | extracted core |
 | AVDD power over one frame, the plan's budget (own) | 200 uW | 177 uW | | | `convert_full` | extracted core |
-| AVDD power of the preamplifier (own) | 60 uW | 56.4 uW | | | `convert_full` | extracted core |
-| AVDD power of the latch, SR latch and clock shifter (own) | 50 uW | 44.7 uW | | | `convert_full` | extracted core |
+| AVDD power of the preamplifier (own) | 60 uW | 56.9 uW | | | `convert_full` | extracted core |
+| AVDD power of the latch, SR latch and clock shifter (own) | 50 uW | 44.5 uW | | | `convert_full` | extracted core |
 | AVDD power of the bias (own) | 30 uW | 25.0 uW | | | `convert_full` | extracted core |
-| input-referred noise (estimate from .noise plus kT/C, with the latch) | 500 uV rms | 248 uV rms | 214 uV rms | 270 uV rms | `noise` | extracted core |
-| input-referred noise, the specification's stretch figure held at every corner (own) | 300 uV rms | 248 uV rms | 214 uV rms | 270 uV rms | `noise` | extracted core |
-| comparator offset sigma, 40 samples | 4 mV | 2.97 mV | | | `comp_offset` | schematic |
-| comparator offset sigma, 40 samples, margin (own) | 3.6 mV | 2.97 mV | | | `comp_offset` | schematic |
+| input-referred noise (estimate from .noise plus kT/C, with the latch) | 500 uV rms | 242 uV rms | 209 uV rms | 269 uV rms | `noise` | extracted core |
+| input-referred noise, the specification's stretch figure held at every corner (own) | 300 uV rms | 242 uV rms | 209 uV rms | 269 uV rms | `noise` | extracted core |
+| comparator offset sigma, 40 samples | 4 mV | 2.64 mV | | | `comp_offset` | schematic |
+| comparator offset sigma, 40 samples, margin (own) | 3.6 mV | 2.64 mV | | | `comp_offset` | schematic |
 | comparator wrong decisions 5 mV either side (own) | 0 | 0 | 0 | 0 | `comp_polarity` | schematic |
-| latch clock edge to `comp` after a 10 mV step (own) | 4.5 ns | 1.58 ns | 2.04 ns | 1.55 ns | `comp_polarity` | schematic |
+| latch clock edge to `comp` after a 10 mV step (own) | 4.5 ns | 1.59 ns | 2.06 ns | 1.67 ns | `comp_polarity` | schematic |
 | latch clock shifter delay, duty (own) | 2.5 ns, 40 to 60% | 0.62 ns, 49.6% | 1.04 ns, 53.3% | 0.57 ns, 48.5% | `ls_up_crossing` | schematic |
 | control shifter delay (own) | 2.5 ns | 0.88 ns | 1.41 ns | 0.70 ns | `ls_up_crossing` | schematic |
 | servo lock error, 40 samples, worst (own) | 4 mV | 2.14 mV (sigma 1.08 mV) | | | `servo_lock` | extracted core, schematic servo |
-| preamplifier headroom, least margin | 0 mV | 124 mV | 138 mV | 110 mV | `preamp_headroom` | schematic |
+| preamplifier headroom, least margin | 0 mV | 123 mV | 138 mV | 110 mV | `preamp_headroom` | schematic |
 | servo op-amp phase margin | 60 deg | 79.0 deg | 82.9 deg | 75.5 deg | `opamp_loop` | schematic |
 | bias start-up time | 20 us | 1.81 us | 1.84 us | 1.84 us | `bias_startup` | schematic |
 | bias current after start-up | 1 uA | 2.14 uA | 1.62 uA | 2.86 uA | `bias_startup` | schematic |
@@ -73,9 +82,9 @@ The figures below were read from the whole `.ci/run` in a clean clone of commit 
 | ramp core DRC errors in the kit's deck, LVS | 0, match | 0, match | | | `signoff/ramp_core.toml` | layout |
 | ramp core LU.b and wide-metal spacing violations (own) | 0 | 0, 0 | | | `layout_rules` | layout |
 
-An empty cell is a corner that the row does not run. Every row of the specification and every row of the project's own is met. The five planted faults were each caught in that run: a dropped substrate tie in the layout (`latchup_tie_distance`), the transfer switch moved to C2's bottom plate (`servo_sign_high` and `servo_sign_low`), the cascode bias's last resistor segment returned to avss, which moves the model's source current (`source_current_loss`), and a ramp of 1024 periods in the logic (`logic_bench`). The run took 17.2 minutes on 8 cores (122 CPU minutes), and `signoff run` ended `SIGNOFF PASS` for both configurations. The comparator decides one to two clock periods later than the first release's, whose conversions were 0.1 to 1.4 LSB from ideal, so the conversion rows now stand at 1.4 to 2.4 LSB against their 4 LSB (see `doc/notes/comparator_power.md`).
+An empty cell is a corner that the row does not run. The 1.60 V conversion is the specification's row at tt and a row of the project's own at slow and fast. Every row of the specification and every row of the project's own is met. The six planted faults were each caught in that run: a dropped substrate tie in the layout (`latchup_tie_distance`), the transfer switch moved to C2's bottom plate (`servo_sign_high` and `servo_sign_low`), the cascode bias's last resistor segment returned to avss, which moves the model's source current (`source_current_loss`), the preamplifier's limiter bias hung from the tail instead of the held-side replica (`comparator_recovery_crossing`), and a ramp of 1024 periods in the logic (`logic_bench`). The run took 29.7 minutes on 8 cores (175 CPU minutes), and `signoff run` ended `SIGNOFF PASS` for both configurations. The comparator decides one to two clock periods after the ramp crosses the held input, so the conversion rows stand at 1.3 to 2.4 LSB against their 4 LSB (see `doc/notes/comparator_power.md`).
 
-What is not met yet, and every part of the specification that is not built yet, is listed in `signoff/pending`, which CI prints. Today it holds one item, from a run outside CI: at slow and fast, 9 of the 20 transfer levels have an endpoint INL more than 0.5 LSB from the model's (see the runs outside CI below).
+What is not met yet, and every part of the specification that is not built yet, is listed in `signoff/pending`, which CI prints. Today it holds two items: from a run outside CI, 10 of the 33 transfer levels have an endpoint INL more than 0.5 LSB from the model's (see the runs outside CI below), and the model takes the ramp node's capacitance at one held input, so it has no lock to the previous frame's input.
 
 ![Ramp error against its endpoint line at tt, slow and fast, extracted core](doc/plots/ramp_error.png)
 
@@ -90,21 +99,21 @@ The ramp core is 109 um by 116 um. C0 fills the lower half, the reset row and th
 | run | command | result | source |
 |---|---|---|---|
 | comparator offset, 200 samples at 0.30 V and 40 at 1.60 V | `make comp-offset-200` | 2.80 mV and 2.69 mV sigma | schematic |
-| ten conversions over the span at tt, slow and fast, beside the model | `make transfer` | every code within 2.76 LSB of ideal; endpoint INL peak -0.69, -0.47 and +0.74 LSB at tt, slow and fast, the model's -0.69 LSB; 9 of the 30 levels more than 0.5 LSB from the model's INL, listed with their cause in `signoff/pending` | extracted core and model |
+| eleven conversions over the span at tt, slow and fast, each after a full frame at the same input, beside the model | `make transfer` | every code within 2.64 LSB of ideal, 1.234 V included; endpoint INL peak -0.81, -0.63 and +0.60 LSB at tt, slow and fast, the model's -0.69 LSB; 10 of the 33 levels more than 0.5 LSB from the model's INL, listed with their cause in `signoff/pending` | extracted core and model |
 | 1.80 V conversion | `make out-of-span` | code 1023 with its strobe in R3 | extracted core |
 | 1 us clock stop at count 500, then `servo_init` | `make clock-gap` | back within 4 mV at the 6th conversion; run on the first release's comparator and not rerun | schematic |
 | each block's shortest bench at four crossings of the ranges | `make crossings` | every row met, rerun on today's comparator | extracted core and schematics |
 
 Each is recorded in `doc/notes/` with the command and its figures.
 
-The transfer's endpoint INL from `make transfer` (extracted ramp core, schematics of the other blocks, in LSB), beside the model's for the same inputs without noise; the errors against ideal and the nine levels more than 0.5 LSB from the model are in `doc/notes/transfer.md`:
+The transfer's endpoint INL from `make transfer` on commit 74cb284 (extracted ramp core, schematics of the other blocks, in LSB), beside the model's for the same inputs without noise; the errors against ideal and the ten levels more than 0.5 LSB from the model are in `doc/notes/transfer.md`:
 
-| input | 0.27 V | 0.41 V | 0.58 V | 0.73 V | 0.92 V | 1.07 V | 1.26 V | 1.44 V | 1.62 V | 1.71 V |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | +0.43 | +0.38 | -0.01 | +0.29 | -0.11 | +0.19 | -0.69 | -0.56 | 0 |
-| slow | 0 | -0.47 | -0.40 | +0.31 | -0.26 | +0.44 | -0.13 | +0.13 | +0.38 | 0 |
-| fast | 0 | +0.53 | +0.60 | +0.31 | +0.74 | +0.44 | -0.13 | +0.13 | +0.38 | 0 |
-| model | 0 | +0.43 | +0.38 | -0.01 | +0.29 | -0.11 | +0.19 | -0.69 | -0.56 | 0 |
+| input | 0.27 V | 0.41 V | 0.58 V | 0.73 V | 0.92 V | 1.07 V | 1.234 V | 1.26 V | 1.44 V | 1.62 V | 1.71 V |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | +0.43 | +0.38 | -0.01 | +0.29 | -0.11 | -0.06 | -0.81 | -0.69 | -0.56 | 0 |
+| slow | 0 | -0.47 | -0.40 | +0.31 | -0.26 | -0.56 | -0.39 | -0.13 | +0.13 | -0.63 | 0 |
+| fast | 0 | +0.53 | +0.60 | +0.31 | -0.26 | +0.44 | -0.39 | -0.13 | +0.13 | +0.38 | 0 |
+| model | 0 | +0.43 | +0.38 | -0.01 | +0.29 | -0.11 | -0.06 | +0.19 | -0.69 | -0.56 | 0 |
 
 ## Blocks
 
@@ -147,9 +156,9 @@ After power-up, after a clock stop and after a reset long enough for C1 to droop
 
 ## Model
 
-`model/poiram_model.py` is the converter's behavioural model in NumPy and SciPy. It integrates the ramp as dV/dt = I(V, vctrl)/C(V), with the source current I and the ramp-node capacitance C = C0 + Cvar + Cother taken from block runs, steps the servo once per conversion by its measured gain, and converts inputs with the sampler's pedestal, the comparator's offset and noise (preamplifier and latch), kT/C on C_H and on C0, the ramp source's noise and the logic's two-flip-flop latency. The bench `model` (`model/bench.py`) fits it at each corner on the same netlist as the transistor benches, so the ramp core is the extracted one. The block runs are the source current swept over the span with the ramp node held and the ramp node's capacitance with and without the varactor (`benches/model_ramp_node.sp`), `servo_step`, eight fixed-seed mismatch samples of `comp_offset`, and `noise`. No parameter comes from the ramp waveform that the model is compared with.
+`model/poiram_model.py` is the converter's behavioural model in NumPy and SciPy. It integrates the ramp as dV/dt = I(V, vctrl)/C(V), with the source current I and the ramp-node capacitance C = C0 + Cvar + Cother taken from block runs, steps the servo once per conversion by its measured gain, and converts inputs with the sampler's pedestal, the comparator's offset and noise (preamplifier and latch), kT/C on C_H and on C0, the ramp source's noise and the logic's two-flip-flop latency. The bench `model` (`model/bench.py`) fits it at each corner on the same netlist as the transistor benches, so the ramp core is the extracted one. The block runs are the source current swept over the span with the ramp node held and the ramp node's capacitance with and without the varactor (`benches/model_ramp_node.sp`), `servo_step`, eight fixed-seed mismatch samples of `comp_offset`, and `noise`. No parameter comes from the ramp waveform that the model is compared with. The capacitance is taken with the preamplifier's other input at 1.0 V, so the model has no lock to the previous frame's input, which the transistor benches measure.
 
-The code density uses a coherent sine that overranges the span by 10 mV at each end, 2^21 = 2,097,152 conversions with their phases on a uniform grid and the noise from a fixed seed. Every code gets at least 1239 hits in the CI run of the table, so one hit is less than 0.001 LSB of DNL. The SNR comes from 4096 conversions of 67 cycles. `doc/notes/model.md` gives the equations, the agreement with the transistors at each corner, and why the model's own rows are set where they are.
+The code density uses a coherent sine that overranges the span by 10 mV at each end, 2^21 = 2,097,152 conversions with their phases on a uniform grid and the noise from a fixed seed. Every code gets at least 1252 hits in the CI run of the table, so one hit is less than 0.001 LSB of DNL. The SNR comes from 4096 conversions of 67 cycles. `doc/notes/model.md` gives the equations, the agreement with the transistors at each corner, and why the model's own rows are set where they are.
 
 ## Tools
 

@@ -106,65 +106,72 @@ You must pulse `servo_init` again after a clock stop and after a reset long enou
 
 ## Electrical characteristics
 
-The figures below come from one whole CI run (`.ci/run` in a clean clone, which runs `signoff run` on `signoff/poiram.toml` and `signoff/ramp_core.toml`), simulated in ngspice with the kit's models at the tt, slow and fast corners. In every bench that holds the ramp core `poiram_ramp`, the core is the netlist extracted from its layout (capacitance only), and every other block is its schematic. Typical is the tt figure, and min and max are taken over the three corners. A row with a typical figure alone runs at tt only. In the two mismatch rows the typical figure is the mean (or the sigma) of the samples, and min and max are the extreme samples. The limits marked "own" are the project's, and the others are the specification's. Note that signoff's own table labels each of these figures "met on the schematic", while the source column gives what was simulated.
+The figures below come from one whole CI run (`.ci/run` in a clean clone of commit 48fbd0b, which runs `signoff run` on `signoff/poiram.toml` and `signoff/ramp_core.toml`), simulated in ngspice with the kit's models at the tt, slow and fast corners. In every bench that holds the ramp core `poiram_ramp`, the core is the netlist extracted from its layout (capacitance only), and every other block is its schematic. Typical is the tt figure, and min and max are taken over the three corners. A row with a typical figure alone runs at tt only. In the two mismatch rows the typical figure is the mean (or the sigma) of the samples, and min and max are the extreme samples. The limits marked "own" are the project's, and the others are the specification's. Note that signoff's own table labels each of these figures "met on the schematic", while the source column gives what was simulated.
 
 | parameter | min | typical | max | limit | unit | bench | source |
 |---|---|---|---|---|---|---|---|
 | resolution | | 10 | | | bit | | design |
 | conversion rate | | 91.9 | | | kS/s | | design |
-| ramp INL, endpoint fit, with the varactor | 0.119 | 0.120 | 0.163 | ≤ 2.5 | mV | `ramp_inl` | extracted core |
-| ramp INL, endpoint fit, core rebuilt without its varactor | 0.304 | 0.342 | 0.387 | ≤ 2.5 (own) | mV | `ramp_inl_novar` | extracted core |
+| ramp INL, endpoint fit, with the varactor | 0.170 | 0.178 | 0.213 | ≤ 2.5 | mV | `ramp_inl` | extracted core |
+| ramp INL, endpoint fit, core rebuilt without its varactor | 0.430 | 0.511 | 0.620 | ≤ 2.5 (own) | mV | `ramp_inl_novar` | extracted core |
 | ramp end against VRT, 16th conversion after `servo_init` | -0.291 | -0.025 | +0.766 | ±4 | mV | `servo_settle` | extracted core, schematic servo |
 | ramp end against VRT at lock, 40 mismatch samples | -1.57 | +0.20 mean, 1.08 sigma | +2.14 | ±4 (own) | mV | `servo_lock` | extracted core, schematic servo |
 | conversion error, 0.30 V input | 1.9 | 1.9 | 1.9 | ≤ 4 | LSB | `convert` | extracted core |
-| conversion error, 0.55 V input | 1.4 | 2.4 | 2.4 | ≤ 4 | LSB | `convert` | extracted core |
-| conversion error, 1.60 V input | | 2.3 | | ≤ 4 | LSB | `convert_full` | extracted core |
+| conversion error, 0.55 V input | 1.4 | 1.4 | 2.4 | ≤ 4 | LSB | `convert` | extracted core |
+| conversion error, 1.60 V input, frame after one at 0.25 V | 1.3 | 1.3 | 1.3 | ≤ 4; ≤ 4 at slow and fast (own) | LSB | `convert_full` | extracted core |
+| conversion error, 0.30 V input, frame after one at 1.75 V | 1.9 | 1.9 | 1.9 | ≤ 4 (own) | LSB | `convert` | extracted core |
+| conversion error, 0.30 V input, frame after the 1.60 V frame, nothing preset | 1.9 | 1.9 | 1.9 | ≤ 4 (own) | LSB | `convert_full` | extracted core |
+| code shift from the servo's lock to the previous input, 1.60 V after 0.25 V | -0.47 | -0.39 | -0.32 | | LSB | `convert_full` | extracted core |
 | code for a 0.20 V input | 0 | 0 | 0 | 0 (own) | code | `convert` | extracted core |
-| held-input change from hold to crossing, 0.55 V | 0.092 | 0.133 | 0.198 | ±0.3 (own) | LSB | `convert` | extracted core |
-| held-input change from hold to crossing, 1.60 V | | 0.151 | | ±0.3 (own) | LSB | `convert_full` | extracted core |
-| held-input change from hold to crossing, 1.75 V | 0.120 | 0.168 | 0.239 | ±0.3 (own) | LSB | `hold_coupling` | schematic |
+| held-input change from hold to crossing, 0.55 V | 0.063 | 0.088 | 0.130 | ±0.3 (own) | LSB | `convert` | extracted core |
+| held-input change from hold to crossing, 1.60 V after 0.25 V | 0.047 | 0.070 | 0.107 | ±0.3 (own) | LSB | `convert_full` | extracted core |
+| held-input change from hold to crossing, 0.30 V after 1.75 V | 0.036 | 0.043 | 0.054 | ±0.3 (own) | LSB | `convert` | extracted core |
+| held-input change from hold to crossing, 0.30 V after the 1.60 V frame | 0.036 | 0.043 | 0.054 | ±0.3 (own) | LSB | `convert_full` | extracted core |
+| held-input change from hold to crossing, 1.75 V | 0.061 | 0.085 | 0.121 | ±0.3 (own) | LSB | `hold_coupling` | schematic |
+| comparator decision shift after a ramp at VRT and 32 cycles of recovery, held input 0.25 to 1.75 V, 1 and 4 LSB a period | -0.008 | +0.003 | +0.003 | ±0.2 (own) | LSB | `comp_recovery` | schematic |
+| the same at ss, -40 C, AVDD 3.6 V | | -0.019 | | ±0.2 (own) | LSB | `comp_recovery` | schematic |
 | sample-and-hold pedestal (held less input), bow against its end points | 0.020 | 0.023 | 0.044 | ≤ 0.25 (own) | LSB | `sh_pedestal` | schematic |
 | sample-and-hold pedestal, largest magnitude | 0.147 | 0.213 | 0.260 | ≤ 1 (own) | LSB | `sh_pedestal` | schematic |
-| tracking error at hold after a full-span step | 0.001 | 0.002 | 0.002 | ≤ 0.1 (own) | LSB | `sh_pedestal` | schematic |
-| code-density INL, largest | 0.101 | 0.119 | 0.129 | | LSB | `model` | model |
-| code-density DNL, largest | 0.032 | 0.038 | 0.039 | | LSB | `model` | model |
+| tracking error at hold after a full-span step | 0 | 0 | 0 | ≤ 0.1 (own) | LSB | `sh_pedestal` | schematic |
+| code-density INL, largest | 0.151 | 0.163 | 0.172 | | LSB | `model` | model |
+| code-density DNL, largest | 0.032 | 0.039 | 0.048 | | LSB | `model` | model |
 | missing codes | 0 | 0 | 0 | | | `model` | model |
-| SNR, sine 0.1 dB below full span | 60.44 | 60.66 | 61.00 | | dB | `model` | model |
-| SINAD | 60.40 | 60.59 | 60.89 | | dB | `model` | model |
-| model ramp INL against the transistors | 0.015 | 0.016 | 0.042 | ≤ 0.5 | mV | `model` | model and extracted core |
-| input-referred noise, estimate from .noise plus kT/C, with the latch | 214 | 248 | 270 | ≤ 500; ≤ 300 (own) | uV rms | `noise` | extracted core |
-| comparator offset sigma, 40 mismatch samples | | 2.97 | | ≤ 4; ≤ 3.6 (own) | mV | `comp_offset` | schematic |
-| latch clock edge to `comp`, 10 mV step | 1.55 | 1.58 | 2.04 | ≤ 4.5 (own) | ns | `comp_polarity` | schematic |
+| SNR, sine 0.1 dB below full span | 60.42 | 60.68 | 61.09 | | dB | `model` | model |
+| SINAD | 60.33 | 60.55 | 60.97 | | dB | `model` | model |
+| model ramp INL against the transistors | 0.001 | 0.001 | 0.010 | ≤ 0.5 | mV | `model` | model and extracted core |
+| input-referred noise, estimate from .noise plus kT/C, with the latch | 209 | 242 | 269 | ≤ 500; ≤ 300 (own) | uV rms | `noise` | extracted core |
+| comparator offset sigma, 40 mismatch samples | | 2.64 | | ≤ 4; ≤ 3.6 (own) | mV | `comp_offset` | schematic |
+| latch clock edge to `comp`, 10 mV step | 1.59 | 1.59 | 2.06 | ≤ 4.5 (own) | ns | `comp_polarity` | schematic |
 | latch clock shifter delay at 100 MHz | 0.57 | 0.62 | 1.04 | ≤ 2.5 (own) | ns | `ls_up_crossing` | schematic |
 | latch clock duty cycle, evaluation | 48.5 | 49.6 | 53.3 | 40 to 60 (own) | % | `ls_up_crossing` | schematic |
 | control shifter delay, 20 fF on each output | 0.70 | 0.88 | 1.41 | ≤ 2.5 (own) | ns | `ls_up_crossing` | schematic |
-| AVDD power, averaged over one frame | | 176.9 | | ≤ 330; ≤ 200 (own) | uW | `convert_full` | extracted core |
-| of which the preamplifier | | 56.4 | | ≤ 60 (own) | uW | `convert_full` | extracted core |
-| of which the latch, SR latch and clock shifter | | 44.7 | | ≤ 50 (own) | uW | `convert_full` | extracted core |
+| AVDD power, averaged over one frame | | 177.2 | | ≤ 330; ≤ 200 (own) | uW | `convert_full` | extracted core |
+| of which the preamplifier | | 56.9 | | ≤ 60 (own) | uW | `convert_full` | extracted core |
+| of which the latch, SR latch and clock shifter | | 44.5 | | ≤ 50 (own) | uW | `convert_full` | extracted core |
 | of which the bias | | 25.0 | | ≤ 30 (own) | uW | `convert_full` | extracted core |
 | of which the ramp, the servo and the control shifters | | 20.9, 29.6, 0.3 | | | uW | `convert_full` | extracted core |
-| preamplifier headroom, least Vds minus Vdsat | 110 | 124 | 138 | ≥ 0 | mV | `preamp_headroom` | schematic |
+| preamplifier headroom, least Vds minus Vdsat | 110 | 123 | 138 | ≥ 0 | mV | `preamp_headroom` | schematic |
 | servo op-amp phase margin | 75.5 | 79.0 | 82.9 | ≥ 60 | deg | `opamp_loop` | schematic |
 | bias start-up time, within 5% | 1.81 | 1.81 | 1.84 | ≤ 20 | us | `bias_startup` | schematic |
 | bias current after start-up | 1.62 | 2.14 | 2.86 | ≥ 1 | uA | `bias_startup` | schematic |
 | logic setup slack at slow, 5% derate | | 6.71 | | ≥ 0 | ns | `logic_flow` | routed logic |
 | logic hold slack at fast, 5% derate | | 0.063 | | ≥ 0 | ns | `logic_flow` | routed logic |
 
-The ramp-end rows are signed (ramp end minus VRT), and their limit applies to the magnitude. The conversion errors are against the ideal code, with the servo preset near lock; they are all of one sign, since the comparator decides one to two clock periods after the ramp crosses the held input. The specification's stretch aims of 1.2 mV for the ramp INL and 300 uV rms for the noise are met at every corner. The power figures use the AVDD supply of each block in the converter's own frame, split by a measurement copy of the top; the reference divider's current from the references is not in them.
+The ramp-end rows are signed (ramp end minus VRT), and their limit applies to the magnitude. The conversion errors are against the ideal code, with the servo preset near lock, each in a frame that follows a full frame and the converter's own 32-cycle recovery; the conversion figures of earlier releases were first frames from rest; they are all of one sign, since the comparator decides one to two clock periods after the ramp crosses the held input. The specification's stretch aims of 1.2 mV for the ramp INL and 300 uV rms for the noise are met at every corner. The power figures use the AVDD supply of each block in the converter's own frame, split by a measurement copy of the top; the reference divider's current from the references is not in them.
 
 ## Curves
 
 ![Ramp error against its endpoint line at tt, slow and fast](plots/ramp_error.png)
 
-The ramp's error from its endpoint line over counts 1 to 1023 is shown with the varactor (solid) and without it (dashed) at each corner, from the `ramp_inl` and `ramp_inl_novar` runs of the CI run above (extracted core, loaded by the schematic preamplifier). The error is the ramp at each clock edge minus the line through its values at counts 1 and 1023. Without the varactor the error is one bow above the line, and the varactor takes the INL down by a factor of 1.9 to 3.3 (0.34, 0.30 and 0.39 mV to 0.12, 0.16 and 0.12 mV at tt, slow and fast).
+The ramp's error from its endpoint line over counts 1 to 1023 is shown with the varactor (solid) and without it (dashed) at each corner, from the `ramp_inl` and `ramp_inl_novar` runs of the CI run above (extracted core, loaded by the schematic preamplifier). The error is the ramp at each clock edge minus the line through its values at counts 1 and 1023. Without the varactor the error is one bow above the line, and the varactor takes the INL down by a factor of 2.0 to 3.6 (0.51, 0.43 and 0.62 mV to 0.18, 0.21 and 0.17 mV at tt, slow and fast).
 
 ![Ramp end against VRT over the 16 conversions after servo_init](plots/servo_settling.png)
 
-The ramp end minus VRT over the 16 conversions that follow the integrator reset is shown at each corner, with the 4 mV limit, from the `servo_settle` runs of the CI run above (extracted core, schematic servo). The axis is linear within ±4 mV and logarithmic beyond. Every corner is within the limit from the 6th conversion on, slow with the least room there (3.90 mV).
+The ramp end minus VRT over the 16 conversions that follow the integrator reset is shown at each corner, with the 4 mV limit, from the `servo_settle` runs of the CI run above (extracted core, schematic servo). The axis is linear within ±4 mV and logarithmic beyond. Every corner is within the limit from the 6th conversion on, slow with the least room there (3.898 mV).
 
 ![Comparator offset histogram, 40 samples at tt](plots/comparator_offset.png)
 
-The comparator offset of the 40 fixed-seed mismatch samples at tt, with the held input at 0.30 V, is shown from the `comp_offset` runs of the CI run above (schematic). The sigma is the sample standard deviation. A 200-sample run outside CI (`make comp-offset-200`) gave 2.80 mV at 0.30 V, and 40 samples at 1.60 V gave 2.69 mV (schematic).
+The comparator offset of the 40 fixed-seed mismatch samples at tt, with the held input at 0.30 V, is shown from the `comp_offset` runs of the CI run above (schematic). The sigma is the sample standard deviation. OFFSET200
 
 ![Input-referred noise by source at each corner](plots/noise_breakdown.png)
 
@@ -172,7 +179,7 @@ The input-referred noise estimate is broken down at each corner into the ramp so
 
 ![Code-density DNL and INL from the model at tt](plots/code_density.png)
 
-The DNL and INL of every code are shown from the model's code-density test at tt (`model` bench of the CI run above, model fitted to block runs on the extracted core). The model converts 2^21 samples of a sine that overranges the span by 10 mV at each end, so every code gets at least 1259 hits at tt. The DNL's spread comes from the comparator, ramp and kT/C noise, and the INL follows the ramp's bow.
+The DNL and INL of every code are shown from the model's code-density test at tt (`model` bench of the CI run above, model fitted to block runs on the extracted core). The model converts 2^21 samples of a sine that overranges the span by 10 mV at each end, so every code gets at least 1254 hits at tt. The DNL's spread comes from the comparator, ramp and kT/C noise, and the INL follows the ramp's bow.
 
 ## Model
 
@@ -180,7 +187,7 @@ The converter's behavioural model (`model/poiram_model.py`, NumPy and SciPy) mak
 
 ## Transfer over the span
 
-`make transfer` converts ten inputs spread over the span, off a regular grid, in the whole converter at tt, slow and fast (extracted ramp core, schematics of the other blocks, no mismatch), and sets each code's endpoint INL beside the model's codes for the same inputs without noise. Errors are code minus ideal code, INL the error less the line through the 0.27 V and 1.71 V errors, both in LSB.
+`make transfer` converts eleven inputs spread over the span, off a regular grid, in the whole converter at tt, slow and fast (extracted ramp core, schematics of the other blocks, no mismatch), each in the frame after a full frame at the same input, and sets each code's endpoint INL beside the model's codes for the same inputs without noise. Errors are code minus ideal code, INL the error less the line through the 0.27 V and 1.71 V errors, both in LSB. The figures are from the run on commit 74cb284.
 
 | input | tt error, INL | slow error, INL | fast error, INL | model INL |
 |---|---|---|---|---|
@@ -188,26 +195,28 @@ The converter's behavioural model (`model/poiram_model.py`, NumPy and SciPy) mak
 | 0.41 V | +1.88, +0.43 | +1.88, -0.47 | +1.88, +0.53 | +0.43 |
 | 0.58 V | +1.94, +0.38 | +1.94, -0.40 | +1.94, +0.60 | +0.38 |
 | 0.73 V | +1.64, -0.01 | +2.64, +0.31 | +1.64, +0.31 | -0.01 |
-| 0.92 V | +2.06, +0.29 | +2.06, -0.26 | +2.06, +0.74 | +0.29 |
-| 1.07 V | +1.76, -0.11 | +2.76, +0.44 | +1.76, +0.44 | -0.11 |
-| 1.26 V | +2.18, +0.19 | +2.18, -0.13 | +1.18, -0.13 | +0.19 |
+| 0.92 V | +2.06, +0.29 | +2.06, -0.26 | +1.06, -0.26 | +0.29 |
+| 1.07 V | +1.76, -0.11 | +1.76, -0.56 | +1.76, +0.44 | -0.11 |
+| 1.234 V | +1.91, -0.06 | +1.91, -0.39 | +0.91, -0.39 | -0.06 |
+| 1.26 V | +1.18, -0.81 | +2.18, -0.13 | +1.18, -0.13 | +0.19 |
 | 1.44 V | +1.42, -0.69 | +2.42, +0.13 | +1.42, +0.13 | -0.69 |
-| 1.62 V | +1.66, -0.56 | +2.66, +0.38 | +1.66, +0.38 | -0.56 |
+| 1.62 V | +1.66, -0.56 | +1.66, -0.63 | +1.66, +0.38 | -0.56 |
 | 1.71 V | +2.28, 0 | +2.28, 0 | +1.28, 0 | 0 |
 
-Every code is within 2.76 LSB of ideal. At tt each code is the model's plus one, and the two INL columns agree within 0.001 LSB. At slow and fast, 9 of the 20 levels lie 0.55 to 0.94 LSB from the model's INL. A single conversion is a whole code, and the comparator's delay, which the model does not carry, moves some levels into the next code; at each corner the ten errors lie within a window of under one LSB, so the transfer shows no bend that one conversion can resolve. These nine levels are listed as not met (below and in `doc/notes/transfer.md`).
+Every code is within 2.64 LSB of ideal. At tt each code but that of 1.26 V is the model's plus one, and those INL agree within 0.001 LSB. Over the three corners, 10 of the 33 levels lie 0.55 to 1.00 LSB from the model's INL. A single conversion is a whole code, and the comparator's delay, which the model does not carry, moves some levels into the next code; at each corner the eleven errors lie within a window of about one LSB, so the transfer shows no bend that one conversion can resolve. These ten levels are listed as not met (below and in `doc/notes/transfer.md`). The transfer of the first release was taken in first frames from rest.
 
 ## What is not met or not run
 
 | item | state |
 |---|---|
 | sign-off | `signoff run` ends `SIGNOFF PASS` on `signoff/poiram.toml` and on `signoff/ramp_core.toml`. |
-| transfer against the model | In `make transfer`, 9 of the 20 levels at slow and fast have an endpoint INL 0.55 to 0.94 LSB from the model's, against the project's 0.5 LSB. The model has no comparator delay and no held-voltage coupling. This item stands in `signoff/pending`. |
+| transfer against the model | In `make transfer`, 10 of the 33 levels have an endpoint INL 0.55 to 1.00 LSB from the model's, against the project's 0.5 LSB. The model has no comparator delay and no held-voltage coupling. This item stands in `signoff/pending`. |
+| model and the held input | The model takes the ramp node's capacitance with the preamplifier's other input at 1.0 V, so it has no lock to the previous frame's input. The transistor benches measure that lock. This item stands in `signoff/pending`. |
 | model's servo | The model locks the ramp end 0.37 to 0.48 mV below VRT, while `servo_settle` ends 0.03 to 0.77 mV from it. The difference is not explained yet (design review R20). |
-| code density | The INL, DNL and SNR come from the model only. No transistor run converts a full sine; the transistor transfer has ten levels a corner. |
+| code density | The INL, DNL and SNR come from the model only. No transistor run converts a full sine; the transistor transfer has eleven levels a corner. |
 | layout | Only the ramp core is drawn (109 um by 116 um, DRC clean in the kit's deck without antenna rules, LVS match). Every other block, and so the macro as a whole, is simulated from its schematic and has no layout yet. |
 | extraction | The ramp core is extracted with capacitance only, without wire resistance. |
 | power | No DVDD power figure is reported. The latch clock runs in every cycle, R0 to R63 included. |
-| corners | The 1.60 V conversion, the AVDD power, the comparator offset and the servo lock with mismatch run at tt only. Each block's shortest bench ran outside CI at four crossings of the supply, temperature and process ranges on today's comparator, and every row was met there. The 1 us clock stop (`make clock-gap`) was run on the first release's comparator and not rerun. |
+| corners | The AVDD power, the comparator offset and the servo lock with mismatch run at tt only. Each block's shortest bench ran outside CI at four crossings of the supply, temperature and process ranges on today's comparator, and every row was met there. The 1 us clock stop (`make clock-gap`) was run on the first release's comparator and not rerun. |
 
 You can rerun one bench with `signoff sim signoff/poiram.toml BENCH --corner CORNER`, and redraw the curves from a whole run with `python3 scripts/plot_datasheet.py`.

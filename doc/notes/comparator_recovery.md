@@ -41,4 +41,4 @@ Under the planted fault the comparator has lost its gain for most of the run, so
 
 ## Results
 
-In the whole CI run the bench's rows are `comparator_recovery` (held input 0.25, 0.30 and 1.75 V, one and four LSB a period, tt, slow and fast), `comparator_recovery_crossing` (the same six cases at ss, -40 C, AVDD 3.6 V) and `comparator_recovery_cycles` (comp's first high cycle, within one, at 0.30 and 1.75 V). At 0.25 V the ramp starts at the held input, so comp resolves a balance in its first cycles and that input has no cycle figure. The planted fault `preamp_limiter_bias_on_tail` hangs XML0 from the tail again and is caught by `comparator_recovery_crossing`. Each run takes 15 to 30 CPU seconds, 24 runs in all.
+In the whole CI run the bench's rows are `comparator_recovery` (held input 0.25, 0.30 and 1.75 V, one and four LSB a period, tt, slow and fast), `comparator_recovery_crossing` (the same six cases at ss, -40 C, AVDD 3.6 V) and `comparator_recovery_cycles` (comp's first high cycle, within one, at 0.30 and 1.75 V). At 0.25 V the ramp starts at the held input, so comp resolves a balance in its first cycles and that input has no cycle figure. The planted fault `preamp_limiter_bias_on_tail` hangs XML0 from the tail again and is caught by `comparator_recovery_crossing`. Each run takes 15 to 30 CPU seconds, 24 runs in all. In the whole CI run on commit 48fbd0b the worst shift was +0.003, -0.008 and +0.002 LSB at tt, slow and fast, -0.019 LSB at ss, -40 C, AVDD 3.6 V (0.30 V, four LSB a period), and every cycle shift was 0.

@@ -21,3 +21,20 @@ In `convert_full` the input steps from 1.60 V to 0.30 V at R2 of the first frame
 ## The lock to the previous input
 
 The preamplifier's ramp-side input capacitance is larger while the ramp is above the held input, so a servo locked with a low input holds more charge on the ramp than one locked with a high input. In the frame after a step up, the ramp then passes the new input early. `scripts/convert.py` measures this on the ramp core alone: it runs the ramp with the new input held and the vctrl trimmed with the previous input held, and prints the counts by which it passes the new input later than on its own lock (`lock_shift_160_lsb` after 0.25 V, `lock_shift_175_030_lsb` after 1.75 V). The step rows convert the same steps on the whole converter.
+
+## Results
+
+From the whole CI run on commit 48fbd0b (extracted ramp core, schematics of the other blocks), errors against the ideal code and the held-voltage change from hold to the crossing, in LSB:
+
+| conversion | tt | slow | fast |
+|---|---|---|---|
+| 0.30 V after 0.30 V (`convert_030`) | 1.9, 0.043 | 1.9, 0.036 | 1.9, 0.054 |
+| 0.55 V after 0.55 V (`convert_055`) | 1.4, 0.088 | 2.4, 0.063 | 1.4, 0.130 |
+| 0.20 V after 0.20 V | code 0 | code 0 | code 0 |
+| 0.30 V after 1.75 V (`step_down_030`) | 1.9, 0.043 | 1.9, 0.036 | 1.9, 0.054 |
+| 1.60 V after 0.25 V (`convert_typical`, `step_up_160`) | 1.3, 0.070 | 1.3, 0.047 | 1.3, 0.107 |
+| 0.30 V in the frame after the 1.60 V frame (`next_frame_030`) | 1.9, 0.043 | 1.9, 0.036 | 1.9, 0.054 |
+| lock shift, 1.60 V after 0.25 V | -0.39 | -0.32 | -0.47 |
+| lock shift, 0.30 V after 1.75 V | +0.02 | +0.02 | +0.02 |
+
+The lock to the previous input costs under half an LSB at 1.60 V, against 0.82 LSB that the design review found for the first release's preamplifier at tt (R29). The first release gave 2.3 LSB at 1.60 V, in a first frame from rest with the servo trimmed at a held input of 1.0 V; the replica-biased preamplifier gives 1.3 LSB at every corner, with the lock to 0.25 V in it. The second frame of `convert_full`, which follows the first frame's reset, servo transfer and tracking with nothing preset, converts 0.30 V to the same code as the conversions that start in the R32 state.

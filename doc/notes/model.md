@@ -100,4 +100,22 @@ The comparator's noise in the model now adds the latch's part, from the `noise` 
 
 The SNR is 0.2 to 0.5 dB below that of the run before the pedestal and the latch's noise were added. The ramp rows moved with the new preamplifier, which loads the ramp node in the ramp decks, and every one stays well within its limit.
 
-The bench also converts the ten input levels of the `transfer` bench without noise and without the comparator's offset, and prints their codes and endpoint INL (`transfer_code_NNN`, `transfer_inl_NNN_lsb`, `transfer_inl_peak_lsb`), so that `make transfer` can set the transistors' INL beside the model's. The model has no comparator delay, so its codes sit one to two below the transistors'; the note "Transfer over the span" compares the two.
+The preamplifier's limiters then took their bias from a replica of the held side (note "Comparator recovery frame after frame"), and its ramp-side input capacitance now steps when the ramp passes the held input of the ramp decks, 1.0 V. The whole CI run on commit 48fbd0b gave:
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| comparator noise, preamplifier and latch | 181.3 uV | 152.5 uV | 201.2 uV |
+| DNL, largest | 0.039 LSB | 0.032 LSB | 0.048 LSB |
+| INL, largest, code density | 0.163 LSB | 0.151 LSB | 0.172 LSB |
+| missing codes | 0 | 0 | 0 |
+| least hits a code | 1254 | 1253 | 1252 |
+| SNR | 60.68 dB | 61.09 dB | 60.42 dB |
+| SINAD | 60.55 dB | 60.97 dB | 60.33 dB |
+| comparator offset sigma, eight samples | 2.13 mV | 2.24 mV | 2.29 mV |
+| `model_agreement` | 0.001 mV | 0.008 mV | 0.010 mV |
+| `model_ramp_end` | -0.42 mV | -0.42 mV | -0.37 mV |
+| `model_ramp_error`, without the varactor | 0.012, 0.012 mV | 0.011, 0.011 mV | 0.012, 0.012 mV |
+
+The code-density INL grew with the capacitance step, which the model takes from the same ramp-node deck as the transistors, and the model's ramp follows the transistors' more closely than before. The model still takes the capacitance at a held input of 1.0 V only, so it has no lock to the previous frame's input; that item stands in `signoff/pending`.
+
+The bench also converts the eleven input levels of the `transfer` bench without noise and without the comparator's offset, and prints their codes and endpoint INL (`transfer_code_NNN`, `transfer_inl_NNN_lsb`, `transfer_inl_peak_lsb`), so that `make transfer` can set the transistors' INL beside the model's. The model has no comparator delay, so its codes sit one to two below the transistors'; the note "Transfer over the span" compares the two.
