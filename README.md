@@ -98,11 +98,11 @@ The ramp core is 109 um by 116 um. C0 fills the lower half, the reset row and th
 
 | run | command | result | source |
 |---|---|---|---|
-| comparator offset, 200 samples at 0.30 V and 40 at 1.60 V | `make comp-offset-200` | 2.80 mV and 2.69 mV sigma | schematic |
+| comparator offset, 200 samples at 0.30 V and 40 at 1.60 V | `make comp-offset-200` | 2.77 mV and 2.61 mV sigma | schematic |
 | eleven conversions over the span at tt, slow and fast, each after a full frame at the same input, beside the model | `make transfer` | every code within 2.64 LSB of ideal, 1.234 V included; endpoint INL peak -0.81, -0.63 and +0.60 LSB at tt, slow and fast, the model's -0.69 LSB; 10 of the 33 levels more than 0.5 LSB from the model's INL, listed with their cause in `signoff/pending` | extracted core and model |
-| 1.80 V conversion | `make out-of-span` | code 1023 with its strobe in R3 | extracted core |
+| 1.80 V conversion after a frame at 1.80 V | `make out-of-span` | code 1023 with its strobe in R3 | extracted core |
 | 1 us clock stop at count 500, then `servo_init` | `make clock-gap` | back within 4 mV at the 6th conversion; run on the first release's comparator and not rerun | schematic |
-| each block's shortest bench at four crossings of the ranges | `make crossings` | every row met, rerun on today's comparator | extracted core and schematics |
+| each block's shortest bench at four crossings of the ranges, the comparator's recovery included | `make crossings` | every row met, rerun on the replica-biased preamplifier; worst recovery shift -0.019 LSB | extracted core and schematics |
 
 Each is recorded in `doc/notes/` with the command and its figures.
 

@@ -171,7 +171,7 @@ The ramp end minus VRT over the 16 conversions that follow the integrator reset 
 
 ![Comparator offset histogram, 40 samples at tt](plots/comparator_offset.png)
 
-The comparator offset of the 40 fixed-seed mismatch samples at tt, with the held input at 0.30 V, is shown from the `comp_offset` runs of the CI run above (schematic). The sigma is the sample standard deviation. OFFSET200
+The comparator offset of the 40 fixed-seed mismatch samples at tt, with the held input at 0.30 V, is shown from the `comp_offset` runs of the CI run above (schematic). The sigma is the sample standard deviation. A 200-sample run outside CI (`make comp-offset-200` on commit 9b39bf4) gave 2.77 mV at 0.30 V, and 40 samples at 1.60 V gave 2.61 mV (schematic).
 
 ![Input-referred noise by source at each corner](plots/noise_breakdown.png)
 
@@ -217,6 +217,6 @@ Every code is within 2.64 LSB of ideal. At tt each code but that of 1.26 V is th
 | layout | Only the ramp core is drawn (109 um by 116 um, DRC clean in the kit's deck without antenna rules, LVS match). Every other block, and so the macro as a whole, is simulated from its schematic and has no layout yet. |
 | extraction | The ramp core is extracted with capacitance only, without wire resistance. |
 | power | No DVDD power figure is reported. The latch clock runs in every cycle, R0 to R63 included. |
-| corners | The AVDD power, the comparator offset and the servo lock with mismatch run at tt only. Each block's shortest bench ran outside CI at four crossings of the supply, temperature and process ranges on today's comparator, and every row was met there. The 1 us clock stop (`make clock-gap`) was run on the first release's comparator and not rerun. |
+| corners | The AVDD power, the comparator offset and the servo lock with mismatch run at tt only. Each block's shortest bench, the comparator's recovery included, ran outside CI at four crossings of the supply, temperature and process ranges on today's comparator, and every row was met there. The 1 us clock stop (`make clock-gap`) was run on the first release's comparator and not rerun. |
 
 You can rerun one bench with `signoff sim signoff/poiram.toml BENCH --corner CORNER`, and redraw the curves from a whole run with `python3 scripts/plot_datasheet.py`.

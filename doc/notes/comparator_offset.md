@@ -32,3 +32,14 @@ The preamplifier now runs 12.8 uA, with its limiters and loads drawn as counts o
 | two units | 1.60 V | 40 | 2.69 mV | -4.13 to 6.53 mV | `make comp-offset-200 JOBS=1` |
 
 The two references carry the same unit current, and the spread between their runs comes mostly from the sample sets: the kit draws each device's mismatch in turn, so one device more or less in the netlist gives every later device a new draw. The 200-sample sigma stands at 2.8 to 3.0 mV, and each 40-sample figure is under the row `comparator_offset_margin` (3.6 mV), which holds the CI's figure 10% under the specification's 4 mV. The first 200-sample run took 58 CPU minutes for both parts on 3 cores, the second 51 CPU minutes on one.
+
+With the preamplifier's limiters biased from a replica of the held side (note "Comparator recovery frame after frame"), the same runs gave, tt, schematic:
+
+| preamplifier | held input | samples | offset sigma | range | run |
+|---|---|---|---|---|---|
+| replica-biased | 0.30 V | 40 (CI) | 2.64 mV | -6.01 to 5.42 mV | whole CI run on commit 48fbd0b |
+| replica-biased | 0.30 V | 200 | 2.77 mV | -8.12 to 7.00 mV | `make comp-offset-200 JOBS=3` on commit 9b39bf4 |
+| replica-biased | 1.60 V | 40 | 2.61 mV | -6.18 to 4.72 mV | `make comp-offset-200 JOBS=3` on commit 9b39bf4 |
+
+Both parts took 58 CPU minutes on 3 cores, beside other runs.
+
