@@ -91,13 +91,14 @@ Cw_comp_top comp_top 0 10f
 .control
 set num_threads=1
 set wr_singlescale
-save v(pre_p_rest) v(pre_n_rest) v(comp_rest) v(pre_p_top) v(pre_n_top) v(comp_top) v(clk)
+save v(pre_p_rest) v(pre_n_rest) v(comp_rest) v(pre_p_top) v(pre_n_top) v(comp_top) v(clk) v(ramp_rest) v(vhold_rest)
 echo "$&t_count0 $&case_slope $&case_held" > recovery_case.txt
 
 * run to 12 periods past the crossing
 tran 0.2n $&t_stop 0 0.5n
 let diff_rest = v(pre_p_rest) - v(pre_n_rest)
 let diff_top = v(pre_p_top) - v(pre_n_top)
-wrdata recovery.dat v(clk) diff_rest v(comp_rest) diff_top v(comp_top)
+let input_rest = v(ramp_rest) - v(vhold_rest)
+wrdata recovery.dat v(clk) diff_rest v(comp_rest) diff_top v(comp_top) input_rest
 .endc
 .end

@@ -22,11 +22,12 @@ Vservo_init servo_init_source 0 0
 Rservo_init servo_init_source servo_init 500
 Cservo_init servo_init 0 10f
 
-* Comparator rises 4 ns after the latch edge of count 301 in the first frame (code 300)
-* and of count 701 in the frame after the second reset (code 700)
+* Comparator rises 4 ns after the latch edge of count 303 in the first frame (code 300)
+* and of count 703 in the frame after the second reset (code 700), two periods later
+* than a comparator without delay, as LATENCY 5 expects
 * It falls again in R20 of both frames, so the frame after each has no strobe inside the run.
-Vcomp comp_source 0 pwl(0 0 3406n 0 3406.2n {dvdd} 10836n {dvdd} 10836.2n 0
-+ 23796n 0 23796.2n {dvdd} 27226n {dvdd} 27226.2n 0)
+Vcomp comp_source 0 pwl(0 0 3426n 0 3426.2n {dvdd} 10836n {dvdd} 10836.2n 0
++ 23816n 0 23816.2n {dvdd} 27226n {dvdd} 27226.2n 0)
 Rcomp comp_source comp 500
 Ccomp comp 0 10f
 
@@ -82,8 +83,9 @@ end
 * Time the first ramp and the first ramp after reset
 let ramp_first = -1
 let ramp_after_reset = -1
-meas tran ramp_first trig v(rst) val=$&half fall=1 targ v(samp) val=$&half fall=1
-meas tran ramp_after_reset trig v(rst) val=$&half fall=3 targ v(samp) val=$&half fall=2
+* samp also falls when the logic starts in reset and at the mid-ramp reset
+meas tran ramp_first trig v(rst) val=$&half fall=1 targ v(samp) val=$&half fall=2
+meas tran ramp_after_reset trig v(rst) val=$&half fall=3 targ v(samp) val=$&half fall=4
 if ramp_first lt 0 or ramp_after_reset lt 0
   echo "ctrl_cosim: error: a ramp measurement did not run"
   quit 1
@@ -97,7 +99,7 @@ if abs(ramp_periods - 1023) gt 0.01 or abs(ramp_periods_after_reset - 1023) gt 0
   let failures = failures + 1
 end
 
-* Find the middle of each strobe, count code + LATENCY + 1 of its frame with LATENCY 3
+* Find the middle of each strobe, count code + LATENCY + 1 of its frame with LATENCY 5
 let frame_first = -1
 let frame_after_reset = -1
 meas tran frame_first when v(rst)=$&half fall=1
@@ -106,8 +108,8 @@ if frame_first lt 0 or frame_after_reset lt 0
   echo "ctrl_cosim: error: a frame start was not found"
   quit 1
 end
-let read_first = frame_first + 304 * 10n + 5n
-let read_after_reset = frame_after_reset + 704 * 10n + 5n
+let read_first = frame_first + 306 * 10n + 5n
+let read_after_reset = frame_after_reset + 706 * 10n + 5n
 
 * Check that valid is high there
 let valid_first = -1
@@ -121,7 +123,7 @@ end
 let strobes_on_time = (valid_first gt half) + (valid_after gt half)
 echo "strobes_on_time = $&strobes_on_time"
 if strobes_on_time ne 2
-  echo "ctrl_cosim: FAIL: valid is not high in counts 304 and 704"
+  echo "ctrl_cosim: FAIL: valid is not high in counts 306 and 706"
   let failures = failures + 1
 end
 
@@ -165,7 +167,7 @@ if valid_strobes ne 2
   let failures = failures + 1
 end
 
-* Check the R32 state inside the mid-ramp reset
+* Check the reset state inside the mid-ramp reset, with every switch of C2 open
 let rst_level = -1
 let src_en_level = -1
 let trk_level = -1
@@ -182,11 +184,11 @@ if rst_level lt -0.5 or src_en_level lt -0.5 or trk_level lt -0.5 or samp_level 
   echo "ctrl_cosim: error: a reset level was not read"
   quit 1
 end
-let state = (rst_level gt half) + (src_en_level lt half) + (trk_level gt half) + (samp_level gt half) + (sbot_level gt half) + (xfer_level lt half)
+let state = (rst_level gt half) + (src_en_level lt half) + (trk_level gt half) + (samp_level lt half) + (sbot_level lt half) + (xfer_level lt half)
 let reset_state_ok = state eq 6
 echo "reset_state_ok = $&reset_state_ok"
 if state ne 6
-  echo "ctrl_cosim: FAIL: outputs are not in the R32 state during reset"
+  echo "ctrl_cosim: FAIL: outputs are not in the reset state during reset"
   let failures = failures + 1
 end
 

@@ -89,13 +89,14 @@ if t_release lt 0 or t_second_reset lt 0
 end
 
 * ramp end and valid strobe of each frame from the gap on; frame 17 has the 18th sample
+* The logic's reset drops sbot as the run starts, so its falls count from 20 ns.
 let frame = 17
 let last_off = 17
 let strobes_off = 0
 while frame le 35
   let t_sample = -1
   let sample = frame + 1
-  meas tran t_sample when v(sbot)=$&half fall=$&sample
+  meas tran t_sample when v(sbot)=$&half fall=$&sample td=20n
   if t_sample lt 0
     echo "servo_clock_gap: frame $&frame not sampled"
     quit 1

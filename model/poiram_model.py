@@ -17,7 +17,8 @@ BOLTZMANN = 1.380649e-23
 PERIOD = 10e-9
 COUNTS = 1023
 SYNC_STAGES = 2
-LATENCY = 3
+COMPARATOR_DELAY = 2
+LATENCY = 5
 SETTLING_FRAMES = 16
 
 
@@ -147,8 +148,12 @@ class Pedestal:
 
 
 def code_from_trip(trip):
-    """Code register value for a latch decision at count trip, through the 2-FF synchroniser."""
-    observed = np.asarray(trip) + 1 + SYNC_STAGES
+    """Code register value for a ramp passing the threshold at count trip.
+
+    The comparator's delay on the ramp, in whole periods, and the 2-FF synchroniser come
+    before the logic sees it, and the logic's LATENCY takes both back.
+    """
+    observed = np.asarray(trip) + COMPARATOR_DELAY + 1 + SYNC_STAGES
     return np.clip(observed - LATENCY, 0, COUNTS)
 
 

@@ -1,9 +1,9 @@
 // Poiram conversion control
 
 module poiram_ctrl #(
-    // Count the latch decision and both synchroniser stages. A bench calibrates it
-    // from the count at which the ramp passes the held input.
-    parameter int LATENCY = 3
+    // Count the latch decision, both synchroniser stages and the comparator's delay of two
+    // periods on a ramp of one LSB a period, so that the codes centre on the ideal ones.
+    parameter int LATENCY = 5
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -88,13 +88,15 @@ module poiram_ctrl #(
     end
 
     // Decode the phase outputs from the next count
+    // Reset opens every switch of C2 at once, because closing samp and sbot while xfer is
+    // still on would put the ramp at VRB onto the summing node. They close on the first edge.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             rst    <= 1'b1;
             src_en <= 1'b0;
             trk    <= 1'b1;
-            samp   <= 1'b1;
-            sbot   <= 1'b1;
+            samp   <= 1'b0;
+            sbot   <= 1'b0;
             xfer   <= 1'b0;
         end else begin
             rst    <= count_next >= RECOVERY;

@@ -4,7 +4,7 @@
 
 // Keep one input and one output vector, because d_cosim maps ports by bit position.
 module poiram_ctrl_cosim #(
-    parameter int LATENCY = 3
+    parameter int LATENCY = 5
 ) (
     input  wire [3:0]  din,
     output wire [17:0] dout
@@ -29,8 +29,9 @@ module poiram_ctrl_cosim #(
         .valid      (valid)
     );
 
-    // Pass the bits that are high in reset inverted. The operating point is solved before
-    // Icarus runs, with every output at 0, and must see the reset state to converge.
+    // Pass rst, trk, samp and sbot inverted. The operating point is solved before Icarus
+    // runs, with every output at 0, so it sees the ramp in reset, the input tracked and C2
+    // on the ramp and on VRT rather than floating.
     assign dout = {valid, code, srst, xfer, ~sbot, ~samp, ~trk, src_en, ~rst};
 
 endmodule

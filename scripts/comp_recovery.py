@@ -3,28 +3,35 @@
 import argparse
 import os
 import sys
+from collections import namedtuple
 
 import numpy as np
 
 WAVEFORM_FILE = "recovery.dat"
 CASE_FILE = "recovery_case.txt"
 # The logic ignores comp in the first LATENCY cycles, so a decision there reads as code 0.
-SKIPPED_CYCLES = 3
+SKIPPED_CYCLES = 5
+
+Recovery = namedtuple("Recovery", "held slope decision shift cycles delay")
 
 
 def load_waveform(path):
-    """Read a wrdata file with wr_singlescale: time, clock, then difference and comp of each half."""
+    """Read a wrdata file with wr_singlescale.
+
+    Its columns are time, clock, the difference and comp of each half, and the ramp less the
+    held input of the half from rest.
+    """
     if not os.path.isfile(path):
         raise ValueError(f"{path}: missing")
     data = np.loadtxt(path, ndmin=2)
-    if data.shape[0] < 10 or data.shape[1] != 6:
-        raise ValueError(f"{path}: expected time and five vectors, got shape {data.shape}")
+    if data.shape[0] < 10 or data.shape[1] != 7:
+        raise ValueError(f"{path}: expected time and six vectors, got shape {data.shape}")
     if not np.all(np.isfinite(data)):
         raise ValueError(f"{path}: non-finite values")
     if np.any(np.diff(data[:, 0]) <= 0):
         raise ValueError(f"{path}: time is not increasing")
     time, clock = data[:, 0], data[:, 1]
-    return time, clock, (data[:, 2], data[:, 3]), (data[:, 4], data[:, 5])
+    return time, clock, (data[:, 2], data[:, 3]), (data[:, 4], data[:, 5]), data[:, 6]
 
 
 def read_case(path):
@@ -91,6 +98,15 @@ def first_high_cycle(time, comp, edges, period, level, skipped=SKIPPED_CYCLES):
     return int(high[0]) + skipped
 
 
+def input_crossing(time, input_difference, start):
+    """First time from start at which the ramp passes the held input, by linear interpolation."""
+    after = time >= start
+    crossings = rising_edges(time[after], input_difference[after], 0.0)
+    if crossings.size == 0:
+        raise ValueError("the ramp never passed the held input")
+    return float(crossings[0])
+
+
 def decisions(time, clock, half, count0, slope):
     """Decision in LSB of the ramp after count 0, and the first cycle at which comp reads high."""
     difference, comp = half
@@ -101,19 +117,25 @@ def decisions(time, clock, half, count0, slope):
 
 
 def recovery(directory):
-    """Decision from rest in LSB, its shift after a ramp at VRT, and comp's shift in cycles.
+    """Decision from rest in LSB, its shift after a ramp at VRT, comp's shift in cycles and
+    the delay from rest in periods.
 
-    The cycle shift is None where the crossing from rest lies within the skipped cycles,
+    The delay runs from the ramp passing the held input to the preamplifier's decision. It and
+    the cycle shift are None where the crossing from rest lies within the skipped cycles,
     because there the ramp starts at the held input and comp resolves a balance.
     """
     count0, slope, held = read_case(os.path.join(directory, CASE_FILE))
-    time, clock, rest, top = load_waveform(os.path.join(directory, WAVEFORM_FILE))
+    time, clock, rest, top, input_difference = load_waveform(os.path.join(directory, WAVEFORM_FILE))
     rest_lsb, rest_cycle = decisions(time, clock, rest, count0, slope)
     top_lsb, top_cycle = decisions(time, clock, top, count0, slope)
     cycles = None
+    delay = None
     if rest_lsb / slope > SKIPPED_CYCLES + 1:
         cycles = top_cycle - rest_cycle
-    return held, slope, rest_lsb, top_lsb - rest_lsb, cycles
+        _, period = clock_edges(time, clock, count0)
+        crossing = input_crossing(time, input_difference, count0)
+        delay = (count0 + rest_lsb / slope * period - crossing) / period
+    return Recovery(held, slope, rest_lsb, top_lsb - rest_lsb, cycles, delay)
 
 
 def main():
@@ -124,14 +146,16 @@ def main():
 
     print(f"comp_recovery: reading {directory}", file=sys.stderr)
     try:
-        held, slope, rest, shift, cycles = recovery(directory)
+        result = recovery(directory)
     except ValueError as error:
         sys.exit(f"comp_recovery: {error}")
-    print(f"comp_recovery: held {held} V, {slope:g} LSB a period", file=sys.stderr)
-    print(f"decision_lsb = {rest:.4f}")
-    print(f"shift_lsb = {shift:.4f}")
-    if cycles is not None:
-        print(f"cycle_shift = {cycles}")
+    print(f"comp_recovery: held {result.held} V, {result.slope:g} LSB a period", file=sys.stderr)
+    print(f"decision_lsb = {result.decision:.4f}")
+    print(f"shift_lsb = {result.shift:.4f}")
+    if result.cycles is not None:
+        print(f"cycle_shift = {result.cycles}")
+    if result.delay is not None:
+        print(f"delay_periods = {result.delay:.3f}")
 
 
 if __name__ == "__main__":

@@ -9,7 +9,8 @@ import tempfile
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 SOURCES = [os.path.join(ROOT, "tests", "ctrl_tb.sv"), os.path.join(ROOT, "rtl", "poiram_ctrl.sv")]
-CASES = ["power-up reset", "ramp length", "codes", "free-running frames", "reset at count 512", "servo_init"]
+CASES = ["power-up reset", "ramp length", "codes", "free-running frames", "reset at count 512",
+         "reset during the transfer", "servo_init", "reset in a settling frame"]
 
 
 def one(output, pattern):

@@ -4,7 +4,7 @@
 
 module ctrl_tb;
 
-    parameter int LATENCY = 3;
+    parameter int LATENCY = 5;
 
     localparam realtime PERIOD = 10.0;
     localparam int FRAME = 1088;
@@ -50,8 +50,8 @@ module ctrl_tb;
 
     // Model the ramp and the comparator
     // The ramp is held at VRB while rst is high, and level is the held input in LSB
-    // above VRB. The latch decides on every edge, and any latency beyond the
-    // nominal three cycles is added as extra latch stages. crossing is the count
+    // above VRB. The latch decides on every edge, and any latency beyond the latch
+    // and the two synchroniser stages is the comparator's delay, added as extra latch stages. crossing is the count
     // whose closing edge first finds the ramp above level, or -1 before that.
     real        level = 5000.0;
     int         ramp_periods = 0;
@@ -104,9 +104,12 @@ module ctrl_tb;
     logic [9:0] last_code = '0;
     logic       last_srst = 1'b0;
 
+    bit      reset_since_check = 1'b0;
+
     always @(negedge rst_n) begin
         tracking = 1'b0;
         settle_frames_left = 0;
+        reset_since_check = 1'b1;
     end
 
     always @(negedge rst) begin
@@ -136,6 +139,13 @@ module ctrl_tb;
     end
 
     always @(posedge xfer) xfer_pulses++;
+
+    // Check that C2 never meets the ramp and the summing node at once
+    always @(xfer or samp or sbot) begin
+        #0.01;
+        if (xfer === 1'b1 && (samp === 1'b1 || sbot === 1'b1))
+            fail($sformatf("xfer high with samp %b and sbot %b", samp, sbot));
+    end
     always @(posedge srst) srst_rise_time = $realtime;
     always @(negedge srst) srst_fall_time = $realtime;
 
@@ -183,7 +193,7 @@ module ctrl_tb;
             strobe_frame_start = rst_fall_time;
             valid_count++;
             frame_strobes++;
-        end else if (code !== last_code) begin
+        end else if (code !== last_code && !reset_since_check) begin
             fail("code changed without valid");
         end
 
@@ -207,6 +217,7 @@ module ctrl_tb;
         end
         last_code = code;
         last_srst = srst;
+        reset_since_check = rst_n !== 1'b1;
     end
 
     // Wait for the next strobe and check its code and its count
@@ -238,10 +249,40 @@ module ctrl_tb;
         expect_code(expected, what);
     endtask
 
+    task automatic pulse_servo_init();
+        servo_init = 1'b1;
+        #(3 * PERIOD);
+        servo_init = 1'b0;
+    endtask
+
+    // Wait for the first strobe after the integrator reset and count the settling frames
+    task automatic expect_settling(input realtime start, input string what);
+        int frames;
+        while (valid !== 1'b1 && $realtime < start + 20 * FRAME * PERIOD)
+            @(negedge clk);
+        frames = $rtoi(($realtime - start) / (FRAME * PERIOD));
+        $display("ctrl_tb:   %0d frames without valid after %s", frames, what);
+        if (frames != 16)
+            fail($sformatf("%0d frames without valid after %s, expected 16", frames, what));
+    endtask
+
     task automatic check_reset_state(input string what);
-        if ({rst, src_en, trk, samp, sbot, xfer, valid} !== 7'b1011100)
-            fail($sformatf("%s: outputs %b are not the R32 state", what,
+        if ({rst, src_en, trk, samp, sbot, xfer, valid} !== 7'b1010000)
+            fail($sformatf("%s: outputs %b are not the reset state", what,
                            {rst, src_en, trk, samp, sbot, xfer, valid}));
+    endtask
+
+    // Hold rst_n low for five periods, noting the transfers and strobes before it
+    task automatic pulse_reset(input string what, output int xfers, output int strobes);
+        xfers = xfer_pulses;
+        strobes = valid_count;
+        rst_n = 1'b0;
+        #1;
+        check_reset_state(what);
+        if (srst !== 1'b0)
+            fail("srst moved with rst_n");
+        #(5 * PERIOD);
+        rst_n = 1'b1;
     endtask
 
     initial begin : cases
@@ -318,15 +359,7 @@ module ctrl_tb;
         @(negedge rst);
         repeat (512) @(posedge clk);
         #3;
-        count_before = xfer_pulses;
-        strobes_before = valid_count;
-        rst_n = 1'b0;
-        #1;
-        check_reset_state("reset at count 512");
-        if (srst !== 1'b0)
-            fail("srst moved with rst_n");
-        #(5 * PERIOD);
-        rst_n = 1'b1;
+        pulse_reset("reset at count 512", count_before, strobes_before);
         @(negedge rst);
         #1;
         frame_start = rst_fall_time;
@@ -342,6 +375,37 @@ module ctrl_tb;
         if (ramp_length != 1023)
             fail("first ramp after reset is not 1023 periods");
 
+        // Assert rst_n in the charge transfer, at R10
+        $display("ctrl_tb: case reset during the transfer");
+        @(negedge trk);
+        level = 300.5;
+        @(negedge rst);
+        @(posedge xfer);
+        repeat (8) @(posedge clk);
+        #3;
+        pulse_reset("reset during the transfer", count_before, strobes_before);
+        edges = 0;
+        while (samp !== 1'b1) begin
+            @(posedge clk);
+            edges++;
+            #1;
+            if (sbot !== samp)
+                fail("samp and sbot rose on different edges after release");
+        end
+        if (edges != 3)
+            fail($sformatf("samp rose %0d edges after release, expected 3", edges));
+        $display("ctrl_tb:   samp and sbot rose %0d edges after release", edges);
+        @(negedge rst);
+        #1;
+        frame_start = rst_fall_time;
+        if (xfer_pulses != count_before)
+            fail("xfer pulsed again before a full ramp had ended");
+        if (valid_count != strobes_before)
+            fail("valid strobed between the reset and the next ramp");
+        expect_code(300, "first frame after a reset in the transfer");
+        if (strobe_frame_start != frame_start)
+            fail("first frame after the reset in the transfer did not convert");
+
         // Restart the servo
         $display("ctrl_tb: case servo_init");
         @(negedge trk);
@@ -349,9 +413,7 @@ module ctrl_tb;
         @(negedge rst);
         repeat (300) @(posedge clk);
         #4;
-        servo_init = 1'b1;
-        #(3 * PERIOD);
-        servo_init = 1'b0;
+        pulse_servo_init();
         @(posedge srst);
         #1;
         strobes_before = valid_count;
@@ -366,14 +428,37 @@ module ctrl_tb;
             fail("srst did not fall at count 0");
         if (valid_count != strobes_before)
             fail("valid strobed during the integrator reset");
-        frame_start = srst_fall_time;
-        while (valid !== 1'b1 && $realtime < frame_start + 20 * FRAME * PERIOD)
-            @(negedge clk);
-        edges = $rtoi(($realtime - frame_start) / (FRAME * PERIOD));
-        $display("ctrl_tb:   %0d frames without valid after srst", edges);
-        if (edges != 16)
-            fail($sformatf("%0d frames without valid, expected 16", edges));
+        expect_settling(srst_fall_time, "srst");
         expect_code(200, "first frame after settling");
+
+        // Assert rst_n in the fifth settling frame, then restart the servo as the datasheet asks
+        $display("ctrl_tb: case reset in a settling frame");
+        @(negedge trk);
+        level = 400.5;
+        @(negedge rst);
+        repeat (100) @(posedge clk);
+        #4;
+        pulse_servo_init();
+        @(negedge srst);
+        repeat (4) @(negedge rst);
+        repeat (600) @(posedge clk);
+        #3;
+        strobes_before = valid_count;
+        rst_n = 1'b0;
+        #(5 * PERIOD);
+        rst_n = 1'b1;
+        #(5 * PERIOD);
+        pulse_servo_init();
+        @(posedge srst);
+        #1;
+        if (srst_rise_time != rst_fall_time)
+            fail("srst did not rise at count 0 after the reset");
+        if (valid_count != strobes_before)
+            fail("valid strobed between the reset and the integrator reset");
+        @(negedge srst);
+        #1;
+        expect_settling(srst_fall_time, "the restart");
+        expect_code(400, "first frame after the restart");
 
         $display("ctrl_tb: whole frames = %0d, masked = %0d", whole_frames, masked_frames);
         $display("ctrl_tb: strobes = %0d", valid_count);

@@ -28,11 +28,13 @@ def half(time, crossing, gain=2e6):
     return difference, comp
 
 
-def write_case(directory, rest_crossing, top_crossing, slope=1, held=0.30, stop=900e-9):
+def write_case(directory, rest_crossing, top_crossing, slope=1, held=0.30, stop=900e-9, delay=37.5e-9):
+    """A run whose ramp passes the held input delay ahead of the decision from rest."""
     time = np.arange(0, stop, 0.05e-9)
     rest = half(time, rest_crossing)
     top = half(time, top_crossing)
-    data = np.column_stack([time, clock(time), rest[0], rest[1], top[0], top[1]])
+    input_difference = 1.466e-3 / PERIOD * slope * (time - (rest_crossing - delay))
+    data = np.column_stack([time, clock(time), rest[0], rest[1], top[0], top[1], input_difference])
     np.savetxt(os.path.join(directory, comp_recovery.WAVEFORM_FILE), data)
     with open(os.path.join(directory, comp_recovery.CASE_FILE), "w") as handle:
         handle.write(f"{COUNT0:.4e} {slope} {held}\n")
@@ -51,16 +53,25 @@ def test_known_shift_is_measured(tmp_path):
     print("checking a crossing 3 ns earlier after a ramp at VRT")
     rest = COUNT0 + 384e-9
     directory = write_case(tmp_path, rest, rest - 3e-9)
-    held, slope, decision, shift, cycles = comp_recovery.recovery(directory)
+    held, slope, decision, shift, cycles, delay = comp_recovery.recovery(directory)
     assert decision == pytest.approx(38.4, abs=0.01)
     assert shift == pytest.approx(-0.3, abs=0.005)
     assert cycles in (0, -1)
+    assert delay == pytest.approx(3.75, abs=0.01)
+
+
+@pytest.mark.parametrize("delay", [1.5, 4.2])
+def test_known_delay_is_measured(tmp_path, delay):
+    print(f"checking a decision {delay} periods after the ramp passes the held input")
+    rest = COUNT0 + 300e-9
+    directory = write_case(tmp_path, rest, rest, delay=delay * PERIOD)
+    assert comp_recovery.recovery(directory).delay == pytest.approx(delay, abs=0.01)
 
 
 def test_slope_scales_the_shift(tmp_path):
     rest = COUNT0 + 156e-9
     directory = write_case(tmp_path, rest, rest + 2e-9, slope=4)
-    _, slope, decision, shift, _ = comp_recovery.recovery(directory)
+    _, slope, decision, shift, _, _ = comp_recovery.recovery(directory)
     assert slope == 4
     assert decision == pytest.approx(62.4, abs=0.02)
     assert shift == pytest.approx(0.8, abs=0.01)
@@ -77,16 +88,16 @@ def test_late_and_early_keep_their_sign(tmp_path):
 def test_cycle_shift_counts_whole_cycles(tmp_path):
     rest = COUNT0 + 205e-9
     directory = write_case(tmp_path, rest, rest - 20e-9)
-    *_, cycles = comp_recovery.recovery(directory)
-    assert cycles == -2
+    assert comp_recovery.recovery(directory).cycles == -2
 
 
 def test_crossing_at_count0_has_no_cycle_figure(tmp_path):
     directory = write_case(tmp_path, COUNT0 + 2e-9, COUNT0 + 2e-9)
-    _, _, decision, shift, cycles = comp_recovery.recovery(directory)
+    _, _, decision, shift, cycles, delay = comp_recovery.recovery(directory)
     assert decision < 1
     assert shift == pytest.approx(0, abs=1e-6)
     assert cycles is None
+    assert delay is None
 
 
 def test_positive_at_first_edge_decides_there():
@@ -104,10 +115,11 @@ def test_script_prints_figures(tmp_path):
     assert found["shift_lsb"] == pytest.approx(0.1, abs=0.005)
     assert found["decision_lsb"] == pytest.approx(30.0, abs=0.01)
     assert "cycle_shift" in found
+    assert found["delay_periods"] == pytest.approx(3.75, abs=0.01)
 
 
 @pytest.mark.parametrize("damage", ["missing_waveform", "missing_case", "garbled_case", "short_waveform",
-                                    "never_positive", "columns"])
+                                    "never_positive", "columns", "never_crossed"])
 def test_bad_input_fails(tmp_path, damage):
     rest = COUNT0 + 300e-9
     directory = write_case(tmp_path, rest, rest)
@@ -127,7 +139,11 @@ def test_bad_input_fails(tmp_path, damage):
         data[:, 2] = -1.0
         np.savetxt(waveform, data)
     elif damage == "columns":
-        np.savetxt(waveform, np.loadtxt(waveform)[:, :4])
+        np.savetxt(waveform, np.loadtxt(waveform)[:, :6])
+    elif damage == "never_crossed":
+        data = np.loadtxt(waveform)
+        data[:, 6] = -1.0
+        np.savetxt(waveform, data)
     result = run_script(directory)
     assert result.returncode != 0
     assert "comp_recovery:" in result.stderr

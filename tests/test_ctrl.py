@@ -36,31 +36,36 @@ def figure(output, pattern):
     return int(found[0])
 
 
-# Latency 3 is the default; 5 shows that a calibrated latency still gives exact codes.
-@pytest.mark.parametrize("latency", [3, 5])
+# Latency 5 is the default; 3 and 7 show that another calibration still gives exact codes.
+@pytest.mark.parametrize("latency", [5, 3, 7])
 def test_ctrl_bench(tmp_path, latency):
     output = run_bench(str(tmp_path), latency)
     assert figure(output, r"^ctrl_tb: LATENCY = (\d+)$") == latency
     assert figure(output, r"^ctrl_tb:   ramp_periods = (\d+)$") == 1023
     assert figure(output, r"^ctrl_tb:   (\d+) frames without valid after srst$") == 16
+    assert figure(output, r"^ctrl_tb:   (\d+) frames without valid after the restart$") == 16
+    assert figure(output, r"^ctrl_tb:   samp and sbot rose (\d+) edges after release$") == 3
     whole = re.findall(r"^ctrl_tb: whole frames = (\d+), masked = (\d+)$", output, re.M)
     assert len(whole) == 1, "no whole-frame count"
     whole_frames, masked_frames = (int(n) for n in whole[0])
-    assert masked_frames == 17
+    # Two start-ups, each an integrator reset frame and 16 settling frames, and the five whole
+    # frames of the start-up that the reset in its fifth settling frame cuts short
+    assert masked_frames == 39
     strobes = figure(output, r"^ctrl_tb: strobes = (\d+)$")
-    # The run ends inside the frame of its last strobe, which is not counted as whole.
-    assert strobes == whole_frames - masked_frames + 1
+    # The run ends inside the frame of its last strobe, and the reset in the transfer
+    # cuts short the frame of another, so neither frame counts as whole.
+    assert strobes == whole_frames - masked_frames + 2
     assert strobes >= 12
     assert figure(output, r"^ctrl_tb: strobes at the crossing count plus LATENCY plus 1 = (\d+)$") == strobes
     assert figure(output, r"^ctrl_tb: unknown outputs = (\d+)$") == 0
     assert figure(output, r"^ctrl_tb: (\d+) failures$") == 0
     assert "FAIL" not in output
     checked = re.findall(r"^ctrl_tb:   .* gives code (\d+) at count (\d+)$", output, re.M)
-    assert len(checked) == 12, f"{len(checked)} checked conversions, expected 12"
+    assert len(checked) == 14, f"{len(checked)} checked conversions, expected 14"
     for code, count in checked:
         assert int(count) == int(code) + latency + 1, f"code {code} strobed at count {count}"
-    for case in ["power-up reset", "ramp length", "codes", "free-running frames",
-                 "reset at count 512", "servo_init"]:
+    for case in ["power-up reset", "ramp length", "codes", "free-running frames", "reset at count 512",
+                 "reset during the transfer", "servo_init", "reset in a settling frame"]:
         assert f"ctrl_tb: case {case}" in output, f"case {case} did not run"
 
 
