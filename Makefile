@@ -10,7 +10,7 @@ JOBS ?= 2
 TRANSFER_JOBS ?= 1
 
 .PHONY: all rtl layout layout-plot plots test pytest signoff convert ramp-inl pending clean
-.PHONY: crossings comp-offset-200 out-of-span clock-gap transfer
+.PHONY: crossings comp-offset-200 out-of-span clock-gap reset-drift transfer
 
 all: rtl layout
 
@@ -68,6 +68,9 @@ out-of-span: rtl layout
 
 clock-gap: rtl layout
 	signoff sim $(LONG) servo_clock_gap --corner tt --out build/signoff/clock_gap
+
+reset-drift:
+	signoff sim $(LONG) servo_drift --corner fast,tt --out build/signoff/reset_drift
 
 # Each corner runs TRANSFER_JOBS conversions at once, so up to JOBS times that in all.
 # The model bench at the same corners gives the model's transfer beside it.
