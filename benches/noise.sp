@@ -23,9 +23,10 @@ Vsense ramp 0 dc 1.0 ac 1
 Hsense sense 0 Vsense 1meg
 Rsense sense 0 1meg noisy=0
 
-* preamplifier at mid-span, latch inputs as load
-Vpin pin 0 dc 1.0 ac 1
-Vnin nin 0 dc 1.0
+* preamplifier with both inputs on one held level, latch inputs as load
+Vlevel level 0 dc 1.0
+Vpin pin level dc 0 ac 1
+Vnin nin level dc 0
 xpre pin nin outp outn ibias_preamp avdd 0 poiram_preamp
 Coutp outp 0 15f
 Coutn outn 0 15f
@@ -53,6 +54,11 @@ Vlatch_db xlat.db 0 0
 Hlatch_da latch_half 0 Vlatch_da 1meg
 Hlatch_db latch_diff latch_half Vlatch_db -1meg
 Rlatch_diff latch_diff 0 1meg noisy=0
+
+* Tie xa and xb to ground through 1 TOhm without noise. With the drains held in evaluation they
+* see nothing but leakage, and at slow the operating point then failed unless rshunt was set.
+Rlatch_xa xlat.xa 0 1t noisy=0
+Rlatch_xb xlat.xb 0 1t noisy=0
 
 * the same latch clocked from reset into evaluation, inputs through about the
 * preamplifier's output resistance
@@ -94,7 +100,7 @@ echo "vctrl_v = $vlock_value"
 * an op command here leaves the noise analysis unable to converge, so go straight to it
 alter vvctrl = $vlock_value
 
-* set the latch inputs to the preamplifier's output level
+* set the latch inputs to the preamplifier's output level at 1.0 V
 let latch_cm = (v(outp)[0] + v(outn)[0]) / 2
 if latch_cm le 0
   echo "noise: no preamplifier output level"
@@ -105,16 +111,27 @@ alter vlatch_inp = $latch_cm_value
 alter vlatch_inn = $latch_cm_value
 echo "latch_input_v = $latch_cm_value"
 
+* measure how far that level moves over the span
+dc vlevel 0.25 1.75 0.05
+let output_level = (v(outp) + v(outn)) / 2
+let latch_input_spread = (vecmax(output_level) - vecmin(output_level)) * 1000
+echo "latch_input_spread_mv = $&latch_input_spread"
+
 * ramp source current noise
 noise v(sense) vpin dec 40 10 1g
-setplot noise1
+setplot previous
 set wr_singlescale
 wrdata ramp_noise.dat onoise_spectrum
 
-* preamplifier noise
-noise v(outp,outn) vpin dec 40 10 20g
-setplot noise3
-wrdata preamp_noise.dat onoise_spectrum inoise_spectrum
+* Run the preamplifier's noise at levels across the span, because its gain moves with the level.
+* Write each level with two decimals, since noise_estimate.py expects exactly those file names.
+foreach held 0.25 0.30 0.55 1.00 1.45 1.75
+  alter vlevel = $held
+  noise v(outp,outn) vpin dec 40 10 20g
+  setplot previous
+  wrdata preamp_noise_{$held}.dat onoise_spectrum inoise_spectrum
+end
+alter vlevel = 1.0
 
 * integration window of the latch, clock edge to regeneration
 tran 5p 3n
@@ -147,7 +164,7 @@ set drain_mid_value = $&drain_mid
 alter vlatch_da = $drain_mid_value
 alter vlatch_db = $drain_mid_value
 noise v(latch_diff) vlatch_inp dec 20 10 200g
-setplot noise5
+setplot previous
 wrdata latch_noise.dat onoise_spectrum inoise_spectrum
 .endc
 .end

@@ -13,7 +13,8 @@ sys.path[:0] = [HERE, os.path.join(ROOT, "scripts")]
 import fit  # noqa: E402
 import poiram_model as model  # noqa: E402
 from convert import body, require_environment, run_deck, write_spiceinit  # noqa: E402
-from noise_estimate import SENSE_GAIN, comparator_noise, load_spectrum, ramp_noise  # noqa: E402
+from noise_estimate import (SENSE_GAIN, check_latch_level, load_preamp_spectra, load_spectrum,  # noqa: E402
+                            ramp_noise, worst_comparator_noise)
 from ramp_no_varactor import strip_varactor, trimmed_ramp  # noqa: E402
 import transfer  # noqa: E402
 
@@ -70,12 +71,17 @@ def transistor_ramp(directory, name, netlist):
 def noise_parts(directory, netlist):
     """Comparator (preamplifier and latch), ramp source and capacitances from the noise bench's .noise runs."""
     log = simulate(directory, "noise", "poiram noise", netlist, deck_body("benches/noise.sp"))
-    values = fit.figures(log, ["c_ramp_pf", "c_hold_pf", "latch_window_ns"])
+    values = fit.figures(log, ["c_ramp_pf", "c_hold_pf", "latch_window_ns", "latch_input_spread_mv"])
+    check_latch_level(values["latch_input_spread_mv"])
     ramp_spectrum = load_spectrum(os.path.join(directory, "ramp_noise.dat"), 1)
-    preamp_spectrum = load_spectrum(os.path.join(directory, "preamp_noise.dat"), 2)
     latch_spectrum = load_spectrum(os.path.join(directory, "latch_noise.dat"), 2)
     source = ramp_noise(ramp_spectrum[:, 0], (ramp_spectrum[:, 1] / SENSE_GAIN) ** 2, values["c_ramp_pf"] * 1e-12)
-    preamp, latch, _ = comparator_noise(preamp_spectrum, latch_spectrum, values["latch_window_ns"] * 1e-9)
+
+    # take the comparator at its noisiest held level
+    level, parts = worst_comparator_noise(load_preamp_spectra(directory), latch_spectrum,
+                                          values["latch_window_ns"] * 1e-9)
+    preamp, latch, _ = parts[level]
+    print(f"model: comparator noise taken at {level:.2f} V", file=sys.stderr)
     comparator = preamp + latch
     return np.sqrt(comparator), np.sqrt(source), values["c_hold_pf"] * 1e-12
 

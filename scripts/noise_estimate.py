@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Input-referred noise estimate from .noise spectra plus kT/C."""
 import argparse
+import glob
 import os
 import re
 import sys
@@ -12,11 +13,16 @@ RAMP_TIME = 10.23e-6
 FRAME_RATE = 1 / 10.88e-6
 SERVO_GAIN = 0.7
 SENSE_GAIN = 1e6
+PREAMP_LEVELS = (0.25, 0.30, 0.55, 1.00, 1.45, 1.75)
+LATCH_INPUT_SPREAD_MV = 10.0
 
 
 def load_spectrum(path, columns):
     """Read a wrdata file (frequency, then the given number of spectra) with increasing frequency."""
-    data = np.loadtxt(path, ndmin=2)
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
     if data.shape[1] != columns + 1 or data.shape[0] < 20:
         raise ValueError(f"{path}: expected {columns + 1} columns, got shape {data.shape}")
     if not np.all(np.isfinite(data)) or np.any(data[:, 1:] < 0):
@@ -24,6 +30,30 @@ def load_spectrum(path, columns):
     if np.any(np.diff(data[:, 0]) <= 0):
         raise ValueError(f"{path}: frequency is not increasing")
     return data
+
+
+def preamp_spectrum_name(level):
+    return f"preamp_noise_{level:.2f}.dat"
+
+
+def load_preamp_spectra(directory, levels=PREAMP_LEVELS):
+    """Preamplifier spectra by held input level; a missing level or a level not asked for is an error."""
+    expected = {preamp_spectrum_name(level) for level in levels}
+    present = {os.path.basename(path) for path in glob.glob(os.path.join(directory, "preamp_noise_*.dat"))}
+    unknown = sorted(present - expected)
+    if unknown:
+        raise ValueError(f"{directory}: spectra of levels not in the list ({', '.join(unknown)})")
+    return {level: load_spectrum(os.path.join(directory, preamp_spectrum_name(level)), 2) for level in levels}
+
+
+def check_latch_level(latch_input_spread_mv):
+    """Refuse a run whose latch input level moves over the span by more than one latch run allows.
+
+    The latch runs once, at the preamplifier's output level for a 1.0 V input, and stands for every level.
+    """
+    if not 0 <= latch_input_spread_mv <= LATCH_INPUT_SPREAD_MV:
+        raise ValueError(f"latch input level moves by {latch_input_spread_mv} mV over the span, "
+                         f"more than the {LATCH_INPUT_SPREAD_MV} mV one latch run allows")
 
 
 def read_log(path, names):
@@ -107,6 +137,19 @@ def comparator_noise(preamp, latch, window):
     return preamp_variance, latch_noise(latch[:, 0], latch[:, 2], window, gain), gain
 
 
+def worst_comparator_noise(preamp_spectra, latch, window):
+    """Comparator parts at every held level, and the level where they add up to the most.
+
+    preamp_spectra maps a level to its preamplifier spectrum. Each level gives the preamplifier
+    variance, the latch variance through that level's gain, and the gain.
+    """
+    if not preamp_spectra:
+        raise ValueError("no preamplifier spectra")
+    parts = {level: comparator_noise(spectrum, latch, window) for level, spectrum in preamp_spectra.items()}
+    worst = max(parts, key=lambda level: parts[level][0] + parts[level][1])
+    return worst, parts
+
+
 def ktc(capacitance, temperature_c):
     return BOLTZMANN * (temperature_c + 273.15) / capacitance
 
@@ -124,10 +167,15 @@ def main():
         temperature = float(os.environ["SIGNOFF_TEMP"])
 
     print(f"noise_estimate: reading spectra in {args.dir}", file=sys.stderr)
-    figures = read_log(os.path.join(args.dir, "run.log"), ["c_ramp_pf", "c_hold_pf", "latch_window_ns"])
-    ramp = load_spectrum(os.path.join(args.dir, "ramp_noise.dat"), 1)
-    preamp = load_spectrum(os.path.join(args.dir, "preamp_noise.dat"), 2)
-    latch = load_spectrum(os.path.join(args.dir, "latch_noise.dat"), 2)
+    log_path = os.path.join(args.dir, "run.log")
+    try:
+        figures = read_log(log_path, ["c_ramp_pf", "c_hold_pf", "latch_window_ns", "latch_input_spread_mv"])
+        check_latch_level(figures["latch_input_spread_mv"])
+        ramp = load_spectrum(os.path.join(args.dir, "ramp_noise.dat"), 1)
+        preamp_spectra = load_preamp_spectra(args.dir)
+        latch = load_spectrum(os.path.join(args.dir, "latch_noise.dat"), 2)
+    except (OSError, ValueError) as error:
+        sys.exit(f"noise_estimate: {error}")
 
     c_ramp = figures["c_ramp_pf"] * 1e-12
     c_hold = figures["c_hold_pf"] * 1e-12
@@ -136,9 +184,13 @@ def main():
 
     window = figures["latch_window_ns"] * 1e-9
     try:
-        preamp_variance, latch_variance, preamp_gain = comparator_noise(preamp, latch, window)
+        level, comparator_parts = worst_comparator_noise(preamp_spectra, latch, window)
     except ValueError as error:
         sys.exit(f"noise_estimate: {error}")
+    for held, (preamp_part, latch_part, gain) in comparator_parts.items():
+        print(f"noise_estimate: {held:.2f} V held, gain {gain:.3f}, "
+              f"comparator {np.sqrt(preamp_part + latch_part) * 1e6:.2f} uV", file=sys.stderr)
+    preamp_variance, latch_variance, preamp_gain = comparator_parts[level]
     parts = {
         "ramp_source_uv": ramp_noise(ramp[:, 0], (ramp[:, 1] / SENSE_GAIN) ** 2, c_ramp),
         "preamp_uv": preamp_variance,
@@ -146,6 +198,7 @@ def main():
         "ktc_hold_uv": ktc(c_hold, temperature),
         "ktc_ramp_uv": ktc(c_ramp, temperature),
     }
+    print(f"comparator_level_v = {level:.2f}")
     print(f"preamp_gain = {preamp_gain:.3f}")
     print(f"latch_window_ps = {window * 1e12:.1f}")
     for name, variance in parts.items():
