@@ -14,13 +14,24 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 
 # Budget the ports
-# The inputs arrive from pads (rst_n, servo_init) and from the comparator's level shifter (comp),
-# which take up to 2 ns at the slow corner and no less than 0.1 ns at the fast one. The outputs
-# drive level shifters into the analog blocks, which get the same 2 ns of the period.
-set_input_delay -clock clk -max 2.0 $inputs
-set_input_delay -clock clk -min 0.1 $inputs
+# The pad inputs (rst_n, servo_init) and the outputs, which drive the level shifters into the
+# analog blocks, get 2 ns of the period.
+set_input_delay -clock clk -max 2.0 [get_ports {rst_n servo_init}]
 set_output_delay -clock clk -max 2.0 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
+
+# Budget comp from the measured path
+# comp follows the clock edge by 3.1 ns at slow (ls_up_crossing delay_ns 1.04 ns in the clock
+# shifter, then comp_polarity delay_ns 2.04 ns from the latch clock) and by 3.4 ns with dvss
+# 50 mV low. The 4.0 ns budget still holds if each part's worst crossing meets the low dvss
+# (3.6 ns), and the rest covers the wire to the logic beyond the 10 fF that comp_polarity
+# puts on comp.
+set_input_delay -clock clk -max 4.0 [get_ports comp]
+
+# Keep the min arrival low
+# Every input keeps 0.1 ns, below any real path, because the hold check is worst at the earliest
+# arrival and both benches time only the slower edge.
+set_input_delay -clock clk -min 0.1 $inputs
 
 # Derate cells and nets
 set_timing_derate -early 0.95
