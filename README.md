@@ -140,7 +140,7 @@ The transfer's endpoint INL from `make transfer` on commit 74cb284 (extracted ra
 | `vrb`, `vrt` | AVDD | in | bottom and top references, 0.25 V and 1.75 V |
 | `clk` | DVDD | in | 100 MHz counter and latch clock |
 | `rst_n` | DVDD | in | asynchronous reset, synchronised inside |
-| `servo_init` | DVDD | in | restarts the slope servo |
+| `servo_init` | DVDD | in | restarts the slope servo: pulse after power-up, after a clock stop, after an `rst_n` that falls during the settling frames and after an `rst_n` over 1 ms |
 | `code[9:0]`, `valid` | DVDD | out | result and its one-cycle strobe, once per frame |
 | `avdd`, `avss`, `dvdd`, `dvss` | | supply | 3.3 V analog, 1.2 V logic |
 
@@ -148,11 +148,11 @@ The transfer's endpoint INL from `make transfer` on commit 74cb284 (extracted ra
 
 Each frame starts on the clock edge on which `rst` falls (count 0). The ramp runs for exactly 1023 clock periods, and C2 samples it at count 1023. The 64 cycles that follow (R0 to R63) reset the ramp, move the servo by -(C2/C1)(Vend - VRT), track the next input and hold it at R50. The current source turns on at R56 into the closed reset switch, so its charge clears before the ramp starts.
 
-The comparator decides on every clock edge. Its output crosses two synchroniser flip-flops, and the code is the count at which the synchronised `comp` first reads 1, less a latency of 3. The code is published as soon as it is known, and `valid` is high for one cycle at count k + 4 for a crossing at count k. An input at or below VRB gives 0. A frame in which the comparator never trips gives 1023 with its strobe in R3. `code` holds its value until the next strobe.
+The comparator decides on every clock edge. Its output crosses two synchroniser flip-flops, and the code is the count at which the synchronised `comp` first reads 1, less a latency of 5, which counts the latch, both flip-flops and two periods of the comparator's delay on the ramp (`doc/notes/code_offset.md`). The code is published as soon as it is known, and `valid` is high for one cycle at count k + 6 for a crossing at count k. An input at or below VRB gives 0. A frame in which the comparator never trips gives 1023 with its strobe in R5. `code` holds its value until the next strobe.
 
 Each frame starts from the state that the last one left: the ramp at VRT, the comparator driven hard with its ramp side high, and `vhold` at the previous input. The preamplifier's limiters take their gate bias from a replica of the held side, which the ramp never moves, so the comparator is back at rest within the 32 cycles of recovery that the first frame after `rst_n` has. Every conversion figure in the results table is taken in a frame that follows a full ramp and the converter's own reset and recovery.
 
-After power-up, after a clock stop and after a reset long enough for C1 to droop, you must pulse `servo_init`. It resets the integrator for one frame, which puts vctrl at VRT above the lock point at every corner, and `valid` then stays low for 16 frames while the servo settles. `rst_n` parks the sequence in the R32 state (`rst`, `trk`, `samp` and `sbot` high) and leaves the integrator alone, so no charge transfer follows a partial ramp. The clock must run whenever `rst_n` is high.
+After power-up, after a clock stop, after an `rst_n` that falls during the 16 settling frames and after an `rst_n` that lasts over 1 ms, you must pulse `servo_init` once `rst_n` is released. It resets the integrator for one frame, which puts vctrl at VRT above the lock point at every corner, and `valid` then stays low for 16 frames while the servo settles. `rst_n` clears the logic's start-up state, and during a long reset the integrator drifts by about -0.56 mV/ms at fast and 85 C (`doc/notes/reset_and_start_up.md`). `rst_n` opens every switch of C2 at once (`samp`, `sbot` and `xfer` low), parks the sequence at R32 and leaves the integrator alone, so no charge transfer follows a partial ramp and C2 never meets the ramp while it is on the summing node (`doc/notes/reset_during_transfer.md`). The clock must run whenever `rst_n` is high.
 
 ## Model
 
@@ -178,10 +178,18 @@ The project needs ngspice 45 with XSPICE and `d_cosim` for Icarus, Icarus Verilo
 | `make out-of-span` | converts 1.80 V from transistors at tt |
 | `make transfer` | converts ten inputs over the span from transistors at tt, slow and fast, and sets each code's error and endpoint INL beside the model's |
 | `make clock-gap` | stops the clock for 1 us with the servo locked and counts the frames to relock |
+| `make reset-drift` | holds the servo in reset for 1 ms at fast and tt and prints the drift of vctrl |
 
-The last five run `signoff sim` on `signoff/long/poiram_long.toml` or `signoff/poiram.toml` outside CI. Set `JOBS` for the cores they may use, and for `make transfer` also `TRANSFER_JOBS`, the conversions that each corner runs at once.
+The last six run `signoff sim` on `signoff/long/poiram_long.toml` or `signoff/poiram.toml` outside CI. Set `JOBS` for the cores they may use, and for `make transfer` also `TRANSFER_JOBS`, the conversions that each corner runs at once.
 
-`.ci/run` installs what the tests use and calls `make test`.
+A fresh machine needs two commands:
+
+```
+bash .ci/run
+PATH=$PWD/build/venv/bin:$PATH make test
+```
+
+The first, run as root from the project's root, installs make, patch and python3-venv with apt, creates a virtual environment in `build/venv` with NumPy, SciPy, pytest, `klayout` and Matplotlib, checks the tools, the PDK and `$PYTHON_EXE`, and calls `make test` with `build/venv/bin` first on PATH. The packages go into the venv because a current Debian's python3 refuses pip installs into the system. The second is how you rerun the tests later with the venv's python3, and the other make targets take the same PATH. `make clean` removes the venv with the rest of `build/`, so run `.ci/run` again after it.
 
 ## Documents
 

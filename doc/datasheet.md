@@ -33,7 +33,7 @@ The analog blocks use sg13_hv MOS on AVDD, and the conversion control runs on DV
 | `vrt` | AVDD | in | top reference, 1.75 V, the servo's target for the ramp end |
 | `clk` | DVDD | in | 100 MHz counter and comparator clock |
 | `rst_n` | DVDD | in | reset, asserted low, asynchronous assertion and synchronised release |
-| `servo_init` | DVDD | in | restarts the slope servo, synchronised inside |
+| `servo_init` | DVDD | in | restarts the slope servo, synchronised inside: pulse after power-up, after a clock stop, after an `rst_n` that falls during the settling frames and after an `rst_n` over 1 ms |
 | `code[9:0]` | DVDD | out | conversion result, held until the next strobe |
 | `valid` | DVDD | out | one-cycle strobe that marks a new `code` |
 | `avdd`, `avss` | | supply | analog supply, 3.3 V |
@@ -67,7 +67,7 @@ The macro is verified at three corners, which combine the ranges as follows:
 A frame is 1088 clock periods. Counts 0 to 1023 hold the ramp, and the 64 counts that follow are named R0 to R63 (counts 1024 to 1087). Every control output of `poiram_ctrl` is registered, and each frame starts on the clock edge on which `rst` falls. The diagram is not to scale, and it shows a comparator crossing at count k.
 
 ```
-count   0       k    k+4            1023   R0   R2       R30   R32      R50   R56    0
+count   0       k    k+6            1023   R0   R2       R30   R32      R50   R56    0
 ramp    ▁▁▁▁▁▂▂▂▂▃▃▃▃▃▄▄▄▄▅▅▅▅▆▆▆▆▆▇▇▇▇████▁▁▁▁▁▁▁▁▁▁▁▁▁▁▁▁▁▁▁▁▁▁▁▁▁▁▁▁▁▁▁▁▁▁▁▁▁▁▁▁▁▁▁▁▁▁
 rst     ___________________________________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|___
 src_en  ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|__________________________________|‾‾‾‾‾‾‾‾‾‾
@@ -89,20 +89,28 @@ valid   _____________|‾‾‾‾|_____________________________________________
 | R50 | `trk` falls and the input is held for the next frame's conversion |
 | R56 | `src_en` turns the current source on into the closed reset switch, so its charge clears before the ramp starts |
 
-The comparator output crosses two synchroniser flip-flops, and `code` is the count at which the synchronised comparator first reads 1, less a latency of 3. For a crossing at count k, `code` and `valid` change on the same clock edge, and `valid` is high for the one cycle at count k + 4. You should therefore capture `code` on the rising clock edge that samples `valid` high. The input that a frame converts was held at R50 of the frame before, so `valid` rises k + 18 clock periods after the input is held.
+The comparator output crosses two synchroniser flip-flops, and `code` is the count at which the synchronised comparator first reads 1, less a latency of 5. The latency counts the latch's decision, the two flip-flops and two periods of the comparator's delay on the ramp (2.7 to 3.1 periods from the ramp passing the held input to the preamplifier's decision), so the codes centre on the ideal transfer. For a crossing at count k, `code` and `valid` change on the same clock edge, and `valid` is high for the one cycle at count k + 6. You should therefore capture `code` on the rising clock edge that samples `valid` high. The input that a frame converts was held at R50 of the frame before, so `valid` rises k + 20 clock periods after the input is held.
 
-An input at or below VRB gives code 0. A frame in which the comparator never trips gives 1023, with its strobe in R3. `code` holds its value until the next strobe.
+An input at or below VRB gives code 0. A frame in which the comparator never trips gives 1023, with its strobe in R5. `code` holds its value until the next strobe.
 
 The converter converts in every frame, so each frame starts from the state that the last one left: the ramp at VRT, the comparator driven hard with its ramp side high, and the held input at the previous frame's input. The preamplifier's branch limiters take their bias from a replica of the held side, which the ramp never moves, so the comparator is back at rest within 32 cycles of recovery, the recovery of the first frame after `rst_n`. Its decision then moves by at most 0.2 LSB against a conversion from rest (see the electrical characteristics). The servo locks the ramp's charge with the last frame's input held, because the preamplifier's ramp-side input capacitance steps at the held input, so the first frame after a full-span input step converts with the old lock.
 
 ## Starting the converter
 
 1. Hold `rst_n` low while the supplies come up, and start the clock.
-2. Release `rst_n`. The release is synchronised inside, and the sequence starts from the R32 state, so no charge transfer follows a partial ramp.
-3. Pulse `servo_init` high for at least two clock periods after `rst_n` is released. Note that `rst_n` clears a start-up in progress.
+2. Release `rst_n`. The release is synchronised inside, and the sequence starts at R32, so no charge transfer follows a partial ramp.
+3. Pulse `servo_init` high for at least two clock periods after `rst_n` is released. A pulse while `rst_n` is low is lost.
 4. Wait for the first `valid`. At the next frame start the servo's integrator is reset for one frame, which puts vctrl at VRT above the lock point at every corner. `valid` then stays low for 16 more frames while the servo settles, so the first code comes about 18 frames (0.2 ms) after the pulse.
 
-You must pulse `servo_init` again after a clock stop and after a reset long enough for C1 to droop, because the servo's state is then lost. The clock must run whenever `rst_n` is high. A frame in which the clock stops still strobes `valid` with a wrong code, so you should discard that code. `rst_n` parks the sequence in the R32 state (`rst`, `trk`, `samp` and `sbot` high) and leaves the integrator alone.
+`rst_n` opens every switch of the servo's C2 at once (`samp`, `sbot` and `xfer` low), holds the ramp in reset and the input in tracking, and parks the sequence at R32. `samp` and `sbot` close again on the third clock edge after release. The integrator is left alone, so a short reset of a running converter costs only the frame it cuts, and the next frame converts.
+
+You must pulse `servo_init` again, after `rst_n` is released, in each of these cases:
+
+- after a clock stop, because the servo's state is then lost,
+- after an `rst_n` that falls during the 16 settling frames, because `rst_n` clears the start-up and the next frame would strobe a code from a servo that has settled only partly,
+- after an `rst_n` that lasts over 1 ms, because the integrator drifts while C2 is isolated (about -0.56 mV/ms at fast and 85 C, `make reset-drift`).
+
+The clock must run whenever `rst_n` is high. A frame in which the clock stops still strobes `valid` with a wrong code, so you should discard that code.
 
 ## Electrical characteristics
 
