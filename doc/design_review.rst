@@ -176,7 +176,7 @@ The plan was reviewed before design by working concrete cases through it, and wa
      - An ``rst_n`` while ``xfer`` is high (R2 to R29) dropped ``xfer`` and raised ``samp`` and ``sbot`` on the same instant. The up-shifter's rising edge is 0.68 ns (tt) to 1.04 ns (its crossing) faster than its falling one, so C2 met the ramp at VRB while its plate was still on the summing node. vctrl ended 51 to 78 mV high, the ramp's top 107 to 164 mV high, and 1.60 V read 65 to 100 LSB low in the first frame with ``valid`` high.
      - high
      - Reset is break-before-make for C2. ``xfer``, ``samp`` and ``sbot`` all fall on ``rst_n``, the sequence parks at R32, and ``samp`` and ``sbot`` rise on the first edge after the synchronised release. The co-simulation wrapper still passes ``samp`` and ``sbot`` inverted, so that the operating point sees C2 on the ramp and on VRT.
-     - ``tests/test_ctrl.py`` case "reset during the transfer" (``rst_n`` at R10, reset state at once, ``samp`` and ``sbot`` on the third edge after release, no ``xfer`` high with either at any time). ``servo_reset`` with the row ``servo_reset_transfer``: a transfer cut at R10 against a whole one, ramp ending 4 mV above and below VRT, within 0.5 mV. The fault ``ctrl_reset_make_before_break`` gave +48.4 and +48.5 mV at tt. ``ctrl_cosim`` (``reset_state_ok``). Recorded in ``doc/notes/reset_during_transfer.md``.
+     - ``tests/test_ctrl.py`` case "reset during the transfer" (``rst_n`` at R10, reset state at once, ``samp`` and ``sbot`` on the third edge after release, no ``xfer`` high with either at any time). ``servo_reset`` with the row ``servo_reset_transfer``: a transfer cut at R10 against a whole one, with the ramp ending 3.1 mV below and 4.9 mV above VRT, -0.112 to +0.113 mV at tt, slow and fast against 0.5 mV in the CI run on commit 41f2add. The fault ``ctrl_reset_make_before_break`` gave +48.4 and +48.5 mV at tt. ``ctrl_cosim`` (``reset_state_ok``). Recorded in ``doc/notes/reset_during_transfer.md``.
    * - R34
      - ``rst_n`` clears the start-up state (``srst``, a pending ``servo_init`` and the 16 settling frames), so a reset during start-up released codes from a servo that had settled only partly. During a long reset the integrator drifts, and the first frame after a reset has only 32 cycles of recovery.
      - medium
@@ -186,12 +186,12 @@ The plan was reviewed before design by working concrete cases through it, and wa
      - The codes sat 1.3 to 2.4 LSB above the ideal ones at every corner. The logic's latency of 3 counted the latch and the two synchroniser stages but not the preamplifier's delay on a ramp of one LSB a period.
      - medium
      - ``comp_recovery`` prints ``delay_periods``, the time from the ramp passing the held input to the preamplifier's decision: 2.87, 3.04 and 2.72 periods at tt, slow and fast at 0.30 V. ``LATENCY`` is 5, which takes two whole periods back and puts the mean error between -0.6 and -0.1 LSB. The 0.20 V row stays at code 0.
-     - ``convert`` at tt with the new logic: 0.30 V gives code 34 (ideal 34.1) and 0.55 V gives 204 (ideal 204.6). ``tests/test_ctrl.py`` at latencies 5, 3 and 7, ``logic_flow``. Recorded in ``doc/notes/code_offset.md``, with the steps to measure a drawn comparator again.
+     - ``convert`` and ``convert_full`` in the CI run on commit 41f2add: every conversion 0.7 LSB below to 0.4 LSB above the ideal code at tt, slow and fast (0.30 V gives 34 against 34.1, 0.55 V 204 or 205 against 204.6, 1.60 V 920 against 920.7), and 0.20 V gives 0. ``tests/test_ctrl.py`` at latencies 5, 3 and 7, ``logic_flow``. Recorded in ``doc/notes/code_offset.md``, with the steps to measure a drawn comparator again.
    * - R36
      - The ``noise`` bench took the comparator's part with the preamplifier's inputs at 1.0 V, but its gain, and so the latch's share, moves with the held input.
      - low
      - The preamplifier's ``.noise`` runs at six held levels from 0.25 V to 1.75 V, and ``noise_estimate.py`` takes the level where the comparator's part is largest. In the runs so far that is 1.75 V at every corner, where the gain is 1.7 to 2.4% under its value at 1.0 V. The gain at 0.25 V came out no lower than at 1.0 V.
-     - ``noise`` with the row ``input_noise_margin``: 245.5, 212.2 and 271.6 uV at tt, slow and fast in ``signoff sim signoff/poiram.toml noise --corner tt,slow,fast``, about 3 uV above the figures at 1.0 V. Recorded in ``doc/notes/latch_noise.md``.
+     - ``noise`` with the row ``input_noise_margin``: 245.5, 212.2 and 271.6 uV at tt, slow and fast in the CI run on commit 41f2add, about 3 uV above the figures at 1.0 V. Recorded in ``doc/notes/latch_noise.md``.
    * - R37
      - The latch's ``.noise`` operating point converged at slow only through ngspice's transient fallback (R32), because with the pair's drains held the latch's regenerative nodes ``xa`` and ``xb`` see nothing but leakage.
      - low
@@ -201,9 +201,9 @@ The plan was reviewed before design by working concrete cases through it, and wa
      - ``flow/poiram_ctrl/constraint.sdc`` assumed 2.0 ns from the clock to ``comp``. The benches give 1.04 ns in the clock shifter and 2.04 ns from the latch clock to ``comp``, 3.1 ns at slow and 3.4 ns with ``dvss`` 50 mV low.
      - low
      - ``comp`` has its own maximum input delay of 4.0 ns, which covers each part's worst crossing with ``dvss`` low (3.6 ns) and leaves about 0.4 ns for the wire to the logic. ``rst_n`` and ``servo_init`` keep 2.0 ns, and every input keeps a minimum of 0.1 ns.
-     - ``logic_flow``: setup slack 5.28 ns at slow (worst path from ``comp``), hold slack 0.060 ns at fast, no route violations, in ``signoff sim signoff/poiram.toml logic_flow``. Recorded in ``doc/notes/logic_input_delay.md``.
+     - ``logic_flow``: setup slack 5.28 ns at slow (worst path from ``comp``), hold slack 0.060 ns at fast, no route violations, in the CI run on commit 41f2add. Recorded in ``doc/notes/logic_input_delay.md``.
    * - R39
      - ``.ci/run`` installed its Python packages with pip into the system's ``python3``. On a current Debian, whose Python is externally managed (PEP 668), pip refuses, and CI stopped before any test.
      - low
      - ``.ci/run`` installs ``python3-venv``, creates ``build/venv``, installs the packages there and puts it first on PATH for every ``python3`` that make and the benches call. The README gives the two commands for a fresh machine.
-     - The install lines of ``.ci/run`` with an empty HOME on Debian's ``python3`` 3.13.5 and on the development machine's 3.11.7, then ``make pytest`` under the venv. Recorded in ``doc/notes/python_environment.md``.
+     - The install lines of ``.ci/run`` with an empty HOME on Debian's ``python3`` 3.13.5 and on the development machine's 3.11.7, then ``make pytest`` under the venv. The whole ``.ci/run`` in a clean clone of commit 41f2add with an empty HOME, which created the venv, ended ``SIGNOFF PASS``. Recorded in ``doc/notes/python_environment.md``.

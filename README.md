@@ -24,7 +24,7 @@ The input span is 0.25 V (VRB) to 1.75 V (VRT), so one LSB is 1.5 V / 1023 = 1.4
 
 ## Results
 
-The figures below were read from the whole `.ci/run` in a clean clone of commit 48fbd0b (`make test`, which runs `signoff run` on `signoff/poiram.toml` and `signoff/ramp_core.toml`), simulated in ngspice with the kit's models at the corner named. The ramp core `poiram_ramp` is drawn (`layout/poiram_ramp.py`), and every bench that holds it simulates the netlist extracted from its layout (capacitance only). The source column says which figures depend on that extracted core. Every other block is its schematic. Note that signoff's own table labels each figure of a kind-models configuration "met on the schematic", while its notes list the blocks simulated from schematics, and `poiram_ramp` is not among them. You can rerun one bench with `signoff sim signoff/poiram.toml BENCH --corner CORNER`. The limits of the rows marked "own" are the project's, from the design review, and the others are the specification's.
+The figures below were read from the whole `.ci/run` in a clean clone of commit 41f2add (`make test`, which runs `signoff run` on `signoff/poiram.toml` and `signoff/ramp_core.toml`), simulated in ngspice with the kit's models at the corner named. The ramp core `poiram_ramp` is drawn (`layout/poiram_ramp.py`), and every bench that holds it simulates the netlist extracted from its layout (capacitance only). The source column says which figures depend on that extracted core. Every other block is its schematic. Note that signoff's own table labels each figure of a kind-models configuration "met on the schematic", while its notes list the blocks simulated from schematics, and `poiram_ramp` is not among them. You can rerun one bench with `signoff sim signoff/poiram.toml BENCH --corner CORNER`. The limits of the rows marked "own" are the project's, from the design review, and the others are the specification's.
 
 Every conversion in the table follows a full frame: the ramp starts at VRT with the previous input held, and the converter's own reset and 32-cycle recovery come before count 0 (`doc/notes/convert_frame_after_frame.md`). The conversion figures recorded before commit f05168e were first frames from rest, which hid a comparator that did not come back to rest within the recovery (design review R28).
 
@@ -37,11 +37,13 @@ Every conversion in the table follows a full frame: the ramp starts at VRT with 
 | model ramp at count 1023 against the transistors (own) | ±1 mV | -0.42 mV | -0.42 mV | -0.37 mV | `model` | model and extracted core |
 | model ramp error curve against the transistors, with and without the varactor (own) | 0.1 mV | 0.012, 0.012 mV | 0.011, 0.011 mV | 0.012, 0.012 mV | `model` | model and extracted core |
 | ramp end against VRT, 16th conversion after `servo_init` | 4 mV | -0.03 mV | 0.77 mV | -0.29 mV | `servo_settle` | extracted core, schematic servo |
-| conversion of 0.30 V | 4 LSB | 1.9 LSB | 1.9 LSB | 1.9 LSB | `convert` | extracted core |
-| conversion of 0.55 V | 4 LSB | 1.4 LSB | 2.4 LSB | 1.4 LSB | `convert` | extracted core |
-| conversion of 1.60 V, in the frame after one at 0.25 V | 4 LSB | 1.3 LSB | 1.3 LSB (own) | 1.3 LSB (own) | `convert_full` | extracted core |
-| conversion of 0.30 V in the frame after one at 1.75 V (own) | 4 LSB | 1.9 LSB | 1.9 LSB | 1.9 LSB | `convert` | extracted core |
-| conversion of 0.30 V in the frame after the 1.60 V frame, nothing preset (own) | 4 LSB | 1.9 LSB | 1.9 LSB | 1.9 LSB | `convert_full` | extracted core |
+| conversion of 0.30 V (code less ideal) | 4 LSB | -0.1 LSB | -0.1 LSB | -0.1 LSB | `convert` | extracted core |
+| conversion of 0.55 V | 4 LSB | -0.6 LSB | +0.4 LSB | -0.6 LSB | `convert` | extracted core |
+| conversion of 1.60 V, in the frame after one at 0.25 V | 4 LSB | -0.7 LSB | -0.7 LSB (own) | -0.7 LSB (own) | `convert_full` | extracted core |
+| conversion of 0.30 V in the frame after one at 1.75 V (own) | 4 LSB | -0.1 LSB | -0.1 LSB | -0.1 LSB | `convert` | extracted core |
+| conversion of 0.30 V in the frame after the 1.60 V frame, nothing preset (own) | 4 LSB | -0.1 LSB | -0.1 LSB | -0.1 LSB | `convert_full` | extracted core |
+| comparator delay on a ramp of one LSB a period, held 0.30 and 1.75 V (recorded, sets `LATENCY`) | | 2.87, 2.88 periods | 3.04, 3.05 periods | 2.72, 2.73 periods | `comp_recovery` | schematic |
+| vctrl step of a transfer cut by `rst_n` at R10, less a whole one, ramp end 3.1 mV below and 4.9 mV above VRT (own) | ±0.5 mV | -0.05, +0.11 mV | -0.11, +0.10 mV | -0.01, +0.11 mV | `servo_reset` | schematic |
 | conversion of 0.20 V (own) | code 0 | 0 | 0 | 0 | `convert` | extracted core |
 | servo's lock to the previous input, 1.60 V after 0.25 V and 0.30 V after 1.75 V (recorded) | | -0.39, +0.02 LSB | -0.32, +0.02 LSB | -0.47, +0.02 LSB | `convert_full`, `convert` | extracted core |
 | `vhold` change from hold to crossing, 0.55 V (own) | 0.3 LSB | 0.09 LSB | 0.06 LSB | 0.13 LSB | `convert` | extracted core |
@@ -62,8 +64,8 @@ Every conversion in the table follows a full frame: the ramp starts at VRT with 
 | AVDD power of the preamplifier (own) | 60 uW | 56.9 uW | | | `convert_full` | extracted core |
 | AVDD power of the latch, SR latch and clock shifter (own) | 50 uW | 44.5 uW | | | `convert_full` | extracted core |
 | AVDD power of the bias (own) | 30 uW | 25.0 uW | | | `convert_full` | extracted core |
-| input-referred noise (estimate from .noise plus kT/C, with the latch) | 500 uV rms | 242 uV rms | 209 uV rms | 269 uV rms | `noise` | extracted core |
-| input-referred noise, the specification's stretch figure held at every corner (own) | 300 uV rms | 242 uV rms | 209 uV rms | 269 uV rms | `noise` | extracted core |
+| input-referred noise (estimate from .noise plus kT/C, with the latch, comparator part at its worst held level, 1.75 V) | 500 uV rms | 245 uV rms | 212 uV rms | 272 uV rms | `noise` | extracted core |
+| input-referred noise, the specification's stretch figure held at every corner (own) | 300 uV rms | 245 uV rms | 212 uV rms | 272 uV rms | `noise` | extracted core |
 | comparator offset sigma, 40 samples | 4 mV | 2.64 mV | | | `comp_offset` | schematic |
 | comparator offset sigma, 40 samples, margin (own) | 3.6 mV | 2.64 mV | | | `comp_offset` | schematic |
 | comparator wrong decisions 5 mV either side (own) | 0 | 0 | 0 | 0 | `comp_polarity` | schematic |
@@ -77,12 +79,12 @@ Every conversion in the table follows a full frame: the ramp starts at VRT with 
 | bias current after start-up | 1 uA | 2.14 uA | 1.62 uA | 2.86 uA | `bias_startup` | schematic |
 | logic testbench failures | 0 | 0 | | | `logic_bench` (Icarus) | RTL |
 | logic outputs unknown after reset | 0 | 0 | | | `logic_reset` (Icarus) | RTL |
-| logic setup slack at slow, hold slack at fast, 5% derate | 0 ns | 6.71 ns, 0.063 ns | | | `logic_flow` (OpenROAD, routed) | routed logic |
+| logic setup slack at slow, hold slack at fast, 5% derate, `comp` arriving 4.0 ns after the clock | 0 ns | 5.28 ns, 0.060 ns | | | `logic_flow` (OpenROAD, routed) | routed logic |
 | logic route violations | 0 | 0 | | | `logic_flow` | routed logic |
 | ramp core DRC errors in the kit's deck, LVS | 0, match | 0, match | | | `signoff/ramp_core.toml` | layout |
 | ramp core LU.b and wide-metal spacing violations (own) | 0 | 0, 0 | | | `layout_rules` | layout |
 
-An empty cell is a corner that the row does not run. The 1.60 V conversion is the specification's row at tt and a row of the project's own at slow and fast. Every row of the specification and every row of the project's own is met. The six planted faults were each caught in that run: a dropped substrate tie in the layout (`latchup_tie_distance`), the transfer switch moved to C2's bottom plate (`servo_sign_high` and `servo_sign_low`), the cascode bias's last resistor segment returned to avss, which moves the model's source current (`source_current_loss`), the preamplifier's limiter bias hung from the tail instead of the held-side replica (`comparator_recovery_crossing`), and a ramp of 1024 periods in the logic (`logic_bench`). The run took 29.7 minutes on 8 cores (175 CPU minutes), and `signoff run` ended `SIGNOFF PASS` for both configurations. The comparator decides one to two clock periods after the ramp crosses the held input, so the conversion rows stand at 1.3 to 2.4 LSB against their 4 LSB (see `doc/notes/comparator_power.md`).
+An empty cell is a corner that the row does not run. The 1.60 V conversion is the specification's row at tt and a row of the project's own at slow and fast. Every row of the specification and every row of the project's own is met. The seven planted faults were each caught in that run: a dropped substrate tie in the layout (`latchup_tie_distance`), a reset that closes `samp` and `sbot` while `xfer` falls (`servo_reset_transfer`, +48.4 and +48.5 mV at tt), the transfer switch moved to C2's bottom plate (`servo_sign_high` and `servo_sign_low`), the cascode bias's last resistor segment returned to avss, which moves the model's source current (`source_current_loss`), the preamplifier's limiter bias hung from the tail instead of the held-side replica (`comparator_recovery_crossing`), and a ramp of 1024 periods in the logic (`logic_bench`). The run took 28.6 minutes on 8 cores, and `signoff run` ended `SIGNOFF PASS` for both configurations. Three layout scripts of blocks outside that commit, with their DRC runs, ran beside it on the same machine for most of the run. The logic's latency of 5 takes back two periods of the comparator's delay, so the codes sit 0.7 LSB below to 0.4 LSB above the ideal ones (`doc/notes/code_offset.md`). With a latency of 3 they stood 1.3 to 2.4 LSB above.
 
 What is not met yet, and every part of the specification that is not built yet, is listed in `signoff/pending`, which CI prints. Today it holds two items: from a run outside CI, 10 of the 33 transfer levels have an endpoint INL more than 0.5 LSB from the model's (see the runs outside CI below), and the model takes the ramp node's capacitance at one held input, so it has no lock to the previous frame's input.
 
@@ -98,9 +100,10 @@ The ramp core is 109 um by 116 um. C0 fills the lower half, the reset row and th
 
 | run | command | result | source |
 |---|---|---|---|
+| 1 ms of `rst_n` with vctrl preset, at fast and tt | `make reset-drift` | vctrl drifts by -0.558 mV at fast and 85 C and by +0.010 mV at tt | schematic |
 | comparator offset, 200 samples at 0.30 V and 40 at 1.60 V | `make comp-offset-200` | 2.77 mV and 2.61 mV sigma | schematic |
 | eleven conversions over the span at tt, slow and fast, each after a full frame at the same input, beside the model | `make transfer` | every code within 2.64 LSB of ideal, 1.234 V included; endpoint INL peak -0.81, -0.63 and +0.60 LSB at tt, slow and fast, the model's -0.69 LSB; 10 of the 33 levels more than 0.5 LSB from the model's INL, listed with their cause in `signoff/pending` | extracted core and model |
-| 1.80 V conversion after a frame at 1.80 V | `make out-of-span` | code 1023 with its strobe in R3 | extracted core |
+| 1.80 V conversion after a frame at 1.80 V | `make out-of-span` | code 1023 with its strobe in R3, with the logic's earlier latency of 3 (R5 now) | extracted core |
 | 1 us clock stop at count 500, then `servo_init` | `make clock-gap` | back within 4 mV at the 6th conversion; run on the first release's comparator and not rerun | schematic |
 | each block's shortest bench at four crossings of the ranges, the comparator's recovery included | `make crossings` | every row met, rerun on the replica-biased preamplifier; worst recovery shift -0.019 LSB | extracted core and schematics |
 

@@ -114,7 +114,7 @@ The clock must run whenever `rst_n` is high. A frame in which the clock stops st
 
 ## Electrical characteristics
 
-The figures below come from one whole CI run (`.ci/run` in a clean clone of commit 48fbd0b, which runs `signoff run` on `signoff/poiram.toml` and `signoff/ramp_core.toml`), simulated in ngspice with the kit's models at the tt, slow and fast corners. In every bench that holds the ramp core `poiram_ramp`, the core is the netlist extracted from its layout (capacitance only), and every other block is its schematic. Typical is the tt figure, and min and max are taken over the three corners. A row with a typical figure alone runs at tt only. In the two mismatch rows the typical figure is the mean (or the sigma) of the samples, and min and max are the extreme samples. The limits marked "own" are the project's, and the others are the specification's. Note that signoff's own table labels each of these figures "met on the schematic", while the source column gives what was simulated.
+The figures below come from one whole CI run (`.ci/run` in a clean clone of commit 41f2add, which runs `signoff run` on `signoff/poiram.toml` and `signoff/ramp_core.toml`), simulated in ngspice with the kit's models at the tt, slow and fast corners. In every bench that holds the ramp core `poiram_ramp`, the core is the netlist extracted from its layout (capacitance only), and every other block is its schematic. Typical is the tt figure, and min and max are taken over the three corners. A row with a typical figure alone runs at tt only. In the two mismatch rows the typical figure is the mean (or the sigma) of the samples, and min and max are the extreme samples. The limits marked "own" are the project's, and the others are the specification's. Note that signoff's own table labels each of these figures "met on the schematic", while the source column gives what was simulated.
 
 | parameter | min | typical | max | limit | unit | bench | source |
 |---|---|---|---|---|---|---|---|
@@ -124,11 +124,12 @@ The figures below come from one whole CI run (`.ci/run` in a clean clone of comm
 | ramp INL, endpoint fit, core rebuilt without its varactor | 0.430 | 0.511 | 0.620 | ≤ 2.5 (own) | mV | `ramp_inl_novar` | extracted core |
 | ramp end against VRT, 16th conversion after `servo_init` | -0.291 | -0.025 | +0.766 | ±4 | mV | `servo_settle` | extracted core, schematic servo |
 | ramp end against VRT at lock, 40 mismatch samples | -1.57 | +0.20 mean, 1.08 sigma | +2.14 | ±4 (own) | mV | `servo_lock` | extracted core, schematic servo |
-| conversion error, 0.30 V input | 1.9 | 1.9 | 1.9 | ≤ 4 | LSB | `convert` | extracted core |
-| conversion error, 0.55 V input | 1.4 | 1.4 | 2.4 | ≤ 4 | LSB | `convert` | extracted core |
-| conversion error, 1.60 V input, frame after one at 0.25 V | 1.3 | 1.3 | 1.3 | ≤ 4; ≤ 4 at slow and fast (own) | LSB | `convert_full` | extracted core |
-| conversion error, 0.30 V input, frame after one at 1.75 V | 1.9 | 1.9 | 1.9 | ≤ 4 (own) | LSB | `convert` | extracted core |
-| conversion error, 0.30 V input, frame after the 1.60 V frame, nothing preset | 1.9 | 1.9 | 1.9 | ≤ 4 (own) | LSB | `convert_full` | extracted core |
+| conversion error, 0.30 V input | -0.1 | -0.1 | -0.1 | ±4 | LSB | `convert` | extracted core |
+| conversion error, 0.55 V input | -0.6 | -0.6 | +0.4 | ±4 | LSB | `convert` | extracted core |
+| conversion error, 1.60 V input, frame after one at 0.25 V | -0.7 | -0.7 | -0.7 | ±4; ±4 at slow and fast (own) | LSB | `convert_full` | extracted core |
+| conversion error, 0.30 V input, frame after one at 1.75 V | -0.1 | -0.1 | -0.1 | ±4 (own) | LSB | `convert` | extracted core |
+| conversion error, 0.30 V input, frame after the 1.60 V frame, nothing preset | -0.1 | -0.1 | -0.1 | ±4 (own) | LSB | `convert_full` | extracted core |
+| comparator delay, ramp passing the held input to the preamplifier's decision, one LSB a period | 2.72 | 2.87 | 3.05 | | periods | `comp_recovery` | schematic |
 | code shift from the servo's lock to the previous input, 1.60 V after 0.25 V | -0.47 | -0.39 | -0.32 | | LSB | `convert_full` | extracted core |
 | code for a 0.20 V input | 0 | 0 | 0 | 0 (own) | code | `convert` | extracted core |
 | held-input change from hold to crossing, 0.55 V | 0.063 | 0.088 | 0.130 | ±0.3 (own) | LSB | `convert` | extracted core |
@@ -147,7 +148,7 @@ The figures below come from one whole CI run (`.ci/run` in a clean clone of comm
 | SNR, sine 0.1 dB below full span | 60.42 | 60.68 | 61.09 | | dB | `model` | model |
 | SINAD | 60.33 | 60.55 | 60.97 | | dB | `model` | model |
 | model ramp INL against the transistors | 0.001 | 0.001 | 0.010 | ≤ 0.5 | mV | `model` | model and extracted core |
-| input-referred noise, estimate from .noise plus kT/C, with the latch | 209 | 242 | 269 | ≤ 500; ≤ 300 (own) | uV rms | `noise` | extracted core |
+| input-referred noise, estimate from .noise plus kT/C, with the latch, comparator part at its worst held level | 212 | 245 | 272 | ≤ 500; ≤ 300 (own) | uV rms | `noise` | extracted core |
 | comparator offset sigma, 40 mismatch samples | | 2.64 | | ≤ 4; ≤ 3.6 (own) | mV | `comp_offset` | schematic |
 | latch clock edge to `comp`, 10 mV step | 1.59 | 1.59 | 2.06 | ≤ 4.5 (own) | ns | `comp_polarity` | schematic |
 | latch clock shifter delay at 100 MHz | 0.57 | 0.62 | 1.04 | ≤ 2.5 (own) | ns | `ls_up_crossing` | schematic |
@@ -162,10 +163,11 @@ The figures below come from one whole CI run (`.ci/run` in a clean clone of comm
 | servo op-amp phase margin | 75.5 | 79.0 | 82.9 | ≥ 60 | deg | `opamp_loop` | schematic |
 | bias start-up time, within 5% | 1.81 | 1.81 | 1.84 | ≤ 20 | us | `bias_startup` | schematic |
 | bias current after start-up | 1.62 | 2.14 | 2.86 | ≥ 1 | uA | `bias_startup` | schematic |
-| logic setup slack at slow, 5% derate | | 6.71 | | ≥ 0 | ns | `logic_flow` | routed logic |
-| logic hold slack at fast, 5% derate | | 0.063 | | ≥ 0 | ns | `logic_flow` | routed logic |
+| logic setup slack at slow, 5% derate, `comp` 4.0 ns after the clock | | 5.28 | | ≥ 0 | ns | `logic_flow` | routed logic |
+| logic hold slack at fast, 5% derate | | 0.060 | | ≥ 0 | ns | `logic_flow` | routed logic |
+| servo vctrl step of a transfer cut by `rst_n` at R10, less a whole one, ramp end -3.1 and +4.9 mV from VRT | -0.112 | -0.051, +0.113 | +0.113 | ±0.5 (own) | mV | `servo_reset` | schematic |
 
-The ramp-end rows are signed (ramp end minus VRT), and their limit applies to the magnitude. The conversion errors are against the ideal code, with the servo preset near lock, each in a frame that follows a full frame and the converter's own 32-cycle recovery; the conversion figures of earlier releases were first frames from rest; they are all of one sign, since the comparator decides one to two clock periods after the ramp crosses the held input. The specification's stretch aims of 1.2 mV for the ramp INL and 300 uV rms for the noise are met at every corner. The power figures use the AVDD supply of each block in the converter's own frame, split by a measurement copy of the top; the reference divider's current from the references is not in them.
+The ramp-end rows are signed (ramp end minus VRT), and their limit applies to the magnitude. The conversion errors are the code less the ideal code, with the servo preset near lock, each in a frame that follows a full frame and the converter's own 32-cycle recovery. The logic's latency of 5 takes back two whole periods of the comparator's delay, so the errors lie on both sides of zero; with the earlier latency of 3 they stood 1.3 to 2.4 LSB above. The specification's stretch aims of 1.2 mV for the ramp INL and 300 uV rms for the noise are met at every corner. The power figures use the AVDD supply of each block in the converter's own frame, split by a measurement copy of the top; the reference divider's current from the references is not in them.
 
 ## Curves
 

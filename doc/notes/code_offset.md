@@ -6,7 +6,7 @@ The logic takes the code as the count at which the synchronised comparator first
 
 `comp_recovery` now prints `delay_periods`, the time from the ramp passing `vhold` (both read in the half that runs from rest) to the preamplifier's decision (the zero crossing of its output difference, interpolated between the latch's clock edges), in clock periods. It is printed wherever the crossing from rest lies after the skipped cycles, which leaves out the held input of 0.25 V.
 
-From `signoff sim signoff/poiram.toml comp_recovery --corner tt,slow,fast --at held=0.25,0.30,1.75 --at slope=1` (schematic):
+From `signoff sim signoff/poiram.toml comp_recovery --corner tt,slow,fast --at held=0.25,0.30,1.75 --at slope=1` (schematic), and the same in the CI run on commit 41f2add:
 
 | held input | tt | slow | fast |
 |---|---|---|---|
@@ -19,15 +19,16 @@ The delay does not move with the held input, and it spreads by 0.33 period over 
 
 A code is the ideal code plus (d + s)/T, rounded down, where d is the comparator's delay and s the time by which the ramp starts after the clock edge of count 0 less the latch clock's own delay. The conversions with a latency of 3 give d + s between about 1.9 and 2.4 periods, depending on the level and the corner, since the ramp's INL and the servo's lock to the previous input move the crossing too. `LATENCY` is now 5 (in `rtl/poiram_ctrl.sv` and its co-simulation wrapper, the testbench and the model), which takes two whole periods back. The codes then sit between 0.7 LSB below and 0.4 LSB above the ideal ones. Over inputs spread evenly across an LSB the mean error is (d + s)/T - 2 - 0.5, between -0.6 and -0.1 LSB, and a latency of 4 would give +0.4 to +0.9 LSB, so 5 centres the errors best.
 
-| conversion | ideal code | latency 3, CI run on 48fbd0b (tt, slow, fast) | latency 5 |
+| conversion | ideal code | latency 3, CI run on 48fbd0b (tt, slow, fast) | latency 5, CI run on 41f2add (tt, slow, fast) |
 |---|---|---|---|
-| 0.30 V | 34.1 | 36, 36, 36 | 34 at tt (`convert`, run below); 34 at slow and fast, since the logic only subtracts |
-| 0.55 V | 204.6 | 206, 207, 206 | 204 at tt (run below); 205 at slow and 204 at fast |
-| 0.30 V after 1.75 V | 34.1 | 36, 36, 36 | 34 at tt (run below) |
-| 1.60 V after 0.25 V | 920.7 | 922, 922, 922 | 920 |
-| 0.20 V | 0 | 0, 0, 0 | 0 at tt (run below) |
+| 0.30 V | 34.1 | 36, 36, 36 | 34, 34, 34 |
+| 0.55 V | 204.6 | 206, 207, 206 | 204, 205, 204 |
+| 0.30 V after 1.75 V | 34.1 | 36, 36, 36 | 34, 34, 34 |
+| 1.60 V after 0.25 V | 920.7 | 922, 922, 922 | 920, 920, 920 |
+| 0.30 V after the 1.60 V frame | 34.1 | 36, 36, 36 | 34, 34, 34 |
+| 0.20 V | 0 | 0, 0, 0 | 0, 0, 0 |
 
-The run below is `signoff sim signoff/poiram.toml convert --corner tt` with the new logic. The whole CI run gives the codes at every corner.
+Both runs are the whole `.ci/run` in a clean clone (extracted ramp core, schematics of the other blocks). Before that run, `signoff sim signoff/poiram.toml convert --corner tt` with the new logic gave the same codes at tt.
 
 The skipped counts at the start of a ramp grow with the latency, so counts 0 to 4 are now ignored. An input at or below VRB gives code 0 at count 5, and a frame without a hit strobes 1023 in R5. The window stays inside R0 to R7, as the logic's parameter check requires.
 
