@@ -1,4 +1,9 @@
 * comp_polarity comparator chain decisions 5 mV either side of the held voltage
+.include ip/poiram_bias.spice
+.include ip/poiram_preamp.spice
+.include ip/poiram_ls_clk.spice
+.include ip/poiram_latch.spice
+.include ip/poiram_ls_down.spice
 
 * supplies, one per cell for its current
 Vpre avdd_pre 0 {vdd}
@@ -43,10 +48,7 @@ xls_clk clk latch_clk_b dvdd dvss avdd_lsu 0 poiram_ls_clk
 xlat outp outn latch_clk_b out out_b avdd_lat 0 poiram_latch
 xlsd out_b comp dvdd dvss 0 poiram_ls_down
 
-* wire loads as in the converter bench
-Cw_pre_p outp 0 5f
-Cw_pre_n outn 0 5f
-Cw_clk_a_b latch_clk_b 0 5f
+* flip-flop input and its wire, as in the converter bench
 Cw_comp comp 0 10f
 
 .control

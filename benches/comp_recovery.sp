@@ -1,4 +1,11 @@
 * comp_recovery comparator decision after a ramp at VRT and 32 cycles of recovery
+.include ip/poiram_sh.spice
+.include ip/poiram_bias.spice
+.include ip/poiram_ls_up.spice
+.include ip/poiram_ls_clk.spice
+.include ip/poiram_latch.spice
+.include ip/poiram_ls_down.spice
+.include ip/poiram_preamp.spice
 
 * held input and ramp slope in LSB a period
 .param held=0.30
@@ -36,17 +43,12 @@ Vramp_rest ramp_rest_src 0 pwl(0 {vrb} {t_count0} {vrb}
 Vramp_top ramp_top_src 0 pwl(0 {vrt} {t_reset} {vrt} {t_reset+5n} {vrb} {t_count0} {vrb}
 + {t_count0+10n} {run_start} {t_count0+10n+periods*10n} {run_start+periods*slope*lsb})
 
-* The preamplifier's outputs carry unequal wire loads, 5 and 6 fF, as drawn wires do.
-* With equal loads, a comparator that had lost its gain, as under the planted fault,
-* left the latch at an exact balance for many cycles, where the time step collapsed.
-
 * comparator from rest, with its own bias
 Rramp_rest ramp_rest_src ramp_rest 1k
 Cramp_rest ramp_rest 0 8.7p
 xls_trk_rest trk_d trk_rest trk_b_rest dvdd 0 avdd 0 poiram_ls_up
 Vvin_rest vin_rest_src 0 {held}
 Rvin_rest vin_rest_src vin_rest 1k
-Cw_vin_rest vin_rest 0 20f
 xsh_rest vin_rest vhold_rest trk_rest trk_b_rest avdd 0 poiram_sh
 xbias_rest ibias_opamp_rest ibias_rest ibias_vcas_rest avdd 0 poiram_bias
 XMOPAMP_rest ibias_opamp_rest ibias_opamp_rest 0 0 sg13_hv_nmos w=2u l=4u
@@ -56,10 +58,6 @@ xpre_rest ramp_rest vhold_rest pre_p_rest pre_n_rest ibias_rest avdd 0 poiram_pr
 xls_clk_rest clk latch_clk_b_rest dvdd 0 avdd 0 poiram_ls_clk
 xlat_rest pre_p_rest pre_n_rest latch_clk_b_rest out_rest out_b_rest avdd 0 poiram_latch
 xlsd_rest out_b_rest comp_rest dvdd 0 0 poiram_ls_down
-Cw_vhold_rest vhold_rest 0 20f
-Cw_pre_p_rest pre_p_rest 0 5f
-Cw_pre_n_rest pre_n_rest 0 6f
-Cw_clk_a_b_rest latch_clk_b_rest 0 5f
 Cw_comp_rest comp_rest 0 10f
 
 * comparator after a ramp at VRT, the same circuit
@@ -68,7 +66,6 @@ Cramp_top ramp_top 0 8.7p
 xls_trk_top trk_d trk_top trk_b_top dvdd 0 avdd 0 poiram_ls_up
 Vvin_top vin_top_src 0 {held}
 Rvin_top vin_top_src vin_top 1k
-Cw_vin_top vin_top 0 20f
 xsh_top vin_top vhold_top trk_top trk_b_top avdd 0 poiram_sh
 xbias_top ibias_opamp_top ibias_top ibias_vcas_top avdd 0 poiram_bias
 XMOPAMP_top ibias_opamp_top ibias_opamp_top 0 0 sg13_hv_nmos w=2u l=4u
@@ -78,10 +75,6 @@ xpre_top ramp_top vhold_top pre_p_top pre_n_top ibias_top avdd 0 poiram_preamp
 xls_clk_top clk latch_clk_b_top dvdd 0 avdd 0 poiram_ls_clk
 xlat_top pre_p_top pre_n_top latch_clk_b_top out_top out_b_top avdd 0 poiram_latch
 xlsd_top out_b_top comp_top dvdd 0 0 poiram_ls_down
-Cw_vhold_top vhold_top 0 20f
-Cw_pre_p_top pre_p_top 0 5f
-Cw_pre_n_top pre_n_top 0 6f
-Cw_clk_a_b_top latch_clk_b_top 0 5f
 Cw_comp_top comp_top 0 10f
 
 * With the held input at VRB the latch starts every cycle near balance. At the default

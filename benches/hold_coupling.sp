@@ -1,4 +1,10 @@
 * hold_coupling held-voltage change from hold to the ramp crossing
+.include ip/poiram_bias.spice
+.include ip/poiram_ls_up.spice
+.include ip/poiram_preamp.spice
+.include ip/poiram_ls_clk.spice
+.include ip/poiram_latch.spice
+.include ip/poiram_ls_down.spice
 
 * input level, and the ramp's run at the real slope before the crossing
 .param level=1.75
@@ -21,14 +27,12 @@ Cvcas ibias_vcas 0 20f
 * input through its source resistance
 Vvin vin_src 0 {level}
 Rvin vin_src vin 1k
-Cw_vin vin 0 20f
 
 * track until 100 ns, then hold
 Vtrk trk_d_src 0 pwl(0 {dvdd} 100n {dvdd} 100.15n 0)
 Rtrk trk_d_src trk_d 200
 xls_trk trk_d trk trk_b dvdd dvss avdd 0 poiram_ls_up
 xsh vin vhold trk trk_b avdd 0 poiram_sh
-Cw_vhold vhold 0 20f
 
 * Bring the ramp node from VRB to the start of the approach in 200 ns, then run it
 * at one LSB a clock period. The last stretch sets the coupling, because the pair's
@@ -49,10 +53,7 @@ xls_clk clk latch_clk_b dvdd dvss avdd 0 poiram_ls_clk
 xlat pre_p pre_n latch_clk_b out out_b avdd 0 poiram_latch
 xlsd out_b comp dvdd dvss 0 poiram_ls_down
 
-* wire loads and the flip-flop input
-Cw_pre_p pre_p 0 5f
-Cw_pre_n pre_n 0 5f
-Cw_clk_a_b latch_clk_b 0 5f
+* flip-flop input and its wire
 Cw_comp comp 0 10f
 
 .option reltol=1e-4

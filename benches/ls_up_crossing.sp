@@ -1,4 +1,7 @@
 * ls_up_crossing latch clock level shifter at 100 MHz
+.include ip/poiram_ls_clk.spice
+.include ip/poiram_latch.spice
+.include ip/poiram_ls_up.spice
 
 * supplies, one for the clock shifter and its latch load, one for the control shifter
 Vavdd avdd 0 {vdd}
@@ -17,7 +20,6 @@ Cclk clk 0 10f
 
 * clock shifter under test, beside the latch
 xdut clk latch_clk_b dvdd dvss avdd 0 poiram_ls_clk
-Cw_clk_a_b latch_clk_b 0 5f
 
 * latch as the clock load, inputs at the preamplifier output level
 Vinp inp_src 0 0.91

@@ -13,7 +13,7 @@ XMS s2r ibias avdd avdd sg13_hv_pmos w=4u l=2u ng=1      ; one unit, 1 uA for th
 * ramp at VRT, and glim follows an input step within the tracking cycles.
 XMN1 nref nref avss avss sg13_hv_nmos w=4u l=4u ng=2     ; two units of the bias sink, 0.5 uA each
 XMN2 glim nref avss avss sg13_hv_nmos w=2u l=4u ng=1     ; one unit, 0.5 uA through XML0
-XMRP avss inn s2r avdd sg13_hv_pmos w=4u l=0.6u ng=1     ; one XM2 finger at 0.5 uA, the held side's density while limited
+XMRP avss inn s2r avdd sg13_hv_pmos w=4u l=0.6u ng=1     ; a seventh of XM2 at 0.5 uA, the held side's density while limited
 XML0 glim glim s2r s2r sg13_hv_pmos w=4.8u l=0.9u ng=2   ; two 2.4 um by 0.9 um units at 0.5 uA, well on its source
 
 * branch limiters
@@ -27,8 +27,8 @@ XMLA s1 glim tail tail sg13_hv_pmos w=38.4u l=0.9u ng=16  ; 16 units against XML
 XMLB s2 glim tail tail sg13_hv_pmos w=38.4u l=0.9u ng=16  ; matches XMLA
 
 * input pair
-XM1 d1 inp s1 avdd sg13_hv_pmos w=28u l=0.6u ng=7        ; 16.8 um2 for offset, more gate area moves vhold by over 0.3 LSB
-XM2 d2 inn s2 avdd sg13_hv_pmos w=28u l=0.6u ng=7        ; matches XM1
+XM1 d1 inp s1 avdd sg13_hv_pmos w=28u l=0.6u ng=8        ; 16.8 um2 for offset (more gate area moves vhold by over 0.3 LSB), eight fingers for four two-finger units in a common-centroid array
+XM2 d2 inn s2 avdd sg13_hv_pmos w=28u l=0.6u ng=8        ; matches XM1
 
 * drain bleeds
 * Above the held input the ramp-side device carries nothing, and a bleed keeps its
