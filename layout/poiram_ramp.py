@@ -37,7 +37,7 @@ if db.Library.library_by_name("SG13_dev") is None:
 
 LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0),
           "via2": (29, 0), "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0),
-          "topvia1": (125, 0), "topmetal1": (126, 0), "nwell": (31, 0), "thickox": (44, 0)}
+          "topvia1": (125, 0), "topmetal1": (126, 0), "nwell": (31, 0), "thickox": (44, 0), "psd": (14, 0)}
 METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1"]
 VIAS = ["via1", "via2", "via3", "via4", "topvia1"]
 
@@ -131,6 +131,22 @@ def mos(kind, x, y, w, l, nets, gate, fingers=1, gate_below=False, down=None, up
     return instance
 
 
+def ring(x1, y1, x2, y2, width=0.5):
+    """A substrate guard ring: p+ Activ contacted to a Metal1 ring all round."""
+    inner = (x1 + width, y1 + width, x2 - width, y2 - width)
+    for layer, grow in (("activ", 0), ("metal1", 0), ("psd", 0.18)):
+        rect(layer, x1 - grow, y1 - grow, x2 + grow, inner[1] + grow)
+        rect(layer, x1 - grow, inner[3] - grow, x2 + grow, y2 + grow)
+        rect(layer, x1 - grow, y1 - grow, inner[0] + grow, y2 + grow)
+        rect(layer, inner[2] - grow, y1 - grow, x2 + grow, y2 + grow)
+    for y in (y1 + width / 2, y2 - width / 2):
+        contacts(x1, x2, y)
+    count = max(1, int((inner[3] - inner[1] - 0.3) / 0.36))
+    for x in (x1 + width / 2, x2 - width / 2):
+        for index in range(count):
+            via("cont", x, (inner[1] + inner[3]) / 2 + (index - (count - 1) / 2) * 0.36, 0.16)
+
+
 def tap(kind, x, y, width, length, band=None, net=None):
     place(kind, x, y, w=f"{width}u", l=f"{length}u")
     if band:
@@ -180,29 +196,37 @@ mos("nmosHV", 33.0, ROW_RESET, 1, 0.45, ["avss", "rst_b"], "rst", down=BAND_A, u
 mos("nmosHV", 35.5, ROW_RESET, 1, 2, ["avss", "dump"], 1, down=BAND_A)
 tap("ntap1", 40.0, ROW_RESET, 1, 2, BAND_A, "avdd")
 mos("pmosHV", 42.0, ROW_RESET, 2, 0.45, ["avdd", "rst_b"], "rst", down=BAND_A, up=BAND_B)
-mos("pmosHV", 44.5, ROW_RESET, 2, 0.45, ["src_c", "dump"], "src_en", down=BAND_A, up=BAND_B)
-mos("pmosHV", 47.0, ROW_RESET, 2, 0.45, ["src_c", "ramp"], "src_en_b", down=BAND_A, up=BAND_B)
-mos("nmosHV", 50.0, ROW_RESET, 8, 0.45, ["vrb", "ramp"] * 2 + ["vrb"], "rst", fingers=4, down=BAND_A, up=BAND_B)
-mos("nmosHV", 54.2, ROW_RESET, 4, 0.45, ["ramp"] * 3, "rst_b", fingers=2, down=BAND_A, up=BAND_B)
-tap("ptap1", 57.2, ROW_RESET, 1, 2, BAND_A, "avss")
-mos("pmosHV", 60.3, ROW_RESET, 2.5, 2, ["tap2", "tap2"], "ramp", gate_below=True, down=BAND_A)
-tap("ntap1", 64.2, ROW_RESET, 1, 2.5, BAND_A, "tap2")
+mos("pmosHV", 47.0, ROW_RESET, 2, 0.45, ["src_c", "dump"], "src_en", down=BAND_A, up=BAND_B)
+mos("pmosHV", 49.5, ROW_RESET, 2, 0.45, ["src_c", "ramp"], "src_en_b", down=BAND_A, up=BAND_B)
+tap("ntap1", 51.8, ROW_RESET, 1, 2, BAND_A, "avdd")
+mos("nmosHV", 55.6, ROW_RESET, 8, 0.45, ["vrb", "ramp"] * 2 + ["vrb"], "rst", fingers=4, down=BAND_A, up=BAND_B)
+mos("nmosHV", 59.8, ROW_RESET, 4, 0.45, ["ramp"] * 3, "rst_b", fingers=2, down=BAND_A, up=BAND_B)
+mos("pmosHV", 64.9, ROW_RESET, 2.5, 2, ["tap2", "tap2"], "ramp", gate_below=True, down=BAND_A)
+tap("ntap1", 68.8, ROW_RESET, 1, 2.5, BAND_A, "tap2")
 
-# Cover each row with one well and one thick-oxide shape; the PCells' own shapes leave gaps that break NW.b and TGO.e
-rect("nwell", 39.3, 62.8, 48.9, 66.2)
-rect("nwell", 59.6, 62.8, 65.9, 66.7)
-rect("thickox", 29.5, 62.8, 66.3, 66.8)
+# Ring the reset switch and its dummy, whose N+ is the ramp node, with the substrate on avss
+RING = (54.4, 62.2, 63.0, 67.0)
+ring(*RING)
+drop(BAND_A, "avss", RING[0] + 0.25, RING[1] + 0.25)
+
+# Cover each row with one thick-oxide shape, and give the reset inverter, the steering pair and
+# the varactor a well each; the PCells' own shapes leave gaps that break NW.b and TGO.e
+rect("nwell", 39.3, 62.8, 44.4, 66.2)
+rect("nwell", 46.3, 62.8, 53.5, 66.2)
+rect("nwell", 64.2, 62.8, 70.5, 66.7)
+rect("thickox", 29.5, 61.7, 70.9, 67.5)
 
 # Place the mirror row: V-to-I, reference cascode, common-centroid units, source cascode
 tap("ptap1", 3.0, ROW_MIRROR, 1, 2)
 stack(3.5, ROW_MIRROR + 1, 1, 4)
 mos("nmosHV", 6.0, ROW_MIRROR, 8, 2, ["vi_s", "ref_c"] * 2 + ["vi_s"], "vctrl", fingers=4, down=BAND_C, up=BAND_D)
 mos("pmosHV", 20.0, ROW_MIRROR, 16, 1, ["ref_m", "ref_c"] * 4 + ["ref_m"], "vcas", fingers=8, down=BAND_C, up=BAND_D)
-units = {}
+units = []
 for index, role in enumerate(MIRROR):
     x = 33.5 + UNIT_PITCH * index
     drain = {"A": "ref_m", "B": "src_m", "D": "rail"}[role]
-    units.setdefault(role, []).append(mos("pmosHV", x, ROW_MIRROR, 2, 4, ["rail", drain], 0 if role == "D" else None, down=BAND_C))
+    unit = mos("pmosHV", x, ROW_MIRROR, 2, 4, ["rail", drain], 0 if role == "D" else None, down=BAND_C)
+    units.append((unit, db.DPoint(x + 0.15 + 4.38, ROW_MIRROR + 1)))
 
 # Join the unit gates (ref_c) on Metal1, dummies excepted
 first, last = 33.5 + UNIT_PITCH + 0.34, 33.5 + UNIT_PITCH * (len(MIRROR) - 2) + 4.34
@@ -226,7 +250,13 @@ for row, length in enumerate(segments):
         right = (row % 2 == 0) == (row < 4)
         x = BANK_LEFT + length + 0.28 if right else BANK_LEFT - 0.28
         rect("metal1", x - 0.15, y + 0.5, x + 0.15, y + 2.5)
-tap("ptap1", 3.0, BANK, 1, 31)
+
+# Put a dummy at each end of the bank, its heads shorted over its body and tied to the bank's substrate tie
+for row, length in ((-1, segments[0]), (len(segments), segments[-1])):
+    y = BANK + 2 * row
+    place("rppd", BANK_LEFT + length, y, rotate=True, w="1u", l=f"{length}u", b="0")
+    rect("metal1", 3.5, y + 0.35, BANK_LEFT + length + 0.43, y + 0.65)
+tap("ptap1", 3.0, BANK - 2, 1, 2 * len(segments) + 3)
 
 
 def head(row, x, high):
@@ -268,9 +298,39 @@ for net, band, x in [("avss", BAND_A, 0.0), ("rst", BAND_B, 0.0), ("src_en", BAN
 for (y, net), xs in tracks.items():
     rect("metal3", min(xs) - 0.2, y - 0.15, max(xs) + 0.2, y + 0.15)
 
+# Connect the metal stack of the drawn cell
+print("poiram_ramp: tracing the mirror's drains")
+wiring = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+conductors = [wiring.make_layer(layout.layer(*LAYERS[name]), name) for name in METALS]
+cuts = [wiring.make_layer(layout.layer(*LAYERS[name]), name) for name in VIAS]
+for conductor in conductors:
+    wiring.connect(conductor)
+for lower, cut, upper in zip(conductors, cuts, conductors[1:]):
+    wiring.connect(lower, cut)
+    wiring.connect(cut, upper)
+wiring.extract_netlist()
+
+
+def net_at(point):
+    net = wiring.probe_net(conductors[0], point)
+    require(net is not None, f"no Metal1 at ({point.x:.2f}, {point.y:.2f}) um")
+    return net.cluster_id
+
+
+# Take each unit's role from the net its drain reaches: the reference or the source cascode's
+# source, or the well rail for a dummy
+roles = {net_at(db.DPoint(20.15, ROW_MIRROR + 1)): "A", net_at(db.DPoint(102.15, ROW_MIRROR + 1)): "B",
+         net_at(db.DPoint(20.0, RAIL + 0.5)): "D"}
+require(len(roles) == 3, "the two cascodes' sources and the well rail are not three nets")
+groups = {}
+for unit, drain in units:
+    role = roles.get(net_at(drain))
+    require(role is not None, f"the unit at {unit.dbbox().left:.2f} um drains to none of the mirror's nets")
+    groups.setdefault(role, []).append(unit)
+
 # Check the mirror's centroid and unit count
-require([len(units.get(role, [])) for role in "ABD"] == [8, 2, 2], "the mirror needs 8 A, 2 B and 2 dummy units")
-centroid = {role: sum(unit.dbbox().center().x for unit in group) / len(group) for role, group in units.items()}
+require([len(groups.get(role, [])) for role in "ABD"] == [8, 2, 2], "the mirror needs 8 A, 2 B and 2 dummy units")
+centroid = {role: sum(unit.dbbox().center().x for unit in group) / len(group) for role, group in groups.items()}
 require(abs(centroid["A"] - centroid["B"]) < 0.001, f"mirror off centroid: A at {centroid['A']:.3f} um, B at {centroid['B']:.3f} um")
 
 # Check that every port has a text on a pin box of its metal
