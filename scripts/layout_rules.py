@@ -10,9 +10,11 @@ import klayout.db as db
 # Drawn layers, as the kit's deck reads them
 LAYERS = {
     "Activ": (1, 0),
+    "Cont": (6, 0),
     "nSD.block": (7, 21),
     "pSD": (14, 0),
     "NWell": (31, 0),
+    "nBuLay": (32, 0),
     "PWell.block": (46, 21),
     "DigiSub": (60, 0),
     "IND": (27, 0),
@@ -106,8 +108,10 @@ def measure_lu_b(layout, cell, layers):
     """Parts of N+ active outside NWell farther than LU.b from a substrate tie, and the worst distance.
 
     The layers are formed as in the kit's deck: PWell is the cell's extent less PWell.block, NWell
-    and the edge of DigiSub, N+ active is Activ less pSD and nSD.block, and a tie is Activ and pSD in
-    PWell. The deck flags a whole N+ shape that no tie reaches, but every part is checked here.
+    and the edge of DigiSub, and N+ active is Activ less pSD and nSD.block. A tie is Activ and pSD
+    on the substrate, that is in PWell but not over nBuLay, where a p-well is isolated, and it must
+    be contacted to Metal1. The deck flags a whole N+ shape that no tie reaches, but every part is
+    checked here.
     """
     chip = db.Region(cell.bbox())
     digisub_edge = layers["DigiSub"] - layers["DigiSub"].sized(-1)
@@ -115,9 +119,14 @@ def measure_lu_b(layout, cell, layers):
     nactiv = layers["Activ"] - (layers["pSD"] + layers["nSD.block"])
     pactiv = layers["Activ"] & layers["pSD"]
     nplus = (nactiv & pwell).merged()
-    ties = (pactiv & pwell).merged()
+    substrate_pplus = (pactiv & (pwell - layers["nBuLay"])).merged()
+    contacts = layers["Cont"] & layers["Metal1"]
+    ties = substrate_pplus.interacting(contacts).merged()
+    isolated = (pactiv & pwell & layers["nBuLay"]).merged().count()
+    uncontacted = substrate_pplus.not_interacting(contacts).count()
     figures = {"lu_b_nplus_areas": nplus.count(), "lu_b_ties": ties.count()}
-    log(f"LU.b: {nplus.count()} N+ areas outside NWell, {ties.count()} substrate ties")
+    log(f"LU.b: {nplus.count()} N+ areas outside NWell, {ties.count()} substrate ties, "
+        f"{isolated} p+ areas in isolated p-wells and {uncontacted} without a contact to Metal1, which tie nothing")
 
     if nplus.is_empty():
         log("LU.b: no N+ active outside NWell, so there is nothing to check")
@@ -166,10 +175,11 @@ def axis_interval(edge, horizontal):
     return min(edge.p1.y, edge.p2.y), max(edge.p1.y, edge.p2.y)
 
 
-def longest_clear_run(pair, metal):
-    """Longest stretch of a pair's parallel run with no metal between its two edges.
+def clear_stretches(pair, metal):
+    """Stretches of a pair's parallel run, on the run's axis, with no metal between its two edges.
 
-    A pair that is not axis-parallel is returned as unshielded, so it is counted rather than lost.
+    Returns whether the run is horizontal and the stretches, or None for a pair that is not
+    axis-parallel, which the caller counts rather than loses.
     """
     gap = db.Region(pair.polygon(0)) & metal
     first, second = pair.first, pair.second
@@ -182,11 +192,36 @@ def longest_clear_run(pair, metal):
     low, high = max(low_a, low_b), min(high_a, high_b)
     blocked = sorted(axis_interval(db.Edge(polygon.bbox().p1, polygon.bbox().p2), horizontal)
                      for polygon in gap.each())
-    longest, position = 0, low
+    stretches, position = [], low
     for start, stop in blocked:
-        longest = max(longest, min(start, high) - position)
+        if min(start, high) > position:
+            stretches.append((position, min(start, high)))
         position = max(position, stop)
-    return max(longest, high - position)
+    if high > position:
+        stretches.append((position, high))
+    return horizontal, stretches
+
+
+def longest_union(intervals):
+    """Longest stretch of the union of intervals, where touching intervals join."""
+    longest, current = 0, None
+    for start, stop in sorted(intervals):
+        if current is not None and start <= current[1]:
+            current = (current[0], max(current[1], stop))
+        else:
+            current = (start, stop)
+        longest = max(longest, current[1] - current[0])
+    return longest
+
+
+def owner(polygons, edge):
+    """Index of the merged polygon whose boundary holds the edge's midpoint."""
+    middle = db.Point((edge.p1.x + edge.p2.x) // 2, (edge.p1.y + edge.p2.y) // 2)
+    probe = db.Box(middle.x - 1, middle.y - 1, middle.x + 1, middle.y + 1)
+    for index, polygon in enumerate(polygons):
+        if polygon.bbox().overlaps(probe) and polygon.touches(probe):
+            return index
+    return -1
 
 
 def measure_wide_metal(layout, layers):
@@ -202,26 +237,35 @@ def measure_wide_metal(layout, layers):
         # Keep the parts of the line wider than the threshold
         wide = wide_source.sized(-half).sized(half)
 
-        # Check the space to them over a run longer than the threshold
+        # Find every facing edge pair closer than the space, whatever its own run
         # Shielding is applied below rather than by KLayout, because a wide part's own edge lies on
         # its line's edge and shields every pair from the check (two wide lines at any space pass).
-        pairs = metal.separation_check(wide, to_dbu(layout, space), min_projection=run_dbu + 1,
-                                       shielded=False,
+        pairs = metal.separation_check(wide, to_dbu(layout, space), shielded=False,
                                        zero_distance_mode=db.ZeroDistanceMode.NeverIncludeZeroDistance)
 
-        # Drop pairs seen only through other metal
-        kept = db.EdgePairs()
+        # Gather the unshielded stretches of each pair of lines on each axis
+        # A run that a jog splits into several edge pairs is measured whole, as their union.
+        polygons = list(metal.each())
+        runs = {}
         for pair in pairs.each():
-            clear = longest_clear_run(pair, metal)
-            if clear is None or clear > run_dbu:
-                kept.insert(pair)
-                box = pair.bbox()
-                log(f"{rule}: {pair.distance() * layout.dbu:.3f} um < {space} um at "
-                    f"({box.center().x * layout.dbu:.3f}, {box.center().y * layout.dbu:.3f}) um")
-            else:
+            found = clear_stretches(pair, metal)
+            key = tuple(sorted((owner(polygons, pair.first), owner(polygons, pair.second))))
+            if found is None:
+                runs.setdefault(key + ("oblique",), []).append((0, run_dbu + 1))
+                continue
+            horizontal, stretches = found
+            if not stretches:
                 log(f"{rule}: pair at {pair.distance() * layout.dbu:.3f} um is shielded by metal between")
+            runs.setdefault(key + (horizontal,), []).extend(stretches)
 
-        count = kept.polygons(1).merged().count()
+        # Count each pair of lines whose facing run exceeds the threshold
+        count = 0
+        for key, stretches in runs.items():
+            longest = longest_union(stretches)
+            if longest > run_dbu:
+                count += 1
+                log(f"{rule}: lines {key[0]} and {key[1]} closer than {space} um over "
+                    f"{longest * layout.dbu:.3f} um")
         figures[f"{rule_key(rule)}_violations"] = count
         total += count
         log(f"{rule}: {metal.count()} {layer} shapes, {wide.count()} wide parts, {count} violations")
@@ -229,41 +273,72 @@ def measure_wide_metal(layout, layers):
     return figures
 
 
+def measure(path, top):
+    """Figures of one block, and the notes of checks that had nothing to measure."""
+    log(f"reading {path}")
+    layout, cell = load(path, top)
+
+    log(f"flattening {top} (database unit {layout.dbu} um)")
+    layers = flat_layers(layout, cell)
+    for name, region in layers.items():
+        if not region.is_empty():
+            log(f"{name} {LAYERS[name][0]}/{LAYERS[name][1]}: {region.count()} merged shapes")
+    drawn = [name for name in ["Activ"] + METALS if not layers[name].is_empty()]
+    if not drawn:
+        raise LayoutError(f"{top} holds no Activ and no metal, so nothing can be measured")
+
+    figures, lu_b_note = measure_lu_b(layout, cell, layers)
+    notes = []
+    if lu_b_note:
+        notes.append(f"LU.b: {lu_b_note}")
+    if all(layers[name].is_empty() for name in METALS):
+        notes.append("wide metal: no metal drawn, nothing to check")
+        log(notes[-1])
+    figures.update(measure_wide_metal(layout, layers))
+    return figures, notes
+
+
+def combine(blocks):
+    """Figures over several blocks: counts of violations add up, the worst distance is the largest,
+    and the N+ areas and ties are the fewest that any block has, so that a block with nothing to
+    check shows."""
+    combined = {}
+    for _, figures in blocks:
+        for name, value in figures.items():
+            if name in ("lu_b_nplus_areas", "lu_b_ties"):
+                combined[name] = min(combined.get(name, value), value)
+            elif name == "lu_b_worst_um":
+                combined[name] = max(combined.get(name, value), value)
+            else:
+                combined[name] = combined.get(name, 0) + value
+    return combined
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("gds", help="layout file")
-    parser.add_argument("top", help="top cell")
+    parser.add_argument("layouts", nargs="+", metavar="GDS TOP", help="layout file and its top cell, once for each block")
     args = parser.parse_args()
+    if len(args.layouts) % 2:
+        parser.error("give a top cell after each layout file")
 
+    blocks, notes = [], []
     try:
-        log(f"reading {args.gds}")
-        layout, cell = load(args.gds, args.top)
-
-        log(f"flattening {args.top} (database unit {layout.dbu} um)")
-        layers = flat_layers(layout, cell)
-        for name, region in layers.items():
-            if not region.is_empty():
-                log(f"{name} {LAYERS[name][0]}/{LAYERS[name][1]}: {region.count()} merged shapes")
-        drawn = [name for name in ["Activ"] + METALS if not layers[name].is_empty()]
-        if not drawn:
-            raise LayoutError(f"{args.top} holds no Activ and no metal, so nothing can be measured")
-
-        figures, lu_b_note = measure_lu_b(layout, cell, layers)
-        metal_note = None
-        if all(layers[name].is_empty() for name in METALS):
-            metal_note = "no metal drawn, nothing to check"
-            log(f"wide metal: {metal_note}")
-        figures.update(measure_wide_metal(layout, layers))
+        for path, top in zip(args.layouts[::2], args.layouts[1::2]):
+            figures, block_notes = measure(path, top)
+            blocks.append((top, figures))
+            notes += [f"{top}: {note}" for note in block_notes]
     except LayoutError as error:
         log(f"error: {error}")
         sys.exit(1)
 
     # Print once every measurement has run
-    if lu_b_note:
-        print(f"# LU.b: {lu_b_note}")
-    if metal_note:
-        print(f"# wide metal: {metal_note}")
-    for name, value in figures.items():
+    for note in notes:
+        print(f"# {note}")
+    if len(blocks) > 1:
+        for top, figures in blocks:
+            for name, value in figures.items():
+                print(f"{top}_{name} = {value}")
+    for name, value in combine(blocks).items():
         print(f"{name} = {value}")
 
 

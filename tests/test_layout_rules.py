@@ -41,6 +41,10 @@ def measure(folder, case):
     ("lu_b_guard_ring", 1, 48.0),
     ("lu_b_nwell_tie", 1, 25.0),
     ("lu_b_nsd_block", 0, 5.0),
+    ("lu_b_isolated_tie_inside", 0, 19.5),
+    ("lu_b_isolated_tie_outside", 1, 30.0),
+    ("lu_b_island_inside", 0, 19.5),
+    ("lu_b_island_outside", 1, 30.0),
     ("hierarchy", 1, 22.0),
 ])
 def test_lu_b_distance(tmp_path, case, violations, worst):
@@ -93,6 +97,10 @@ def test_lu_b_without_tie_fails_every_area(tmp_path):
     ("m2_e_short_run", {}),
     ("m2_e_run_1u5", {"m2_e": 1}),
     ("m2_e_comb", {"m2_e": 2}),
+    ("m2_e_jog_inside", {}),
+    ("m2_e_jog_outside", {"m2_e": 1}),
+    ("m2_e_jog_long", {"m2_e": 1}),
+    ("m2_e_jog_spaced", {}),
     ("m3_e_outside", {"m3_e": 1}),
     ("m4_e_outside", {"m4_e": 1}),
     ("m5_e_outside", {"m5_e": 1}),
@@ -140,3 +148,30 @@ def test_absent_top_cell_fails(tmp_path):
 def test_layout_without_rule_layers_fails(tmp_path):
     print("measuring metal_pin_only")
     check_fails(run(rule_layouts.write(str(tmp_path), "metal_pin_only")))
+
+
+def test_blocks_combine_in_both_orders(tmp_path):
+    print("measuring two blocks in both orders")
+    near = rule_layouts.write(str(tmp_path), "lu_b_inside")
+    far = rule_layouts.write(str(tmp_path), "lu_b_long_strip")
+    for layouts in ([near, rule_layouts.TOP, far, rule_layouts.TOP], [far, rule_layouts.TOP, near, rule_layouts.TOP]):
+        result = subprocess.run([sys.executable, SCRIPT, *layouts], capture_output=True, text=True)
+        values = figures(result)
+        assert values["lu_b_violations"] == 1
+        assert values["lu_b_worst_um"] == pytest.approx(30.0, abs=0.003)
+        assert values["lu_b_nplus_areas"] == 1
+
+
+def test_block_without_nplus_shows_in_the_combined_count(tmp_path):
+    print("measuring a block without N+ beside one with it")
+    empty = rule_layouts.write(str(tmp_path), "lu_b_ntap_only")
+    full = rule_layouts.write(str(tmp_path), "lu_b_worst_first")
+    for layouts in ([empty, rule_layouts.TOP, full, rule_layouts.TOP], [full, rule_layouts.TOP, empty, rule_layouts.TOP]):
+        values = figures(subprocess.run([sys.executable, SCRIPT, *layouts], capture_output=True, text=True))
+        assert values["lu_b_nplus_areas"] == 0
+
+
+def test_layout_without_top_cell_argument_fails(tmp_path):
+    path = rule_layouts.write(str(tmp_path), "lu_b_inside")
+    result = subprocess.run([sys.executable, SCRIPT, path, rule_layouts.TOP, path], capture_output=True, text=True)
+    assert result.returncode != 0

@@ -8,9 +8,11 @@ import klayout.db as db
 
 TOP = "rules"
 ACTIV = (1, 0)
+CONT = (6, 0)
 PSD = (14, 0)
 NSD_BLOCK = (7, 21)
 NWELL = (31, 0)
+NBULAY = (32, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), "TM2": (134, 0)}
 METAL2_PIN = (10, 2)
 
@@ -26,6 +28,14 @@ class Drawing:
         self.cell.shapes(index).insert(db.DBox(left, bottom, right, top))
 
     def tie(self, left, bottom, right, top):
+        """p+ Activ contacted to Metal1 at its centre."""
+        self.island(left, bottom, right, top)
+        x, y = (left + right) / 2, (bottom + top) / 2
+        self.box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+        self.box(METAL[1], x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+
+    def island(self, left, bottom, right, top):
+        """p+ Activ without a contact."""
         self.box(ACTIV, left, bottom, right, top)
         self.box(PSD, left - 0.2, bottom - 0.2, right + 0.2, top + 0.2)
 
@@ -116,6 +126,30 @@ def lu_b_long_strip():
     return drawing
 
 
+def lu_b_isolated_tie(gap):
+    """The only substrate tie at the origin, N+ whose far side is gap um from it, and a contacted
+    p+ tie 4 um beyond the N+ inside a p-well that an NWell ring over nBuLay isolates."""
+    drawing = Drawing()
+    drawing.tie(-1, 0, 0, 1)
+    drawing.nplus(gap - 1, 0, gap, 1)
+    drawing.tie(gap + 4, 0, gap + 5, 1)
+    for box in ((gap + 1, -3, gap + 8, -1.5), (gap + 1, 2.5, gap + 8, 4), (gap + 1, -1.5, gap + 2.5, 2.5),
+                (gap + 6.5, -1.5, gap + 8, 2.5)):
+        drawing.box(NWELL, *box)
+    drawing.box(NBULAY, gap + 1, -3, gap + 8, 4)
+    return drawing
+
+
+def lu_b_island(gap):
+    """The only contacted tie at the origin, N+ whose far side is gap um from it, and an
+    uncontacted p+ island 4 um beyond the N+."""
+    drawing = Drawing()
+    drawing.tie(-1, 0, 0, 1)
+    drawing.nplus(gap - 1, 0, gap, 1)
+    drawing.island(gap + 4, 0, gap + 5, 1)
+    return drawing
+
+
 # Wide-metal cases: line one below y = 0, line two above y = space, run is their overlap in x
 
 def metal_pair(layer, width, space, run, other_width=None, length=None):
@@ -125,6 +159,18 @@ def metal_pair(layer, width, space, run, other_width=None, length=None):
     drawing.box(METAL[layer], 0, -width, length, 0)
     start = length - run
     drawing.box(METAL[layer], start, space, start + length, space + other_width)
+    return drawing
+
+
+def metal_jog(piece, space, step=0.01):
+    """A 0.5 um Metal2 line whose top edge jogs down by step after piece um and again after
+    2 piece um, and a 0.2 um line space um above its first piece, so that no single pair of
+    facing edges runs longer than piece."""
+    drawing = Drawing()
+    drawing.box(METAL[2], 0, -0.5, piece, 0)
+    drawing.box(METAL[2], piece, -0.5 - step, 2 * piece, -step)
+    drawing.box(METAL[2], 2 * piece, -0.5 - 0.4, 2 * piece + 2, -0.4)
+    drawing.box(METAL[2], -1, space, 2 * piece + 0.5, space + 0.2)
     return drawing
 
 
@@ -183,6 +229,10 @@ CASES = {
     "lu_b_nsd_block": lu_b_nsd_block,
     "lu_b_no_tie": lu_b_no_tie,
     "lu_b_long_strip": lu_b_long_strip,
+    "lu_b_isolated_tie_inside": lambda: lu_b_isolated_tie(19.5),
+    "lu_b_isolated_tie_outside": lambda: lu_b_isolated_tie(30),
+    "lu_b_island_inside": lambda: lu_b_island(19.5),
+    "lu_b_island_outside": lambda: lu_b_island(30),
     "m1_e_inside": lambda: metal_pair(1, 0.35, 0.23, 2),
     "m1_e_outside": lambda: metal_pair(1, 0.35, 0.21, 2),
     "m1_e_narrow": lambda: metal_pair(1, 0.29, 0.19, 2),
@@ -196,6 +246,10 @@ CASES = {
     "m2_e_short_run": lambda: metal_pair(2, 0.5, 0.23, 0.9),
     "m2_e_run_1u5": lambda: metal_pair(2, 0.5, 0.23, 1.5),
     "m2_e_comb": lambda: metal_comb(2, 0.5, 0.23, 3),
+    "m2_e_jog_inside": lambda: metal_jog(0.49, 0.215),
+    "m2_e_jog_outside": lambda: metal_jog(0.51, 0.215),
+    "m2_e_jog_long": lambda: metal_jog(0.9, 0.215),
+    "m2_e_jog_spaced": lambda: metal_jog(0.9, 0.245),
     "m3_e_outside": lambda: metal_pair(3, 0.5, 0.23, 2),
     "m4_e_outside": lambda: metal_pair(4, 0.5, 0.23, 2),
     "m5_e_outside": lambda: metal_pair(5, 0.5, 0.23, 2),
