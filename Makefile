@@ -2,8 +2,11 @@
 
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+MAIN_CONFIG := signoff/poiram.toml
+BLOCK_CONFIGS := $(filter-out $(MAIN_CONFIG),$(SIGNOFF_CONFIGS))
 LONG := signoff/long/poiram_long.toml
 CROSSINGS := hot_low,cold_high,ss_bcs,ff_wcs
+LAYOUTS := $(wildcard layout/*.py)
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 JOBS ?= 2
@@ -18,10 +21,17 @@ rtl:
 	scripts/build_rtl.sh
 
 layout:
-	$(PYTHON_EXE) layout/poiram_ramp.py
+	@for script in $(LAYOUTS); do \
+	    echo "make: $(PYTHON_EXE) $$script"; \
+	    $(PYTHON_EXE) $$script || exit 1; \
+	done
 
 layout-plot: layout
-	$(PYTHON_EXE) scripts/plot_layout.py
+	$(PYTHON_EXE) scripts/plot_layout.py --gds build/layout/poiram_ramp.gds --out doc/plots/ramp_core_layout.png
+	$(PYTHON_EXE) scripts/plot_layout.py --gds build/layout/poiram_preamp.gds --out doc/plots/preamp_layout.png --width 600
+	$(PYTHON_EXE) scripts/plot_layout.py --gds build/layout/poiram_latch.gds --out doc/plots/latch_layout.png --width 600
+	$(PYTHON_EXE) scripts/plot_layout.py --gds build/layout/poiram_ls_clk.gds --out doc/plots/ls_clk_layout.png --width 600
+	$(PYTHON_EXE) scripts/plot_layout.py --gds build/layout/poiram_sh.gds --out doc/plots/sh_layout.png --width 600
 
 # Redraw the datasheet's curves from the last signoff run
 plots:
@@ -31,11 +41,22 @@ pytest: rtl
 	$(PYTHON) -m pytest -q tests
 
 # Run every configuration whole, then list what stays open
+# Run the drawn blocks' configurations beside the converter's, whose last runs leave cores idle,
+# and print each one's output whole once it ends
 signoff: rtl layout
-	@status=0; \
-	for config in $(SIGNOFF_CONFIGS); do \
+	@status=0; mkdir -p build/signoff; \
+	for config in $(BLOCK_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    (signoff run $$config > build/signoff/$$name.log 2>&1; echo $$? > build/signoff/$$name.status) & \
+	done; \
+	echo "make: signoff run $(MAIN_CONFIG)"; \
+	signoff run $(MAIN_CONFIG) || status=1; \
+	wait; \
+	for config in $(BLOCK_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
 	    echo "make: signoff run $$config"; \
-	    signoff run $$config || status=1; \
+	    cat build/signoff/$$name.log; \
+	    [ "$$(cat build/signoff/$$name.status 2>/dev/null)" = 0 ] || status=1; \
 	done; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status

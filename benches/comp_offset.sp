@@ -41,10 +41,7 @@ xls_clk clk latch_clk_b dvdd dvss avdd 0 poiram_ls_clk
 xlat outp outn latch_clk_b out out_b avdd 0 poiram_latch
 xlsd out_b comp dvdd dvss 0 poiram_ls_down
 
-* wire loads as in the converter bench
-Cw_pre_p outp 0 5f
-Cw_pre_n outn 0 5f
-Cw_clk_a_b latch_clk_b 0 5f
+* flip-flop input and its wire, as in the converter bench
 Cw_comp comp 0 10f
 
 .control

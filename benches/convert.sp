@@ -28,13 +28,8 @@ xctrl clk rst_n servo_init comp rst_d src_en_d trk_d samp_d sbot_d xfer_d srst_d
 * analog macro
 xtop vin vrt vrb clk rst_d src_en_d trk_d samp_d sbot_d xfer_d srst_d comp avdd 0 dvdd dvss poiram_top
 
-* wire loads
-Cw_vhold xtop.vhold 0 20f
-Cw_pre_p xtop.pre_p 0 5f
-Cw_pre_n xtop.pre_n 0 5f
-Cw_clk_a_b xtop.clk_a_b 0 5f
+* flip-flop input and its wire
 Cw_comp comp 0 10f
-Cw_vin vin 0 20f
 
 * Loosen the tolerance and integrate by the trapezoidal rule, which took 28% fewer
 * time points than gear here with the same code, held-voltage change and power.

@@ -17,14 +17,12 @@ Cvcas ibias_vcas 0 20f
 .csparam top={vrt}
 Vvin vin_src 0 pwl(0 {previous} 20n {previous} 20.5n {level})
 Rvin vin_src vin 1k
-Cw_vin vin 0 20f
 
 * hold at 10 ns, track from 30 ns for the 500 ns of R0 to R50, then hold
 Vtrk trk_d_src 0 pwl(0 {dvdd} 10n {dvdd} 10.15n 0 30n 0 30.15n {dvdd} 530n {dvdd} 530.15n 0)
 Rtrk trk_d_src trk_d 200
 xls_trk trk_d trk trk_b dvdd dvss avdd 0 poiram_ls_up
 xsh vin vhold trk trk_b avdd 0 poiram_sh
-Cw_vhold vhold 0 20f
 
 * Park the ramp input at 0.20 V, below every held level, so the preamplifier sits in
 * the state it has while the reset ramp waits at VRB under an input in the span.
@@ -32,10 +30,10 @@ Vramp ramp_src 0 0.2
 Rramp ramp_src ramp 1k
 Cramp ramp 0 8.7p
 
-* preamplifier with the latch inputs and wires as its load
+* preamplifier with the latch as its load, evaluating
 xpre ramp vhold pre_p pre_n ibias avdd 0 poiram_preamp
-Cw_pre_p pre_p 0 15f
-Cw_pre_n pre_n 0 15f
+Vclk_b clk_b 0 0
+xlatch pre_p pre_n clk_b out out_b avdd 0 poiram_latch
 
 * The held charge is read to tens of microvolts on 1.75 V, which the project's
 * reltol of 1e-4 does not resolve.

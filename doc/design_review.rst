@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by working concrete cases through it, and was reviewed again later for the logic's reset behaviour and, after the first complete converter, for its corners, margins and CI time. Rows R18 to R20 are disagreements between the converter's model and the transistors. Rows R21 to R27 come from a review of the comparator's and the sampler's netlists before they are drawn, rows R28 to R32 from a review of continuous operation, frame after frame, and rows R33 to R39 from the review of the servo across resets and of the smaller repairs that followed it. Each finding below gives the failing case, its severity, the fix, and the test or run that covers it. A run named as ``signoff sim BENCH`` is a run of the project's configuration ``signoff/poiram.toml``, in which the ramp core is the netlist extracted from its layout and every other block is its schematic. Figures from before the ramp core was drawn are schematic figures.
+The plan was reviewed before design by working concrete cases through it, and was reviewed again later for the logic's reset behaviour and, after the first complete converter, for its corners, margins and CI time. Rows R18 to R20 are disagreements between the converter's model and the transistors. Rows R21 to R27 come from a review of the comparator's and the sampler's netlists before they are drawn, rows R28 to R32 from a review of continuous operation, frame after frame, rows R33 to R39 from the review of the servo across resets and of the smaller repairs that followed it, and rows R40 to R48 from the drawing of the comparator and the sampler and a review of the drawn ramp core and of the project's own rule script. Each finding below gives the failing case, its severity, the fix, and the test or run that covers it. A run named as ``signoff sim BENCH`` is a run of the project's configuration ``signoff/poiram.toml``, in which the ramp core is the netlist extracted from its layout and every other block is its schematic. Figures from before the ramp core was drawn are schematic figures.
 
 .. list-table::
    :header-rows: 1
@@ -207,3 +207,48 @@ The plan was reviewed before design by working concrete cases through it, and wa
      - low
      - ``.ci/run`` installs ``python3-venv``, creates ``build/venv``, installs the packages there and puts it first on PATH for every ``python3`` that make and the benches call. The README gives the two commands for a fresh machine.
      - The install lines of ``.ci/run`` with an empty HOME on Debian's ``python3`` 3.13.5 and on the development machine's 3.11.7, then ``make pytest`` under the venv. The whole ``.ci/run`` in a clean clone of commit 41f2add with an empty HOME, which created the venv, ended ``SIGNOFF PASS``. Recorded in ``doc/notes/python_environment.md``.
+   * - R40
+     - Only the ramp core was drawn. The preamplifier, the latch, its clock shifter and the sampler were simulated from their schematics with estimated wire loads (5 fF on each preamplifier output and on the latch clock, 20 fF on ``vhold`` and ``vin``).
+     - high
+     - Each of the four is drawn by a klayout.db script under ``layout/`` that asserts its matching from the drawn geometry and nets, has its own kind-analog configuration with one row on it alone, and gets its layout key in ``signoff/poiram.toml``, whose benches drop the estimated loads on their nets. The preamplifier's pair has eight fingers a side instead of seven, for its two-dimensional common-centroid array.
+     - ``signoff/preamp.toml`` (``comparator_recovery``), ``signoff/latch.toml`` (``latch_delay``), ``signoff/ls_clk.toml`` (``clock_shifter_delay``) and ``signoff/sh.toml`` (``hold_coupling_top``): zero DRC errors, LVS match and every row met. Recorded in ``doc/notes/preamp_layout.md``, ``doc/notes/latch_layout.md`` and ``doc/notes/sh_layout.md``.
+   * - R41
+     - On the drawn preamplifier each output carries about 35 fF of wiring, and the comparator's delay on the ramp grows by 0.4 to 0.5 periods. The first drawing also ran ``inp`` beside ``inn`` (4.2 fF, 0.81 LSB more ``vhold`` change at 1.75 V) and the outputs 0.8 um apart (12.2 fF between them).
+     - medium
+     - ``inn`` leaves on the other edge and avss shields separate the inputs over the pair (0.73 fF left), and the output tracks are 1.6 um apart (6.1 fF). The latency of 5 is kept: with the extracted comparator the conversions sit 0.1 LSB below to 0.4 LSB above the ideal codes at tt, and a latency of 6 would put them 0.6 to 1.1 LSB below.
+     - ``comp_recovery`` (``delay_periods``) and ``convert`` on the extracted blocks, measured again as ``doc/notes/code_offset.md`` describes. ``hold_coupling_top`` 0.253 LSB at fast against 0.3.
+   * - R42
+     - With the latch and its clock shifter drawn, their AVDD power over a frame rose from 44.5 uW to 55.4 uW at tt, against the row ``latch_clock_power`` of 50 uW. Wiring on the shifter's cross-coupled nodes and on the latch clock switches 3.3 V every cycle, and coupling between the shifter's nodes, which swing in opposite directions, counts about twice.
+     - medium
+     - The layouts were compacted to cut the switched wiring (see the note).
+     - ``convert_full`` (``latch_clock_power``). Recorded in ``doc/notes/latch_layout.md``.
+   * - R43
+     - With the latch and its clock shifter extracted, ``comp`` follows the clock by 4.25 ns at slow with ``dvss`` 50 mV low, over the 4.0 ns that the logic's constraint gave it.
+     - low
+     - ``comp`` has a maximum input delay of 5.0 ns.
+     - ``logic_flow``. Recorded in ``doc/notes/logic_input_delay.md``.
+   * - R44
+     - The drawn ramp core had no guard ring: the reset switch and its charge dummy, whose N+ is the ramp node, sat bare in the substrate, and the steering pair, whose drain is the ramp, shared an NWell with the reset inverter.
+     - medium
+     - A substrate guard ring surrounds the reset switch and its dummy, and the steering pair has a well and a tie of its own. The fault ``ramp_layout_dropped_tie`` now leaves the ring out.
+     - ``signoff/ramp_core.toml`` (DRC, LVS, ``ramp_inl``), ``layout_rules`` with the fault. Recorded in ``doc/notes/ramp_layout.md``.
+   * - R45
+     - The ramp core's centroid check took each mirror unit's role from the order string that placed it, so a swap of one A drain and one B drain in the wiring would have passed the check and LVS alike.
+     - medium
+     - The script connects the drawn metal stack with KLayout's netlist extraction and takes each unit's role from the net its drain reaches.
+     - A copy of the script with one A drain and one B drain swapped stopped with the centroids at 68.04 and 61.04 um. Recorded in ``doc/notes/ramp_layout.md``.
+   * - R46
+     - The ramp core's rppd bank had no end dummies.
+     - low
+     - A dummy segment at each end, its heads shorted and tied to the bank's substrate tie, so LVS drops it.
+     - ``signoff/ramp_core.toml`` (LVS match, ``ramp_inl``).
+   * - R47
+     - ``scripts/layout_rules.py`` measured the wide-metal parallel run edge pair by edge pair, so a run that a jog split was never measured whole (a Metal2 line 0.215 um from a 0.5 um line over two 0.9 um pieces gave 0), and it took any p+ Activ outside NWell as a tie, so a tie in an isolated p-well or an uncontacted p+ island hid an N+ area 30 um from the only real tie.
+     - medium
+     - The run is the union of the projections of every facing edge pair closer than the space, counted once for each pair of lines; a tie must be contacted to Metal1 and lie outside nBuLay. The script takes several blocks, and CI runs it on every drawn block.
+     - ``tests/test_layout_rules.py`` with the jogged runs and the isolated and uncontacted ties, each just inside and just outside, and the combined figures in both orders. Recorded in ``doc/notes/layout_rules.md``.
+   * - R48
+     - With the drawn preamplifier in ``signoff/poiram.toml``, ``preamp_headroom`` found none of the devices that it probed by name, since the extracted netlist names them ``X0``, ``X1`` and so on and splits each by finger, and it printed a margin of 1e6 mV.
+     - medium
+     - The bench reads the operating point from probe devices of the same sizes, held at the extracted devices' terminal voltages, and stops when no margin was read. The planted fault ``preamp_limiter_bias_on_tail`` now changes the layout script as well as the schematic, so the extracted preamplifier carries it.
+     - ``preamp_headroom`` on the extracted preamplifier: 123.6, 137.9 and 110.0 mV, as on the schematic. The fault gave a shift of 0.374 LSB at ss, -40 C, AVDD 3.6 V. Recorded in ``doc/notes/preamp_layout.md``.

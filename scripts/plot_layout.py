@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Ramp core layout plot"""
+"""Layout plot of a drawn block"""
 import argparse
 import os
 import sys

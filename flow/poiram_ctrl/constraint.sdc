@@ -21,12 +21,11 @@ set_output_delay -clock clk -max 2.0 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 
 # Budget comp from the measured path
-# comp follows the clock edge by 3.1 ns at slow (ls_up_crossing delay_ns 1.04 ns in the clock
-# shifter, then comp_polarity delay_ns 2.04 ns from the latch clock) and by 3.4 ns with dvss
-# 50 mV low. The 4.0 ns budget still holds if each part's worst crossing meets the low dvss
-# (3.6 ns), and the rest covers the wire to the logic beyond the 10 fF that comp_polarity
-# puts on comp.
-set_input_delay -clock clk -max 4.0 [get_ports comp]
+# With the latch and its clock shifter drawn and extracted, comp follows the clock edge by
+# 3.7 ns at slow (ls_up_crossing delay_ns 1.18 ns, then comp_polarity delay_ns 2.55 ns) and
+# by 4.25 ns with dvss 50 mV low. The 5.0 ns budget leaves 0.75 ns for the wire from the
+# down-shifter to the logic beyond the 10 fF that comp_polarity puts on comp.
+set_input_delay -clock clk -max 5.0 [get_ports comp]
 
 # Keep the min arrival low
 # Every input keeps 0.1 ns, below any real path, because the hold check is worst at the earliest

@@ -191,6 +191,30 @@ The input-referred noise estimate is broken down at each corner into the ramp so
 
 The DNL and INL of every code are shown from the model's code-density test at tt (`model` bench of the CI run above, model fitted to block runs on the extracted core). The model converts 2^21 samples of a sine that overranges the span by 10 mV at each end, so every code gets at least 1254 hits at tt. The DNL's spread comes from the comparator, ramp and kT/C noise, and the INL follows the ramp's bow.
 
+## Layout
+
+The ramp core, the preamplifier, the latch, its clock shifter and the sample-and-hold are drawn, each by a klayout.db script under `layout/` from the kit's PCells, and each passes the kit's DRC (antenna rules aside) and matches its schematic in LVS in its own configuration (`signoff/ramp_core.toml`, `signoff/preamp.toml`, `signoff/latch.toml`, `signoff/ls_clk.toml` and `signoff/sh.toml`). Every bench of `signoff/poiram.toml` that holds one of them simulates the netlist extracted from its layout (capacitance only). The bias, the op-amp, the servo, the level shifters to AVDD and the down-shifter are schematics, and the macro has no top-level layout, so the wires between the blocks are not in any figure.
+
+![Ramp core layout](plots/ramp_core_layout.png)
+
+The ramp core (109 um by 118 um): C0 fills the lower half, the reset row with the guard-ringed reset switch and the common-centroid mirror row sit above it, and the rppd bank with a dummy at each end is at the top.
+
+![Preamplifier layout](plots/preamp_layout.png)
+
+The preamplifier (69 um by 87 um): the tail mirror at the bottom, then the limiters about XML0 on the axis, the input pair as a two-dimensional common-centroid array, the cascodes and the loads. The outputs leave on the top edge, which faces the latch.
+
+![Latch layout](plots/latch_layout.png)
+
+The latch, mirror-symmetric about its clock on the vertical axis, inside its own substrate ring.
+
+![Latch clock shifter layout](plots/ls_clk_layout.png)
+
+The latch's clock shifter, drawn to sit beside the latch with its output at the middle of its bottom edge.
+
+![Sample-and-hold layout](plots/sh_layout.png)
+
+The sample-and-hold (81 um by 54 um): C_H as five 1 pF MIM units, and the switch and its dummies, inside their own substrate guard ring, at the top-plate contact.
+
 ## Model
 
 The converter's behavioural model (`model/poiram_model.py`, NumPy and SciPy) makes the code-density INL and DNL and the SNR. The `model` bench fits it at each corner to block runs on the extracted ramp core, and compares its ramp with the transistor ramp at the same vctrl. Its ramp INL agrees with the transistors within 0.05 mV at every corner, with and without the varactor. It carries the sampler's pedestal from `sh_pedestal`, and its comparator noise includes the latch's part. The model is described in `doc/notes/model.md`.
@@ -224,8 +248,8 @@ Every code is within 2.64 LSB of ideal. At tt each code but that of 1.26 V is th
 | model and the held input | The model takes the ramp node's capacitance with the preamplifier's other input at 1.0 V, so it has no lock to the previous frame's input. The transistor benches measure that lock. This item stands in `signoff/pending`. |
 | model's servo | The model locks the ramp end 0.37 to 0.48 mV below VRT, while `servo_settle` ends 0.03 to 0.77 mV from it. The difference is not explained yet (design review R20). |
 | code density | The INL, DNL and SNR come from the model only. No transistor run converts a full sine; the transistor transfer has eleven levels a corner. |
-| layout | Only the ramp core is drawn (109 um by 116 um, DRC clean in the kit's deck without antenna rules, LVS match). Every other block, and so the macro as a whole, is simulated from its schematic and has no layout yet. |
-| extraction | The ramp core is extracted with capacitance only, without wire resistance. |
+| layout | The ramp core, the preamplifier, the latch, its clock shifter and the sample-and-hold are drawn (DRC clean in the kit's deck without antenna rules, LVS match). The bias, the op-amp, the servo, the other level shifters and the macro's top level have no layout yet, and the wires between blocks are in no figure. |
+| extraction | The drawn blocks are extracted with capacitance only, without wire resistance. |
 | power | No DVDD power figure is reported. The latch clock runs in every cycle, R0 to R63 included. |
 | corners | The AVDD power, the comparator offset and the servo lock with mismatch run at tt only. Each block's shortest bench, the comparator's recovery included, ran outside CI at four crossings of the supply, temperature and process ranges on today's comparator, and every row was met there. The 1 us clock stop (`make clock-gap`) was run on the first release's comparator and not rerun. |
 
