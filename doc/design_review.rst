@@ -211,27 +211,27 @@ The plan was reviewed before design by working concrete cases through it, and wa
      - Only the ramp core was drawn. The preamplifier, the latch, its clock shifter and the sampler were simulated from their schematics with estimated wire loads (5 fF on each preamplifier output and on the latch clock, 20 fF on ``vhold`` and ``vin``).
      - high
      - Each of the four is drawn by a klayout.db script under ``layout/`` that asserts its matching from the drawn geometry and nets, has its own kind-analog configuration with one row on it alone, and gets its layout key in ``signoff/poiram.toml``, whose benches drop the estimated loads on their nets. The preamplifier's pair has eight fingers a side instead of seven, for its two-dimensional common-centroid array.
-     - ``signoff/preamp.toml`` (``comparator_recovery``), ``signoff/latch.toml`` (``latch_delay``), ``signoff/ls_clk.toml`` (``clock_shifter_delay``) and ``signoff/sh.toml`` (``hold_coupling_top``): zero DRC errors, LVS match and every row met. Recorded in ``doc/notes/preamp_layout.md``, ``doc/notes/latch_layout.md`` and ``doc/notes/sh_layout.md``.
+     - ``signoff/preamp.toml`` (``comparator_recovery``, +0.001 LSB worst), ``signoff/latch.toml`` (``latch_delay``, 2.53 ns worst), ``signoff/ls_clk.toml`` (``clock_shifter_delay``, 1.09 ns worst) and ``signoff/sh.toml`` (``hold_coupling_top``, 0.12 LSB worst): zero DRC errors, LVS match and ``SIGNOFF PASS`` for each, and every row of ``signoff/poiram.toml`` met with the blocks extracted, in the CI run on commit 148ec1f. Recorded in ``doc/notes/preamp_layout.md``, ``doc/notes/latch_layout.md`` and ``doc/notes/sh_layout.md``.
    * - R41
      - On the drawn preamplifier each output carries about 35 fF of wiring, and the comparator's delay on the ramp grows by 0.4 to 0.5 periods. The first drawing also ran ``inp`` beside ``inn`` (4.2 fF, 0.81 LSB more ``vhold`` change at 1.75 V) and the outputs 0.8 um apart (12.2 fF between them).
      - medium
-     - ``inn`` leaves on the other edge and avss shields separate the inputs over the pair (0.73 fF left), and the output tracks are 1.6 um apart (6.1 fF). The latency of 5 is kept: with the extracted comparator the conversions sit 0.1 LSB below to 0.4 LSB above the ideal codes at tt, and a latency of 6 would put them 0.6 to 1.1 LSB below.
-     - ``comp_recovery`` (``delay_periods``) and ``convert`` on the extracted blocks, measured again as ``doc/notes/code_offset.md`` describes. ``hold_coupling_top`` 0.253 LSB at fast against 0.3.
+     - ``inn`` leaves on the other edge and avss shields separate the inputs over the pair (0.73 fF left), and the output tracks are 1.6 um apart (6.1 fF). The latency of 5 is kept: with the extracted comparator the conversions sit 1.1 LSB below to 0.9 LSB above the ideal codes over the three corners, 0.1 LSB below on average, and a latency of 6 would put them about 1 LSB lower.
+     - ``comp_recovery`` (``delay_periods`` 3.26, 3.47 and 3.07 periods at tt, slow and fast) and ``convert`` and ``convert_full`` on the extracted blocks in the CI run on commit 148ec1f, measured again as ``doc/notes/code_offset.md`` describes. ``hold_coupling_top`` 0.252 LSB at fast against 0.3.
    * - R42
      - With the latch and its clock shifter drawn, their AVDD power over a frame rose from 44.5 uW to 55.4 uW at tt, against the row ``latch_clock_power`` of 50 uW. Wiring on the shifter's cross-coupled nodes and on the latch clock switches 3.3 V every cycle, and coupling between the shifter's nodes, which swing in opposite directions, counts about twice.
      - medium
-     - The layouts were compacted to cut the switched wiring (see the note).
-     - ``convert_full`` (``latch_clock_power``). Recorded in ``doc/notes/latch_layout.md``.
+     - The shifter was redrawn with no Metal2 on its cross-coupled nodes and a 1.3 um channel, and the latch's output tracks were moved away from its clock track. Wider track spacing alone had saved 1.8 uW, and a shorter latch clock track that coupled unequally into the outputs gave 3 wrong decisions in 15 at fast and was dropped.
+     - ``convert_full`` (``latch_clock_power``): 47.2 uW at tt in the CI run on commit 148ec1f. Recorded in ``doc/notes/latch_layout.md``.
    * - R43
      - With the latch and its clock shifter extracted, ``comp`` follows the clock by 4.25 ns at slow with ``dvss`` 50 mV low, over the 4.0 ns that the logic's constraint gave it.
      - low
      - ``comp`` has a maximum input delay of 5.0 ns.
-     - ``logic_flow``. Recorded in ``doc/notes/logic_input_delay.md``.
+     - ``logic_flow``: setup slack 4.29 ns at slow, hold slack 0.066 ns at fast, in the CI run on commit 148ec1f. Recorded in ``doc/notes/logic_input_delay.md``.
    * - R44
      - The drawn ramp core had no guard ring: the reset switch and its charge dummy, whose N+ is the ramp node, sat bare in the substrate, and the steering pair, whose drain is the ramp, shared an NWell with the reset inverter.
      - medium
      - A substrate guard ring surrounds the reset switch and its dummy, and the steering pair has a well and a tie of its own. The fault ``ramp_layout_dropped_tie`` now leaves the ring out.
-     - ``signoff/ramp_core.toml`` (DRC, LVS, ``ramp_inl``), ``layout_rules`` with the fault. Recorded in ``doc/notes/ramp_layout.md``.
+     - ``signoff/ramp_core.toml`` (DRC, LVS, ``ramp_inl`` 0.22 mV worst), ``layout_rules`` with the fault, in the CI run on commit 148ec1f. Recorded in ``doc/notes/ramp_layout.md``.
    * - R45
      - The ramp core's centroid check took each mirror unit's role from the order string that placed it, so a swap of one A drain and one B drain in the wiring would have passed the check and LVS alike.
      - medium

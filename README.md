@@ -24,77 +24,82 @@ The input span is 0.25 V (VRB) to 1.75 V (VRT), so one LSB is 1.5 V / 1023 = 1.4
 
 ## Results
 
-The figures below were read from the whole `.ci/run` in a clean clone of commit 41f2add (`make test`, which runs `signoff run` on `signoff/poiram.toml` and `signoff/ramp_core.toml`), simulated in ngspice with the kit's models at the corner named. The ramp core `poiram_ramp` is drawn (`layout/poiram_ramp.py`), and every bench that holds it simulates the netlist extracted from its layout (capacitance only). The source column says which figures depend on that extracted core. Every other block is its schematic. Note that signoff's own table labels each figure of a kind-models configuration "met on the schematic", while its notes list the blocks simulated from schematics, and `poiram_ramp` is not among them. You can rerun one bench with `signoff sim signoff/poiram.toml BENCH --corner CORNER`. The limits of the rows marked "own" are the project's, from the design review, and the others are the specification's.
+The figures below were read from the whole `.ci/run` in a clean clone of commit 148ec1f (`make test`, which runs `signoff run` on `signoff/poiram.toml` and on the five block configurations), simulated in ngspice with the kit's models at the corner named. The ramp core `poiram_ramp`, the preamplifier `poiram_preamp`, the latch `poiram_latch`, its clock shifter `poiram_ls_clk` and the sample-and-hold `poiram_sh` are drawn (`layout/`), and every bench that holds one of them simulates the netlist extracted from its layout (capacitance only) with no estimated wire load on its nets. In the source column, "extracted blocks" means that every drawn block the bench holds is extracted and the others (bias, op-amp, servo, control level shifters, down-shifter) are schematics, and "schematic" means that the bench holds no drawn block. Note that signoff's own table labels each figure of a kind-models configuration "met on the schematic", while its notes list the blocks simulated from schematics. You can rerun one bench with `signoff sim signoff/poiram.toml BENCH --corner CORNER`. The limits of the rows marked "own" are the project's, from the design review, and the others are the specification's.
 
-Every conversion in the table follows a full frame: the ramp starts at VRT with the previous input held, and the converter's own reset and 32-cycle recovery come before count 0 (`doc/notes/convert_frame_after_frame.md`). The conversion figures recorded before commit f05168e were first frames from rest, which hid a comparator that did not come back to rest within the recovery (design review R28).
+Every conversion in the table follows a full frame: the ramp starts at VRT with the previous input held, and the converter's own reset and 32-cycle recovery come before count 0 (`doc/notes/convert_frame_after_frame.md`).
 
 | row | limit | tt | slow | fast | bench | source |
 |---|---|---|---|---|---|---|
-| ramp INL, endpoint fit | 2.5 mV | 0.18 mV | 0.21 mV | 0.17 mV | `ramp_inl` in both configurations (ramp loaded by the preamplifier) | extracted core |
-| ramp INL, endpoint fit, core rebuilt without its varactor (own) | 2.5 mV | 0.51 mV | 0.43 mV | 0.62 mV | `ramp_inl_novar` | extracted core |
-| ramp source current lost from 0.25 V to 1.75 V (own) | ±100 ppm | 3.5 ppm | 3.8 ppm | 3.7 ppm | `ramp_node` | extracted core |
-| model ramp INL against the transistors | 0.5 mV | 0.001 mV | 0.008 mV | 0.010 mV | `model` | model and extracted core |
-| model ramp at count 1023 against the transistors (own) | ±1 mV | -0.42 mV | -0.42 mV | -0.37 mV | `model` | model and extracted core |
-| model ramp error curve against the transistors, with and without the varactor (own) | 0.1 mV | 0.012, 0.012 mV | 0.011, 0.011 mV | 0.012, 0.012 mV | `model` | model and extracted core |
-| ramp end against VRT, 16th conversion after `servo_init` | 4 mV | -0.03 mV | 0.77 mV | -0.29 mV | `servo_settle` | extracted core, schematic servo |
-| conversion of 0.30 V (code less ideal) | 4 LSB | -0.1 LSB | -0.1 LSB | -0.1 LSB | `convert` | extracted core |
-| conversion of 0.55 V | 4 LSB | -0.6 LSB | +0.4 LSB | -0.6 LSB | `convert` | extracted core |
-| conversion of 1.60 V, in the frame after one at 0.25 V | 4 LSB | -0.7 LSB | -0.7 LSB (own) | -0.7 LSB (own) | `convert_full` | extracted core |
-| conversion of 0.30 V in the frame after one at 1.75 V (own) | 4 LSB | -0.1 LSB | -0.1 LSB | -0.1 LSB | `convert` | extracted core |
-| conversion of 0.30 V in the frame after the 1.60 V frame, nothing preset (own) | 4 LSB | -0.1 LSB | -0.1 LSB | -0.1 LSB | `convert_full` | extracted core |
-| comparator delay on a ramp of one LSB a period, held 0.30 and 1.75 V (recorded, sets `LATENCY`) | | 2.87, 2.88 periods | 3.04, 3.05 periods | 2.72, 2.73 periods | `comp_recovery` | schematic |
+| ramp INL, endpoint fit | 2.5 mV | 0.15 mV | 0.19 mV | 0.10 mV | `ramp_inl` (ramp loaded by the preamplifier) | extracted blocks |
+| ramp INL on the ramp core alone (`signoff/ramp_core.toml`, schematic preamplifier) | 2.5 mV | | 0.22 mV (worst) | | `ramp_inl` | extracted core |
+| ramp INL, endpoint fit, core rebuilt without its varactor (own) | 2.5 mV | 0.41 mV | 0.34 mV | 0.50 mV | `ramp_inl_novar` | extracted blocks |
+| ramp source current lost from 0.25 V to 1.75 V (own) | ±100 ppm | 3.4 ppm | 3.7 ppm | 3.6 ppm | `ramp_node` | extracted blocks |
+| model ramp INL against the transistors | 0.5 mV | 0.001 mV | 0.008 mV | 0.004 mV | `model` | model and extracted blocks |
+| model ramp at count 1023 against the transistors (own) | ±1 mV | -0.36 mV | -0.38 mV | -0.31 mV | `model` | model and extracted blocks |
+| model ramp error curve against the transistors, with and without the varactor (own) | 0.1 mV | 0.013, 0.013 mV | 0.012, 0.012 mV | 0.015, 0.015 mV | `model` | model and extracted blocks |
+| ramp end against VRT, 16th conversion after `servo_init` | 4 mV | -0.03 mV | 0.77 mV | -0.29 mV | `servo_settle` | extracted blocks, schematic servo |
+| conversion of 0.30 V (code less ideal) | 4 LSB | -0.1 LSB | -0.1 LSB | -1.1 LSB | `convert` | extracted blocks |
+| conversion of 0.55 V | 4 LSB | +0.4 LSB | +0.4 LSB | -0.6 LSB | `convert` | extracted blocks |
+| conversion of 1.60 V, in the frame after one at 0.25 V | 4 LSB | -0.7 LSB | +0.3 LSB (own) | -0.7 LSB (own) | `convert_full` | extracted blocks |
+| conversion of 0.30 V in the frame after one at 1.75 V (own) | 4 LSB | -0.1 LSB | +0.9 LSB | -0.1 LSB | `convert` | extracted blocks |
+| conversion of 0.30 V in the frame after the 1.60 V frame, nothing preset (own) | 4 LSB | -0.1 LSB | -0.1 LSB | -0.1 LSB | `convert_full` | extracted blocks |
+| comparator delay on a ramp of one LSB a period, held 0.30 and 1.75 V (recorded, sets `LATENCY`) | | 3.26, 3.27 periods | 3.47, 3.49 periods | 3.07, 3.07 periods | `comp_recovery` | extracted blocks |
 | vctrl step of a transfer cut by `rst_n` at R10, less a whole one, ramp end 3.1 mV below and 4.9 mV above VRT (own) | ±0.5 mV | -0.05, +0.11 mV | -0.11, +0.10 mV | -0.01, +0.11 mV | `servo_reset` | schematic |
-| conversion of 0.20 V (own) | code 0 | 0 | 0 | 0 | `convert` | extracted core |
-| servo's lock to the previous input, 1.60 V after 0.25 V and 0.30 V after 1.75 V (recorded) | | -0.39, +0.02 LSB | -0.32, +0.02 LSB | -0.47, +0.02 LSB | `convert_full`, `convert` | extracted core |
-| `vhold` change from hold to crossing, 0.55 V (own) | 0.3 LSB | 0.09 LSB | 0.06 LSB | 0.13 LSB | `convert` | extracted core |
-| `vhold` change from hold to crossing, 1.60 V after 0.25 V (own) | 0.3 LSB | 0.07 LSB | 0.05 LSB | 0.11 LSB | `convert_full` | extracted core |
-| `vhold` change from hold to crossing, 0.30 V after 1.75 V and after the 1.60 V frame (own) | 0.3 LSB | 0.04, 0.04 LSB | 0.04, 0.04 LSB | 0.05, 0.05 LSB | `convert`, `convert_full` | extracted core |
-| `vhold` change from hold to crossing, 1.75 V (own) | 0.3 LSB | 0.08 LSB | 0.06 LSB | 0.12 LSB | `hold_coupling` | schematic |
-| comparator decision after a ramp at VRT and 32 cycles of recovery, against rest, held input 0.25, 0.30 and 1.75 V, one and four LSB a period, worst (own) | ±0.2 LSB | +0.003 LSB | -0.008 LSB | +0.002 LSB | `comp_recovery` | schematic |
-| the same at ss, -40 C, AVDD 3.6 V (own) | ±0.2 LSB | | -0.019 LSB | | `comp_recovery` | schematic |
-| comparator's first high cycle after a ramp at VRT, against rest (own) | ±1 | 0 | 0 | 0 | `comp_recovery` | schematic |
-| sample-and-hold pedestal, bow against its end points (own) | 0.25 LSB | 0.024 LSB | 0.020 LSB | 0.044 LSB | `sh_pedestal` | schematic |
-| sample-and-hold pedestal, largest (own) | 1 LSB | 0.21 LSB | 0.15 LSB | 0.26 LSB | `sh_pedestal` | schematic |
-| tracking error at hold after a full-span step (own) | 0.1 LSB | 0 LSB | 0 LSB | 0 LSB | `sh_pedestal` | schematic |
-| code-density DNL, largest (reported) | | 0.039 LSB | 0.032 LSB | 0.048 LSB | `model` | model |
-| code-density INL, largest (reported) | | 0.163 LSB | 0.151 LSB | 0.172 LSB | `model` | model |
-| SNR, sine 0.1 dB below full span (reported) | | 60.7 dB | 61.1 dB | 60.4 dB | `model` | model |
-| AVDD power over one frame | 330 uW | 177 uW | | | `convert_full` | extracted core |
-| AVDD power over one frame, the plan's budget (own) | 200 uW | 177 uW | | | `convert_full` | extracted core |
-| AVDD power of the preamplifier (own) | 60 uW | 56.9 uW | | | `convert_full` | extracted core |
-| AVDD power of the latch, SR latch and clock shifter (own) | 50 uW | 44.5 uW | | | `convert_full` | extracted core |
-| AVDD power of the bias (own) | 30 uW | 25.0 uW | | | `convert_full` | extracted core |
-| input-referred noise (estimate from .noise plus kT/C, with the latch, comparator part at its worst held level, 1.75 V) | 500 uV rms | 245 uV rms | 212 uV rms | 272 uV rms | `noise` | extracted core |
-| input-referred noise, the specification's stretch figure held at every corner (own) | 300 uV rms | 245 uV rms | 212 uV rms | 272 uV rms | `noise` | extracted core |
-| comparator offset sigma, 40 samples | 4 mV | 2.64 mV | | | `comp_offset` | schematic |
-| comparator offset sigma, 40 samples, margin (own) | 3.6 mV | 2.64 mV | | | `comp_offset` | schematic |
-| comparator wrong decisions 5 mV either side (own) | 0 | 0 | 0 | 0 | `comp_polarity` | schematic |
-| latch clock edge to `comp` after a 10 mV step (own) | 4.5 ns | 1.59 ns | 2.06 ns | 1.67 ns | `comp_polarity` | schematic |
-| latch clock shifter delay, duty (own) | 2.5 ns, 40 to 60% | 0.62 ns, 49.6% | 1.04 ns, 53.3% | 0.57 ns, 48.5% | `ls_up_crossing` | schematic |
-| control shifter delay (own) | 2.5 ns | 0.88 ns | 1.41 ns | 0.70 ns | `ls_up_crossing` | schematic |
-| servo lock error, 40 samples, worst (own) | 4 mV | 2.14 mV (sigma 1.08 mV) | | | `servo_lock` | extracted core, schematic servo |
-| preamplifier headroom, least margin | 0 mV | 123 mV | 138 mV | 110 mV | `preamp_headroom` | schematic |
+| conversion of 0.20 V (own) | code 0 | 0 | 0 | 0 | `convert` | extracted blocks |
+| servo's lock to the previous input, 1.60 V after 0.25 V and 0.30 V after 1.75 V (recorded) | | -0.18, +0.01 LSB | -0.16, +0.01 LSB | -0.24, +0.01 LSB | `convert_full`, `convert` | extracted blocks |
+| `vhold` change from hold to crossing, 0.55 V (own) | 0.3 LSB | 0.09 LSB | 0.07 LSB | 0.12 LSB | `convert` | extracted blocks |
+| `vhold` change from hold to crossing, 1.60 V after 0.25 V (own) | 0.3 LSB | 0.17 LSB | 0.14 LSB | 0.21 LSB | `convert_full` | extracted blocks |
+| `vhold` change from hold to crossing, 0.30 V after 1.75 V and after the 1.60 V frame (own) | 0.3 LSB | 0.04, 0.04 LSB | 0.03, 0.03 LSB | 0.04, 0.04 LSB | `convert`, `convert_full` | extracted blocks |
+| `vhold` change from hold to crossing, 1.75 V (own) | 0.3 LSB | 0.21 LSB | 0.18 LSB | 0.25 LSB | `hold_coupling` | extracted blocks |
+| comparator decision after a ramp at VRT and 32 cycles of recovery, against rest, held input 0.25, 0.30 and 1.75 V, one and four LSB a period, worst (own) | ±0.2 LSB | -0.001 LSB | -0.053 LSB | +0.001 LSB | `comp_recovery` | extracted blocks |
+| the same at ss, -40 C, AVDD 3.6 V (own) | ±0.2 LSB | | -0.083 LSB | | `comp_recovery` | extracted blocks |
+| comparator's first high cycle after a ramp at VRT, against rest (own) | ±1 | 0 | 0 | 0 | `comp_recovery` | extracted blocks |
+| sample-and-hold pedestal, bow against its end points (own) | 0.25 LSB | 0.013 LSB | 0.025 LSB | 0.031 LSB | `sh_pedestal` | extracted blocks |
+| sample-and-hold pedestal, largest (own) | 1 LSB | 0.17 LSB | 0.13 LSB | 0.24 LSB | `sh_pedestal` | extracted blocks |
+| tracking error at hold after a full-span step (own) | 0.1 LSB | 0 LSB | 0 LSB | 0 LSB | `sh_pedestal` | extracted blocks |
+| code-density DNL, largest (reported) | | 0.044 LSB | 0.045 LSB | 0.040 LSB | `model` | model |
+| code-density INL, largest (reported) | | 0.126 LSB | 0.128 LSB | 0.101 LSB | `model` | model |
+| SNR, sine 0.1 dB below full span (reported) | | 60.8 dB | 61.1 dB | 60.5 dB | `model` | model |
+| AVDD power over one frame | 330 uW | 180 uW | | | `convert_full` | extracted blocks |
+| AVDD power over one frame, the plan's budget (own) | 200 uW | 180 uW | | | `convert_full` | extracted blocks |
+| AVDD power of the preamplifier (own) | 60 uW | 56.9 uW | | | `convert_full` | extracted blocks |
+| AVDD power of the latch, SR latch and clock shifter (own) | 50 uW | 47.2 uW | | | `convert_full` | extracted blocks |
+| AVDD power of the bias (own) | 30 uW | 25.0 uW | | | `convert_full` | extracted blocks |
+| input-referred noise (estimate from .noise plus kT/C, with the latch, comparator part at its worst held level, 1.75 V) | 500 uV rms | 240 uV rms | 207 uV rms | 267 uV rms | `noise` | extracted blocks |
+| input-referred noise, the specification's stretch figure held at every corner (own) | 300 uV rms | 240 uV rms | 207 uV rms | 267 uV rms | `noise` | extracted blocks |
+| comparator offset sigma, 40 samples | 4 mV | 2.50 mV | | | `comp_offset` | extracted blocks |
+| comparator offset sigma, 40 samples, margin (own) | 3.6 mV | 2.50 mV | | | `comp_offset` | extracted blocks |
+| comparator wrong decisions 5 mV either side (own) | 0 | 0 | 0 | 0 | `comp_polarity` | extracted blocks |
+| latch clock edge to `comp` after a 10 mV step (own) | 4.5 ns | 2.00 ns | 2.57 ns | 2.03 ns | `comp_polarity` | extracted blocks |
+| latch clock shifter delay, duty (own) | 2.5 ns, 40 to 60% | 0.63 ns, 50.0% | 1.17 ns, 54.3% | 0.59 ns, 48.7% | `ls_up_crossing` | extracted blocks |
+| control shifter delay (own) | 2.5 ns | 0.88 ns | 1.41 ns | 0.70 ns | `ls_up_crossing` | schematic shifter |
+| servo lock error, 40 samples, worst (own) | 4 mV | 1.76 mV (sigma 0.83 mV) | | | `servo_lock` | extracted blocks, schematic servo |
+| preamplifier headroom, least margin | 0 mV | 124 mV | 138 mV | 110 mV | `preamp_headroom` | extracted blocks |
 | servo op-amp phase margin | 60 deg | 79.0 deg | 82.9 deg | 75.5 deg | `opamp_loop` | schematic |
 | bias start-up time | 20 us | 1.81 us | 1.84 us | 1.84 us | `bias_startup` | schematic |
 | bias current after start-up | 1 uA | 2.14 uA | 1.62 uA | 2.86 uA | `bias_startup` | schematic |
 | logic testbench failures | 0 | 0 | | | `logic_bench` (Icarus) | RTL |
 | logic outputs unknown after reset | 0 | 0 | | | `logic_reset` (Icarus) | RTL |
-| logic setup slack at slow, hold slack at fast, 5% derate, `comp` arriving 4.0 ns after the clock | 0 ns | 5.28 ns, 0.060 ns | | | `logic_flow` (OpenROAD, routed) | routed logic |
+| logic setup slack at slow, hold slack at fast, 5% derate, `comp` arriving 5.0 ns after the clock | 0 ns | 4.29 ns, 0.066 ns | | | `logic_flow` (OpenROAD, routed) | routed logic |
 | logic route violations | 0 | 0 | | | `logic_flow` | routed logic |
-| ramp core DRC errors in the kit's deck, LVS | 0, match | 0, match | | | `signoff/ramp_core.toml` | layout |
-| ramp core LU.b and wide-metal spacing violations (own) | 0 | 0, 0 | | | `layout_rules` | layout |
+| DRC errors in the kit's deck and LVS, each drawn block in its own configuration | 0, match | 0, match | | | `signoff/ramp_core.toml`, `preamp.toml`, `latch.toml`, `ls_clk.toml`, `sh.toml` | layout |
+| recovery on the extracted preamplifier alone, held 0.30 and 1.75 V (own) | ±0.2 LSB | | +0.001 LSB (worst) | | `signoff/preamp.toml` | extracted preamplifier |
+| latch delay on the extracted latch alone (own) | 4.5 ns | | 2.53 ns (worst) | | `signoff/latch.toml` | extracted latch |
+| clock shifter delay on the extracted shifter alone (own) | 2.5 ns | | 1.09 ns (worst) | | `signoff/ls_clk.toml` | extracted shifter |
+| `vhold` change at 1.75 V on the extracted sampler alone (own) | 0.3 LSB | | 0.12 LSB (worst) | | `signoff/sh.toml` | extracted sampler |
+| LU.b and wide-metal spacing violations over every drawn block (own) | 0 | 0, 0 | | | `layout_rules` | layout |
 
-An empty cell is a corner that the row does not run. The 1.60 V conversion is the specification's row at tt and a row of the project's own at slow and fast. Every row of the specification and every row of the project's own is met. The seven planted faults were each caught in that run: a dropped substrate tie in the layout (`latchup_tie_distance`), a reset that closes `samp` and `sbot` while `xfer` falls (`servo_reset_transfer`, +48.4 and +48.5 mV at tt), the transfer switch moved to C2's bottom plate (`servo_sign_high` and `servo_sign_low`), the cascode bias's last resistor segment returned to avss, which moves the model's source current (`source_current_loss`), the preamplifier's limiter bias hung from the tail instead of the held-side replica (`comparator_recovery_crossing`), and a ramp of 1024 periods in the logic (`logic_bench`). The run took 28.6 minutes on 8 cores, and `signoff run` ended `SIGNOFF PASS` for both configurations. Three layout scripts of blocks outside that commit, with their DRC runs, ran beside it on the same machine for most of the run. The logic's latency of 5 takes back two periods of the comparator's delay, so the codes sit 0.7 LSB below to 0.4 LSB above the ideal ones (`doc/notes/code_offset.md`). With a latency of 3 they stood 1.3 to 2.4 LSB above.
+An empty cell is a corner that the row does not run, and a block configuration's row gives the worst of its corners. The 1.60 V conversion is the specification's row at tt and a row of the project's own at slow and fast. Every row of the specification and every row of the project's own is met. The seven planted faults were each caught in that run: the reset switch's guard ring left out of the ramp core (`latchup_tie_distance`), a reset that closes `samp` and `sbot` while `xfer` falls (`servo_reset_transfer`), the transfer switch moved to C2's bottom plate (`servo_sign_high` and `servo_sign_low`), the cascode bias's last resistor segment returned to avss, which moves the model's source current (`source_current_loss`), the preamplifier's limiter bias hung from the tail instead of the held-side replica in the schematic and the layout alike (`comparator_recovery_crossing`), and a ramp of 1024 periods in the logic (`logic_bench`). `signoff run` ended `SIGNOFF PASS` for all six configurations. The run took 48.7 minutes on 8 cores, over the 30 minutes aimed at, because the extracted blocks slow the conversion, servo and model benches by about 40% (`doc/notes/ci_time.md`). The logic's latency of 5 takes back two periods of the comparator's delay, and with the drawn comparator the codes sit 1.1 LSB below to 0.9 LSB above the ideal ones, 0.1 LSB below on average (`doc/notes/code_offset.md`).
 
-What is not met yet, and every part of the specification that is not built yet, is listed in `signoff/pending`, which CI prints. Today it holds two items: from a run outside CI, 10 of the 33 transfer levels have an endpoint INL more than 0.5 LSB from the model's (see the runs outside CI below), and the model takes the ramp node's capacitance at one held input, so it has no lock to the previous frame's input.
+What is not met yet, and every part of the specification that is not built yet, is listed in `signoff/pending`, which CI prints. Today it holds three items: from a run outside CI, 10 of the 33 transfer levels have an endpoint INL more than 0.5 LSB from the model's (see the runs outside CI below), the model takes the ramp node's capacitance at one held input, so it has no lock to the previous frame's input, and the two-step fine conversion is not built yet.
 
-![Ramp error against its endpoint line at tt, slow and fast, extracted core](doc/plots/ramp_error.png)
+![Ramp error against its endpoint line at tt, slow and fast, extracted blocks](doc/plots/ramp_error.png)
 
-The plot shows the extracted ramp core's error from its endpoint line, loaded by the preamplifier, with the varactor (solid) and with the core rebuilt without it (dashed), from the `ramp_inl` and `ramp_inl_novar` runs of `signoff/poiram.toml` in the CI run of the table. `scripts/plot_datasheet.py` draws it, with the datasheet's other plots, from the bench folders of a whole `signoff run` (`--build`, default `build/signoff/poiram`).
+The plot shows the extracted ramp core's error from its endpoint line, loaded by the extracted preamplifier, with the varactor (solid) and with the core rebuilt without it (dashed), from the `ramp_inl` and `ramp_inl_novar` runs of `signoff/poiram.toml` in the CI run of the table. `scripts/plot_datasheet.py` draws it, with the datasheet's other plots, from the bench folders of a whole `signoff run` (`--build`, default `build/signoff/poiram`).
 
 ![Ramp core layout](doc/plots/ramp_core_layout.png)
 
-The ramp core is 109 um by 116 um. C0 fills the lower half, the reset row and the common-centroid mirror row sit above it, and the rppd bank is at the top. `scripts/plot_layout.py` draws the plot from `build/layout/poiram_ramp.gds`.
+The ramp core is 109 um by 118 um. C0 fills the lower half, the reset row with the guard-ringed reset switch and the common-centroid mirror row sit above it, and the rppd bank with its end dummies is at the top. The datasheet shows the other four drawn blocks. `scripts/plot_layout.py` draws each plot from the block's GDS in `build/layout/` (`make layout-plot`).
 
 ### Runs outside CI
 
@@ -102,10 +107,10 @@ The ramp core is 109 um by 116 um. C0 fills the lower half, the reset row and th
 |---|---|---|---|
 | 1 ms of `rst_n` with vctrl preset, at fast and tt | `make reset-drift` | vctrl drifts by -0.558 mV at fast and 85 C and by +0.010 mV at tt | schematic |
 | comparator offset, 200 samples at 0.30 V and 40 at 1.60 V | `make comp-offset-200` | 2.77 mV and 2.61 mV sigma | schematic |
-| eleven conversions over the span at tt, slow and fast, each after a full frame at the same input, beside the model | `make transfer` | every code within 2.64 LSB of ideal, 1.234 V included; endpoint INL peak -0.81, -0.63 and +0.60 LSB at tt, slow and fast, the model's -0.69 LSB; 10 of the 33 levels more than 0.5 LSB from the model's INL, listed with their cause in `signoff/pending` | extracted core and model |
+| eleven conversions over the span at tt, slow and fast, each after a full frame at the same input, beside the model | `make transfer` | with the schematic comparator and the earlier latency of 3, every code within 2.64 LSB of ideal, 1.234 V included; endpoint INL peak -0.81, -0.63 and +0.60 LSB at tt, slow and fast, the model's -0.69 LSB; 10 of the 33 levels more than 0.5 LSB from the model's INL, listed with their cause in `signoff/pending` | extracted core and model |
 | 1.80 V conversion after a frame at 1.80 V | `make out-of-span` | code 1023 with its strobe in R3, with the logic's earlier latency of 3 (R5 now) | extracted core |
 | 1 us clock stop at count 500, then `servo_init` | `make clock-gap` | back within 4 mV at the 6th conversion; run on the first release's comparator and not rerun | schematic |
-| each block's shortest bench at four crossings of the ranges, the comparator's recovery included | `make crossings` | every row met, rerun on the replica-biased preamplifier; worst recovery shift -0.019 LSB | extracted core and schematics |
+| each block's shortest bench at four crossings of the ranges, the comparator's recovery included | `make crossings` | every row met, rerun on the replica-biased preamplifier before the comparator was drawn; worst recovery shift -0.019 LSB | extracted core and schematics |
 
 Each is recorded in `doc/notes/` with the command and its figures.
 
@@ -169,9 +174,9 @@ The project needs ngspice 45 with XSPICE and `d_cosim` for Icarus, Icarus Verilo
 
 | command | what it does |
 |---|---|
-| `make test` | builds the logic and the ramp core's GDS, runs the pytest tests, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
-| `make layout` | draws `build/layout/poiram_ramp.gds` with the kit's PCells |
-| `make layout-plot` | draws `doc/plots/ramp_core_layout.png` from that GDS |
+| `make test` | builds the logic and every drawn block's GDS, runs the pytest tests, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make layout` | draws every block under `layout/` into `build/layout/` with the kit's PCells |
+| `make layout-plot` | draws the layout plots in `doc/plots/` from those GDS files |
 | `make plots` | redraws the datasheet's curves in `doc/plots/` from the last whole `signoff run` of `signoff/poiram.toml` |
 | `make convert` | converts 1.60 V from transistors at tt and prints the code (about 8 CPU minutes) |
 | `make ramp-inl` | runs the ramp INL bench at tt |

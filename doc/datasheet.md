@@ -114,82 +114,82 @@ The clock must run whenever `rst_n` is high. A frame in which the clock stops st
 
 ## Electrical characteristics
 
-The figures below come from one whole CI run (`.ci/run` in a clean clone of commit 41f2add, which runs `signoff run` on `signoff/poiram.toml` and `signoff/ramp_core.toml`), simulated in ngspice with the kit's models at the tt, slow and fast corners. In every bench that holds the ramp core `poiram_ramp`, the core is the netlist extracted from its layout (capacitance only), and every other block is its schematic. Typical is the tt figure, and min and max are taken over the three corners. A row with a typical figure alone runs at tt only. In the two mismatch rows the typical figure is the mean (or the sigma) of the samples, and min and max are the extreme samples. The limits marked "own" are the project's, and the others are the specification's. Note that signoff's own table labels each of these figures "met on the schematic", while the source column gives what was simulated.
+The figures below come from one whole CI run (`.ci/run` in a clean clone of commit 148ec1f, which runs `signoff run` on `signoff/poiram.toml` and on the five block configurations), simulated in ngspice with the kit's models at the tt, slow and fast corners. In every bench that holds a drawn block (the ramp core, the preamplifier, the latch, its clock shifter and the sample-and-hold), that block is the netlist extracted from its layout (capacitance only), and every other block is its schematic ("extracted blocks" in the source column). Typical is the tt figure, and min and max are taken over the three corners. A row with a typical figure alone runs at tt only. In the two mismatch rows the typical figure is the mean (or the sigma) of the samples, and min and max are the extreme samples. The limits marked "own" are the project's, and the others are the specification's. Note that signoff's own table labels each of these figures "met on the schematic", while the source column gives what was simulated.
 
 | parameter | min | typical | max | limit | unit | bench | source |
 |---|---|---|---|---|---|---|---|
 | resolution | | 10 | | | bit | | design |
 | conversion rate | | 91.9 | | | kS/s | | design |
-| ramp INL, endpoint fit, with the varactor | 0.170 | 0.178 | 0.213 | ≤ 2.5 | mV | `ramp_inl` | extracted core |
-| ramp INL, endpoint fit, core rebuilt without its varactor | 0.430 | 0.511 | 0.620 | ≤ 2.5 (own) | mV | `ramp_inl_novar` | extracted core |
-| ramp end against VRT, 16th conversion after `servo_init` | -0.291 | -0.025 | +0.766 | ±4 | mV | `servo_settle` | extracted core, schematic servo |
-| ramp end against VRT at lock, 40 mismatch samples | -1.57 | +0.20 mean, 1.08 sigma | +2.14 | ±4 (own) | mV | `servo_lock` | extracted core, schematic servo |
-| conversion error, 0.30 V input | -0.1 | -0.1 | -0.1 | ±4 | LSB | `convert` | extracted core |
-| conversion error, 0.55 V input | -0.6 | -0.6 | +0.4 | ±4 | LSB | `convert` | extracted core |
-| conversion error, 1.60 V input, frame after one at 0.25 V | -0.7 | -0.7 | -0.7 | ±4; ±4 at slow and fast (own) | LSB | `convert_full` | extracted core |
-| conversion error, 0.30 V input, frame after one at 1.75 V | -0.1 | -0.1 | -0.1 | ±4 (own) | LSB | `convert` | extracted core |
-| conversion error, 0.30 V input, frame after the 1.60 V frame, nothing preset | -0.1 | -0.1 | -0.1 | ±4 (own) | LSB | `convert_full` | extracted core |
-| comparator delay, ramp passing the held input to the preamplifier's decision, one LSB a period | 2.72 | 2.87 | 3.05 | | periods | `comp_recovery` | schematic |
-| code shift from the servo's lock to the previous input, 1.60 V after 0.25 V | -0.47 | -0.39 | -0.32 | | LSB | `convert_full` | extracted core |
-| code for a 0.20 V input | 0 | 0 | 0 | 0 (own) | code | `convert` | extracted core |
-| held-input change from hold to crossing, 0.55 V | 0.063 | 0.088 | 0.130 | ±0.3 (own) | LSB | `convert` | extracted core |
-| held-input change from hold to crossing, 1.60 V after 0.25 V | 0.047 | 0.070 | 0.107 | ±0.3 (own) | LSB | `convert_full` | extracted core |
-| held-input change from hold to crossing, 0.30 V after 1.75 V | 0.036 | 0.043 | 0.054 | ±0.3 (own) | LSB | `convert` | extracted core |
-| held-input change from hold to crossing, 0.30 V after the 1.60 V frame | 0.036 | 0.043 | 0.054 | ±0.3 (own) | LSB | `convert_full` | extracted core |
-| held-input change from hold to crossing, 1.75 V | 0.061 | 0.085 | 0.121 | ±0.3 (own) | LSB | `hold_coupling` | schematic |
-| comparator decision shift after a ramp at VRT and 32 cycles of recovery, held input 0.25 to 1.75 V, 1 and 4 LSB a period | -0.008 | +0.003 | +0.003 | ±0.2 (own) | LSB | `comp_recovery` | schematic |
-| the same at ss, -40 C, AVDD 3.6 V | | -0.019 | | ±0.2 (own) | LSB | `comp_recovery` | schematic |
-| sample-and-hold pedestal (held less input), bow against its end points | 0.020 | 0.023 | 0.044 | ≤ 0.25 (own) | LSB | `sh_pedestal` | schematic |
-| sample-and-hold pedestal, largest magnitude | 0.147 | 0.213 | 0.260 | ≤ 1 (own) | LSB | `sh_pedestal` | schematic |
-| tracking error at hold after a full-span step | 0 | 0 | 0 | ≤ 0.1 (own) | LSB | `sh_pedestal` | schematic |
-| code-density INL, largest | 0.151 | 0.163 | 0.172 | | LSB | `model` | model |
-| code-density DNL, largest | 0.032 | 0.039 | 0.048 | | LSB | `model` | model |
+| ramp INL, endpoint fit, with the varactor | 0.096 | 0.149 | 0.187 | ≤ 2.5 | mV | `ramp_inl` | extracted blocks |
+| ramp INL, endpoint fit, core rebuilt without its varactor | 0.341 | 0.408 | 0.497 | ≤ 2.5 (own) | mV | `ramp_inl_novar` | extracted blocks |
+| ramp end against VRT, 16th conversion after `servo_init` | -0.291 | -0.025 | +0.766 | ±4 | mV | `servo_settle` | extracted blocks, schematic servo |
+| ramp end against VRT at lock, 40 mismatch samples | -1.67 | +0.02 mean, 0.83 sigma | +1.76 | ±4 (own) | mV | `servo_lock` | extracted blocks, schematic servo |
+| conversion error, 0.30 V input | -1.1 | -0.1 | -0.1 | ±4 | LSB | `convert` | extracted blocks |
+| conversion error, 0.55 V input | -0.6 | +0.4 | +0.4 | ±4 | LSB | `convert` | extracted blocks |
+| conversion error, 1.60 V input, frame after one at 0.25 V | -0.7 | -0.7 | +0.3 | ±4; ±4 at slow and fast (own) | LSB | `convert_full` | extracted blocks |
+| conversion error, 0.30 V input, frame after one at 1.75 V | -0.1 | -0.1 | +0.9 | ±4 (own) | LSB | `convert` | extracted blocks |
+| conversion error, 0.30 V input, frame after the 1.60 V frame, nothing preset | -0.1 | -0.1 | -0.1 | ±4 (own) | LSB | `convert_full` | extracted blocks |
+| comparator delay, ramp passing the held input to the preamplifier's decision, one LSB a period | 3.07 | 3.26 | 3.49 | | periods | `comp_recovery` | extracted blocks |
+| code shift from the servo's lock to the previous input, 1.60 V after 0.25 V | -0.24 | -0.18 | -0.16 | | LSB | `convert_full` | extracted blocks |
+| code for a 0.20 V input | 0 | 0 | 0 | 0 (own) | code | `convert` | extracted blocks |
+| held-input change from hold to crossing, 0.55 V | 0.072 | 0.092 | 0.124 | ±0.3 (own) | LSB | `convert` | extracted blocks |
+| held-input change from hold to crossing, 1.60 V after 0.25 V | 0.139 | 0.166 | 0.206 | ±0.3 (own) | LSB | `convert_full` | extracted blocks |
+| held-input change from hold to crossing, 0.30 V after 1.75 V | 0.031 | 0.036 | 0.044 | ±0.3 (own) | LSB | `convert` | extracted blocks |
+| held-input change from hold to crossing, 0.30 V after the 1.60 V frame | 0.031 | 0.036 | 0.044 | ±0.3 (own) | LSB | `convert_full` | extracted blocks |
+| held-input change from hold to crossing, 1.75 V | 0.179 | 0.210 | 0.252 | ±0.3 (own) | LSB | `hold_coupling` | extracted blocks |
+| comparator decision shift after a ramp at VRT and 32 cycles of recovery, held input 0.25 to 1.75 V, 1 and 4 LSB a period | -0.053 | -0.001 | +0.001 | ±0.2 (own) | LSB | `comp_recovery` | extracted blocks |
+| the same at ss, -40 C, AVDD 3.6 V | | -0.083 | | ±0.2 (own) | LSB | `comp_recovery` | extracted blocks |
+| sample-and-hold pedestal (held less input), bow against its end points | 0.013 | 0.013 | 0.031 | ≤ 0.25 (own) | LSB | `sh_pedestal` | extracted blocks |
+| sample-and-hold pedestal, largest magnitude | 0.127 | 0.172 | 0.238 | ≤ 1 (own) | LSB | `sh_pedestal` | extracted blocks |
+| tracking error at hold after a full-span step | 0 | 0 | 0 | ≤ 0.1 (own) | LSB | `sh_pedestal` | extracted blocks |
+| code-density INL, largest | 0.101 | 0.126 | 0.128 | | LSB | `model` | model |
+| code-density DNL, largest | 0.040 | 0.044 | 0.045 | | LSB | `model` | model |
 | missing codes | 0 | 0 | 0 | | | `model` | model |
-| SNR, sine 0.1 dB below full span | 60.42 | 60.68 | 61.09 | | dB | `model` | model |
-| SINAD | 60.33 | 60.55 | 60.97 | | dB | `model` | model |
-| model ramp INL against the transistors | 0.001 | 0.001 | 0.010 | ≤ 0.5 | mV | `model` | model and extracted core |
-| input-referred noise, estimate from .noise plus kT/C, with the latch, comparator part at its worst held level | 212 | 245 | 272 | ≤ 500; ≤ 300 (own) | uV rms | `noise` | extracted core |
-| comparator offset sigma, 40 mismatch samples | | 2.64 | | ≤ 4; ≤ 3.6 (own) | mV | `comp_offset` | schematic |
-| latch clock edge to `comp`, 10 mV step | 1.59 | 1.59 | 2.06 | ≤ 4.5 (own) | ns | `comp_polarity` | schematic |
-| latch clock shifter delay at 100 MHz | 0.57 | 0.62 | 1.04 | ≤ 2.5 (own) | ns | `ls_up_crossing` | schematic |
-| latch clock duty cycle, evaluation | 48.5 | 49.6 | 53.3 | 40 to 60 (own) | % | `ls_up_crossing` | schematic |
-| control shifter delay, 20 fF on each output | 0.70 | 0.88 | 1.41 | ≤ 2.5 (own) | ns | `ls_up_crossing` | schematic |
-| AVDD power, averaged over one frame | | 177.2 | | ≤ 330; ≤ 200 (own) | uW | `convert_full` | extracted core |
-| of which the preamplifier | | 56.9 | | ≤ 60 (own) | uW | `convert_full` | extracted core |
-| of which the latch, SR latch and clock shifter | | 44.5 | | ≤ 50 (own) | uW | `convert_full` | extracted core |
-| of which the bias | | 25.0 | | ≤ 30 (own) | uW | `convert_full` | extracted core |
-| of which the ramp, the servo and the control shifters | | 20.9, 29.6, 0.3 | | | uW | `convert_full` | extracted core |
-| preamplifier headroom, least Vds minus Vdsat | 110 | 123 | 138 | ≥ 0 | mV | `preamp_headroom` | schematic |
+| SNR, sine 0.1 dB below full span | 60.50 | 60.82 | 61.08 | | dB | `model` | model |
+| SINAD | 60.46 | 60.71 | 60.97 | | dB | `model` | model |
+| model ramp INL against the transistors | 0.001 | 0.001 | 0.008 | ≤ 0.5 | mV | `model` | model and extracted blocks |
+| input-referred noise, estimate from .noise plus kT/C, with the latch, comparator part at its worst held level | 207 | 240 | 267 | ≤ 500; ≤ 300 (own) | uV rms | `noise` | extracted blocks |
+| comparator offset sigma, 40 mismatch samples | | 2.50 | | ≤ 4; ≤ 3.6 (own) | mV | `comp_offset` | extracted blocks |
+| latch clock edge to `comp`, 10 mV step | 2.00 | 2.00 | 2.57 | ≤ 4.5 (own) | ns | `comp_polarity` | extracted blocks |
+| latch clock shifter delay at 100 MHz | 0.59 | 0.63 | 1.17 | ≤ 2.5 (own) | ns | `ls_up_crossing` | extracted blocks |
+| latch clock duty cycle, evaluation | 48.7 | 50.0 | 54.3 | 40 to 60 (own) | % | `ls_up_crossing` | extracted blocks |
+| control shifter delay, 20 fF on each output | 0.70 | 0.88 | 1.41 | ≤ 2.5 (own) | ns | `ls_up_crossing` | schematic shifter |
+| AVDD power, averaged over one frame | | 179.9 | | ≤ 330; ≤ 200 (own) | uW | `convert_full` | extracted blocks |
+| of which the preamplifier | | 56.9 | | ≤ 60 (own) | uW | `convert_full` | extracted blocks |
+| of which the latch, SR latch and clock shifter | | 47.2 | | ≤ 50 (own) | uW | `convert_full` | extracted blocks |
+| of which the bias | | 25.0 | | ≤ 30 (own) | uW | `convert_full` | extracted blocks |
+| of which the ramp, the servo and the control shifters | | 20.9, 29.6, 0.3 | | | uW | `convert_full` | extracted blocks |
+| preamplifier headroom, least Vds minus Vdsat | 110 | 124 | 138 | ≥ 0 | mV | `preamp_headroom` | extracted blocks |
 | servo op-amp phase margin | 75.5 | 79.0 | 82.9 | ≥ 60 | deg | `opamp_loop` | schematic |
 | bias start-up time, within 5% | 1.81 | 1.81 | 1.84 | ≤ 20 | us | `bias_startup` | schematic |
 | bias current after start-up | 1.62 | 2.14 | 2.86 | ≥ 1 | uA | `bias_startup` | schematic |
-| logic setup slack at slow, 5% derate, `comp` 4.0 ns after the clock | | 5.28 | | ≥ 0 | ns | `logic_flow` | routed logic |
-| logic hold slack at fast, 5% derate | | 0.060 | | ≥ 0 | ns | `logic_flow` | routed logic |
+| logic setup slack at slow, 5% derate, `comp` 5.0 ns after the clock | | 4.29 | | ≥ 0 | ns | `logic_flow` | routed logic |
+| logic hold slack at fast, 5% derate | | 0.066 | | ≥ 0 | ns | `logic_flow` | routed logic |
 | servo vctrl step of a transfer cut by `rst_n` at R10, less a whole one, ramp end -3.1 and +4.9 mV from VRT | -0.112 | -0.051, +0.113 | +0.113 | ±0.5 (own) | mV | `servo_reset` | schematic |
 
-The ramp-end rows are signed (ramp end minus VRT), and their limit applies to the magnitude. The conversion errors are the code less the ideal code, with the servo preset near lock, each in a frame that follows a full frame and the converter's own 32-cycle recovery. The logic's latency of 5 takes back two whole periods of the comparator's delay, so the errors lie on both sides of zero; with the earlier latency of 3 they stood 1.3 to 2.4 LSB above. The specification's stretch aims of 1.2 mV for the ramp INL and 300 uV rms for the noise are met at every corner. The power figures use the AVDD supply of each block in the converter's own frame, split by a measurement copy of the top; the reference divider's current from the references is not in them.
+The ramp-end rows are signed (ramp end minus VRT), and their limit applies to the magnitude. The conversion errors are the code less the ideal code, with the servo preset near lock, each in a frame that follows a full frame and the converter's own 32-cycle recovery. The logic's latency of 5 takes back two whole periods of the comparator's delay, so the errors lie on both sides of zero. The specification's stretch aims of 1.2 mV for the ramp INL and 300 uV rms for the noise are met at every corner. The power figures use the AVDD supply of each block in the converter's own frame, split by a measurement copy of the top; the reference divider's current from the references is not in them.
 
 ## Curves
 
 ![Ramp error against its endpoint line at tt, slow and fast](plots/ramp_error.png)
 
-The ramp's error from its endpoint line over counts 1 to 1023 is shown with the varactor (solid) and without it (dashed) at each corner, from the `ramp_inl` and `ramp_inl_novar` runs of the CI run above (extracted core, loaded by the schematic preamplifier). The error is the ramp at each clock edge minus the line through its values at counts 1 and 1023. Without the varactor the error is one bow above the line, and the varactor takes the INL down by a factor of 2.0 to 3.6 (0.51, 0.43 and 0.62 mV to 0.18, 0.21 and 0.17 mV at tt, slow and fast).
+The ramp's error from its endpoint line over counts 1 to 1023 is shown with the varactor (solid) and without it (dashed) at each corner, from the `ramp_inl` and `ramp_inl_novar` runs of the CI run above (extracted ramp core loaded by the extracted preamplifier). The error is the ramp at each clock edge minus the line through its values at counts 1 and 1023. Without the varactor the error is one bow above the line, and the varactor takes the INL down by a factor of 1.8 to 5.2 (0.41, 0.34 and 0.50 mV to 0.15, 0.19 and 0.10 mV at tt, slow and fast).
 
 ![Ramp end against VRT over the 16 conversions after servo_init](plots/servo_settling.png)
 
-The ramp end minus VRT over the 16 conversions that follow the integrator reset is shown at each corner, with the 4 mV limit, from the `servo_settle` runs of the CI run above (extracted core, schematic servo). The axis is linear within ±4 mV and logarithmic beyond. Every corner is within the limit from the 6th conversion on, slow with the least room there (3.898 mV).
+The ramp end minus VRT over the 16 conversions that follow the integrator reset is shown at each corner, with the 4 mV limit, from the `servo_settle` runs of the CI run above (extracted blocks, schematic servo). The axis is linear within ±4 mV and logarithmic beyond.
 
 ![Comparator offset histogram, 40 samples at tt](plots/comparator_offset.png)
 
-The comparator offset of the 40 fixed-seed mismatch samples at tt, with the held input at 0.30 V, is shown from the `comp_offset` runs of the CI run above (schematic). The sigma is the sample standard deviation. A 200-sample run outside CI (`make comp-offset-200` on commit 9b39bf4) gave 2.77 mV at 0.30 V, and 40 samples at 1.60 V gave 2.61 mV (schematic).
+The comparator offset of the 40 fixed-seed mismatch samples at tt, with the held input at 0.30 V, is shown from the `comp_offset` runs of the CI run above (extracted preamplifier and latch). The sigma is the sample standard deviation. A 200-sample run outside CI (`make comp-offset-200` on commit 9b39bf4) gave 2.77 mV at 0.30 V, and 40 samples at 1.60 V gave 2.61 mV (schematic).
 
 ![Input-referred noise by source at each corner](plots/noise_breakdown.png)
 
-The input-referred noise estimate is broken down at each corner into the ramp source, the preamplifier, the latch (its input pair's noise over its integration window, divided by the preamplifier's gain), the kT/C of the hold capacitor and of the ramp capacitor, and their total, from the `noise` runs of the CI run above (extracted core, schematic preamplifier). The ramp source's part includes the servo's suppression of slow noise, and the parts add in power.
+The input-referred noise estimate is broken down at each corner into the ramp source, the preamplifier, the latch (its input pair's noise over its integration window, divided by the preamplifier's gain), the kT/C of the hold capacitor and of the ramp capacitor, and their total, from the `noise` runs of the CI run above (extracted blocks). The ramp source's part includes the servo's suppression of slow noise, and the parts add in power.
 
 ![Code-density DNL and INL from the model at tt](plots/code_density.png)
 
-The DNL and INL of every code are shown from the model's code-density test at tt (`model` bench of the CI run above, model fitted to block runs on the extracted core). The model converts 2^21 samples of a sine that overranges the span by 10 mV at each end, so every code gets at least 1254 hits at tt. The DNL's spread comes from the comparator, ramp and kT/C noise, and the INL follows the ramp's bow.
+The DNL and INL of every code are shown from the model's code-density test at tt (`model` bench of the CI run above, model fitted to block runs on the extracted blocks). The model converts 2^21 samples of a sine that overranges the span by 10 mV at each end. The DNL's spread comes from the comparator, ramp and kT/C noise, and the INL follows the ramp's bow.
 
 ## Layout
 
@@ -221,7 +221,7 @@ The converter's behavioural model (`model/poiram_model.py`, NumPy and SciPy) mak
 
 ## Transfer over the span
 
-`make transfer` converts eleven inputs spread over the span, off a regular grid, in the whole converter at tt, slow and fast (extracted ramp core, schematics of the other blocks, no mismatch), each in the frame after a full frame at the same input, and sets each code's endpoint INL beside the model's codes for the same inputs without noise. Errors are code minus ideal code, INL the error less the line through the 0.27 V and 1.71 V errors, both in LSB. The figures are from the run on commit 74cb284.
+`make transfer` converts eleven inputs spread over the span, off a regular grid, in the whole converter at tt, slow and fast (extracted ramp core, schematics of the other blocks, the logic's earlier latency of 3, no mismatch), each in the frame after a full frame at the same input, and sets each code's endpoint INL beside the model's codes for the same inputs without noise. Errors are code minus ideal code, INL the error less the line through the 0.27 V and 1.71 V errors, both in LSB. The figures are from the run on commit 74cb284.
 
 | input | tt error, INL | slow error, INL | fast error, INL | model INL |
 |---|---|---|---|---|
@@ -243,14 +243,16 @@ Every code is within 2.64 LSB of ideal. At tt each code but that of 1.26 V is th
 
 | item | state |
 |---|---|
-| sign-off | `signoff run` ends `SIGNOFF PASS` on `signoff/poiram.toml` and on `signoff/ramp_core.toml`. |
+| sign-off | `signoff run` ends `SIGNOFF PASS` on `signoff/poiram.toml` and on the five block configurations. |
+| transfer on the drawn blocks | `make transfer` has not been rerun since the comparator and the sampler were drawn and the latency moved to 5, so its table is from the schematic comparator. |
 | transfer against the model | In `make transfer`, 10 of the 33 levels have an endpoint INL 0.55 to 1.00 LSB from the model's, against the project's 0.5 LSB. The model has no comparator delay and no held-voltage coupling. This item stands in `signoff/pending`. |
 | model and the held input | The model takes the ramp node's capacitance with the preamplifier's other input at 1.0 V, so it has no lock to the previous frame's input. The transistor benches measure that lock. This item stands in `signoff/pending`. |
 | model's servo | The model locks the ramp end 0.37 to 0.48 mV below VRT, while `servo_settle` ends 0.03 to 0.77 mV from it. The difference is not explained yet (design review R20). |
+| two-step mode | The two-step fine conversion is not built yet. This item stands in `signoff/pending`. |
 | code density | The INL, DNL and SNR come from the model only. No transistor run converts a full sine; the transistor transfer has eleven levels a corner. |
 | layout | The ramp core, the preamplifier, the latch, its clock shifter and the sample-and-hold are drawn (DRC clean in the kit's deck without antenna rules, LVS match). The bias, the op-amp, the servo, the other level shifters and the macro's top level have no layout yet, and the wires between blocks are in no figure. |
 | extraction | The drawn blocks are extracted with capacitance only, without wire resistance. |
 | power | No DVDD power figure is reported. The latch clock runs in every cycle, R0 to R63 included. |
-| corners | The AVDD power, the comparator offset and the servo lock with mismatch run at tt only. Each block's shortest bench, the comparator's recovery included, ran outside CI at four crossings of the supply, temperature and process ranges on today's comparator, and every row was met there. The 1 us clock stop (`make clock-gap`) was run on the first release's comparator and not rerun. |
+| corners | The AVDD power, the comparator offset and the servo lock with mismatch run at tt only. Each block's shortest bench, the comparator's recovery included, ran outside CI at four crossings of the supply, temperature and process ranges on the schematic comparator, and every row was met there; it has not been rerun on the drawn blocks. The 1 us clock stop (`make clock-gap`) was run on the first release's comparator and not rerun. |
 
 You can rerun one bench with `signoff sim signoff/poiram.toml BENCH --corner CORNER`, and redraw the curves from a whole run with `python3 scripts/plot_datasheet.py`.

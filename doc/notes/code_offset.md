@@ -32,6 +32,26 @@ Both runs are the whole `.ci/run` in a clean clone (extracted ramp core, schemat
 
 The skipped counts at the start of a ramp grow with the latency, so counts 0 to 4 are now ignored. An input at or below VRB gives code 0 at count 5, and a frame without a hit strobes 1023 in R5. The window stays inside R0 to R7, as the logic's parameter check requires.
 
+## Drawn comparator
+
+With the preamplifier, the latch and its clock shifter drawn, each output of the preamplifier carries about 35 fF of wiring, and the delay grew by 0.4 to 0.5 periods. It was measured again as described below, in the CI run on commit 148ec1f (extracted blocks):
+
+| held input | tt | slow | fast |
+|---|---|---|---|
+| 0.30 V | 3.26 | 3.47 | 3.07 |
+| 1.75 V | 3.27 | 3.49 | 3.07 |
+
+| conversion | ideal code | latency 5, CI run on 148ec1f (tt, slow, fast) |
+|---|---|---|
+| 0.30 V | 34.1 | 34, 34, 33 |
+| 0.55 V | 204.6 | 205, 205, 204 |
+| 0.30 V after 1.75 V | 34.1 | 34, 35, 34 |
+| 1.60 V after 0.25 V | 920.7 | 920, 921, 920 |
+| 0.30 V after the 1.60 V frame | 34.1 | 34, 34, 34 |
+| 0.20 V | 0 | 0, 0, 0 |
+
+The errors lie from 1.1 LSB below to 0.9 LSB above the ideal codes, 0.1 LSB below on average over the 15 conversions. A latency of 6 would put them about 1 LSB lower, so the latency stays at 5.
+
 ## Measuring again
 
 If the comparator changes, for example when it is drawn and its extracted netlist is simulated, you can set the latency again as follows:

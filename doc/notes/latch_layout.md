@@ -121,7 +121,7 @@ The clock shifter's duty cycle on the extracted shifter is 50.0%, 54.2% and 48.7
 | sum of the two, `dvss` 50 mV low (`--at dvss_shift=-0.05`) | slow | 3.45 ns | 4.25 ns |
 | `latch_clock_uw` in `comp_polarity` | tt | 46.8 uW | 65.2 uW |
 
-The sum with `dvss` low exceeds the 4.0 ns input delay that `flow/poiram_ctrl/constraint.sdc` gives `comp` (see the note "Input delay of `comp`"). The row `latch_clock_power` (50 uW) is judged on `convert_full`, which measured 44.73 uW on schematics, and the 18 uW that the two layouts add in `comp_polarity` would take it past its limit. Both budgets must be revisited before the two layouts are listed in `signoff/poiram.toml`. The 5 fF `Cw_clk_a_b` in `comp_polarity` and `ls_up_crossing` stands for the wire from the shifter to the latch, which is nearly nil with the shifter centred over the latch.
+The sum with `dvss` low exceeded the 4.0 ns input delay that `flow/poiram_ctrl/constraint.sdc` gave `comp`, which is now 5.0 ns (see the note "Input delay of `comp`"). The 18 uW that the first two layouts added in `comp_polarity` would have taken the row `latch_clock_power` (50 uW, judged on `convert_full`) past its limit, which led to the redraw in "Power". Both cells are now listed in `signoff/poiram.toml`, and the benches no longer carry the 5 fF `Cw_clk_a_b` that stood for the wire from the shifter to the latch. In the CI run on commit 148ec1f, with every drawn block extracted, `convert_full` measured 47.16 uW for the latch and the shifter at tt.
 
 ## Power
 

@@ -40,3 +40,7 @@ The run was `signoff sim signoff/poiram.toml logic_flow` (`scripts/logic_flow.py
 | route violations | 0 | 0 | 0 |
 
 The worst setup path is now `comp` to `comp_pipe[0]`. The worst hold path (`comp_pipe[0]` to `comp_pipe[1]`) is between two flip-flops and does not depend on the input delay. An OpenROAD session on the same routed design, Liberty files, parasitics and constraint gave `comp` itself a hold slack of 0.160 ns at fast and 0.315 ns at slow.
+
+## Extracted comparator
+
+With the latch and its clock shifter drawn and extracted, the path at slow is 1.18 ns in the clock shifter and 2.55 ns from the latch clock to `comp`, and 4.25 ns with `dvss` 50 mV low (runs recorded in the note "Latch and clock shifter layouts"). That is over the 4.0 ns budget, so `comp` now has a maximum input delay of 5.0 ns, which leaves 0.75 ns for the wire from the down-shifter to the logic. In the CI run on commit 148ec1f, `logic_flow` gave a setup slack of 4.29 ns at slow, a hold slack of 0.066 ns at fast and no route violations.
