@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by working concrete cases through it, and was reviewed again later for the logic's reset behaviour and, after the first complete converter, for its corners, margins and CI time. Rows R18 to R20 are disagreements between the converter's model and the transistors. Rows R21 to R27 come from a review of the comparator's and the sampler's netlists before they are drawn, rows R28 to R32 from a review of continuous operation, frame after frame, rows R33 to R39 from the review of the servo across resets and of the smaller repairs that followed it, and rows R40 to R48 from the drawing of the comparator and the sampler and a review of the drawn ramp core and of the project's own rule script. Each finding below gives the failing case, its severity, the fix, and the test or run that covers it. A run named as ``signoff sim BENCH`` is a run of the project's configuration ``signoff/poiram.toml``, in which the ramp core is the netlist extracted from its layout and every other block is its schematic. Figures from before the ramp core was drawn are schematic figures.
+The plan was reviewed before design by working concrete cases through it, and was reviewed again later for the logic's reset behaviour and, after the first complete converter, for its corners, margins and CI time. Rows R18 to R20 are disagreements between the converter's model and the transistors. Rows R21 to R27 come from a review of the comparator's and the sampler's netlists before they are drawn, rows R28 to R32 from a review of continuous operation, frame after frame, rows R33 to R39 from the review of the servo across resets and of the smaller repairs that followed it, and rows R40 to R48 from the drawing of the comparator and the sampler and a review of the drawn ramp core and of the project's own rule script. Each finding below gives the failing case, its severity, the fix, and the test or run that covers it. A run named as ``signoff sim BENCH`` is a run of the project's configuration ``signoff/poiram.toml``, in which every drawn block is the netlist extracted from its layout and every other block is its schematic. The ramp core was drawn first, and the preamplifier, the latch, its clock shifter and the sampler from row R40 on. Figures from before the ramp core was drawn are schematic figures.
 
 .. list-table::
    :header-rows: 1

@@ -54,7 +54,7 @@ The references carry the varactor bias divider between them (rppd, about 300 kOh
 | VRB | | 0.25 | | V |
 | VRT | | 1.75 | | V |
 
-The macro is verified at three corners, which combine the ranges as follows:
+The macro is simulated at three corners, which combine the ranges as follows:
 
 | corner | process | AVDD | DVDD | temperature | resistors, capacitors |
 |---|---|---|---|---|---|

@@ -24,6 +24,6 @@ With the comparator recovery bench, the conversions taken after a full frame, th
 
 With the reset bench `servo_reset` (six runs of about 40 CPU seconds and the same six again under its fault), the noise at six held levels and the conversion rows moved to the head of the project's own rows, the whole `.ci/run` in a clean clone of commit 41f2add, with an empty HOME, took 28.6 minutes on 8 cores and ended `SIGNOFF PASS` for both configurations. Three layout scripts with their DRC runs ran beside it on the same machine for most of the run. signoff starts each bench's runs in the order of the rows that need them. `convert_full` at slow and fast, which only the project's own rows need, now start 8.7 minutes into the run instead of 16.9 and end at 19.3 minutes, and the specification's part of the run ended at 23.6 minutes. The seven faults then took 3.6 minutes.
 
-With the preamplifier, the latch, its clock shifter and the sampler drawn and simulated extracted, the whole `.ci/run` in a clean clone of commit 148ec1f, with an empty HOME and nothing else running, took 48.7 minutes on 8 cores and ended `SIGNOFF PASS` for all six configurations. That is over the 30 minutes aimed at. The extracted blocks add nodes and capacitors to every bench that holds them, and the conversion of `convert_full` took 648 to 684 CPU seconds a corner against 481 to 513 before, `convert` about 40% more, and `servo_settle` about 16 minutes of wall time a corner against 9. The specification's part of the run ended at 40.4 minutes, and the seven faults took 7.2 minutes, since the preamplifier's fault now rebuilds the layouts. The five block configurations run beside `signoff/poiram.toml` (`make signoff`) and ended within its first 20 minutes.
+With the preamplifier, the latch, its clock shifter and the sampler drawn and simulated extracted, the whole `.ci/run` in a clean clone of commit 148ec1f, with an empty HOME and nothing else running, took 48.7 minutes on 8 cores and ended `SIGNOFF PASS` for all six configurations. That is over the 30 minutes aimed at. The extracted blocks add nodes and capacitors to every bench that holds them, and the conversion of `convert_full` took 648 to 684 CPU seconds a corner against 481 to 513 before, `convert` about 40% more, and `servo_settle` about 16 minutes of wall time a corner against 9. The specification's part of the run ended at 40.4 minutes, and the seven faults took 7.2 minutes, since the preamplifier's fault now rebuilds the layouts. The five block configurations run beside `signoff/poiram.toml` (`make signoff`) and ended within its first 20 minutes. A second whole run in a clean clone of commit 4a112a8, which changed only documents, plots and `signoff/pending`, took 45.7 minutes, ended `SIGNOFF PASS` for all six configurations and gave the same figures.
 
 `convert_full` and `servo_settle` now need more than 10 CPU minutes a corner. Both hold rows of the specification (`convert_160`, `servo_settle`), which must stay in `signoff/poiram.toml`, so they were not moved to make targets. The time is open: the servo benches load the ramp with the whole extracted preamplifier, where a reduced load with the same input capacitance would serve, and the conversion decks could run with a coarser time step between the clock edges.
