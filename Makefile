@@ -1,9 +1,7 @@
 # Poiram build and test
 
-CONFIGS := $(wildcard signoff/*.toml)
-SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAIN_CONFIG := signoff/poiram.toml
-BLOCK_CONFIGS := $(filter-out $(MAIN_CONFIG),$(SIGNOFF_CONFIGS))
+BLOCK_CONFIGS := $(filter-out %.limits.toml $(MAIN_CONFIG),$(wildcard signoff/*.toml))
 LONG := signoff/long/poiram_long.toml
 CROSSINGS := hot_low,cold_high,ss_bcs,ff_wcs
 LAYOUTS := $(wildcard layout/*.py)
@@ -20,10 +18,15 @@ all: rtl layout
 rtl:
 	scripts/build_rtl.sh
 
+# The kit's PCell library writes and then deletes a fixed file name in the temporary folder as it loads,
+# so each script gets a folder of its own: two builds at once (two faults) otherwise race on that file.
 layout:
 	@for script in $(LAYOUTS); do \
 	    echo "make: $(PYTHON_EXE) $$script"; \
-	    $(PYTHON_EXE) $$script || exit 1; \
+	    tmp=$$(mktemp -d) || exit 1; \
+	    TMPDIR=$$tmp $(PYTHON_EXE) $$script; status=$$?; \
+	    rm -rf "$$tmp"; \
+	    [ $$status = 0 ] || exit 1; \
 	done
 
 layout-plot: layout
@@ -40,9 +43,8 @@ plots:
 pytest: rtl
 	$(PYTHON) -m pytest -q tests
 
-# Run every configuration whole, then list what stays open
-# Run the drawn blocks' configurations beside the converter's, whose last runs leave cores idle,
-# and print each one's output whole once it ends
+# Run every configuration whole, the drawn blocks' beside the converter's, whose last runs leave
+# cores idle; print each one's output whole once it ends, then list what stays open
 signoff: rtl layout
 	@status=0; mkdir -p build/signoff; \
 	for config in $(BLOCK_CONFIGS); do \
