@@ -1,19 +1,8 @@
 #!/usr/bin/env python3
 """Latch layout"""
-import os
-import sys
+from common import METALS as ALL_METALS, Cell, db, extract, match_drawn, merged, net_shapes, read_schematic
 
-KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
-os.environ.setdefault("KLAYOUT_PATH", KIT)
-sys.path += [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
-
-import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401
-
-ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 CELL = "poiram_latch"
-OUTPUT = os.path.join(ROOT, "build", "layout", f"{CELL}.gds")
-SCHEMATIC = os.path.join(ROOT, "ip", f"{CELL}.spice")
 PORTS = ["inp", "inn", "clk_b", "out", "out_b", "avdd", "avss"]
 
 # Right half nets and their mirror images on the left
@@ -43,44 +32,16 @@ TRACKS = {"out": ("out", 1.03), "clk_b": ("clk_b", 1.765), "out_b": ("out_b", 2.
 PAIR_TRACKS = {"xa": ("xa", "xb"), "xb": ("xa", "xb"), "out": ("out", "out_b"), "out_b": ("out", "out_b")}
 JOG = (ROW_N + ROW_B + 0.3) / 2
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell(CELL)
-if db.Library.library_by_name("SG13_dev") is None:
-    sys.exit(f"{CELL}: the SG13_dev PCell library did not load")
-
-LAYERS = {"activ": (1, 0), "psd": (14, 0), "poly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "via1": (19, 0),
-          "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0), "nwell": (31, 0), "thickox": (44, 0)}
-METALS = ["metal1", "metal2", "metal3"]
-
-
-def rect(name, x1, y1, x2, y2):
-    top.shapes(layout.layer(*LAYERS[name])).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+cell = Cell(CELL)
+layout, top = cell.layout, cell.top
+rect, place, via, label, require = cell.rect, cell.place, cell.via, cell.label, cell.require
+METALS = ALL_METALS[:3]
 
 
 def both(name, u1, y1, u2, y2):
     """A rectangle given in the right half's coordinates, drawn with its mirror image."""
     for side in (1, -1):
         rect(name, AXIS + side * u1, y1, AXIS + side * u2, y2)
-
-
-def place(pcell, x, y, mirror=False, rotate=False, **params):
-    cell = layout.create_cell(pcell, "SG13_dev", {key: str(value) for key, value in params.items()})
-    if cell is None:
-        sys.exit(f"{CELL}: no PCell {pcell}")
-    code = db.DTrans.R90 if rotate else db.DTrans.M90 if mirror else db.DTrans.R0
-    return top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(code, db.DVector(x, y))))
-
-
-def via(name, x, y, size=0.19):
-    rect(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def label(net, metal, x1, y1, x2, y2):
-    number = LAYERS[metal][0]
-    rect(metal, x1, y1, x2, y2)
-    top.shapes(layout.layer(number, 2)).insert(db.DBox(x1, y1, x2, y2))
-    top.shapes(layout.layer(number, 25)).insert(db.DText(net, db.DTrans(db.DVector((x1 + x2) / 2, (y1 + y2) / 2))))
 
 
 # Track name to the x positions that land on it
@@ -129,24 +90,9 @@ def mos(kind, u, y, w, l, gate_above, gate_below=False):
     return {"strips": (u + 0.15, u + 0.53 + l), "gate": gate, "contact": contacts[0], "contacts": contacts}
 
 
-def require(condition, message):
-    if not condition:
-        sys.exit(f"{CELL}: {message}")
-
-
 # Place the substrate ring
 print(f"{CELL}: placing the substrate ring and the wells")
-width = 2 * AXIS
-place("ptap1", 0, 0, w=f"{width}u", l=f"{RING}u")
-place("ptap1", 0, TOP - RING, w=f"{width}u", l=f"{RING}u")
-side_length = round(TOP - 2 * RING - 0.6, 3)
-for x in (0, width - RING):
-    place("ptap1", x, RING + 0.3, w=f"{RING}u", l=f"{side_length}u")
-    for y in (RING - 0.1, TOP - RING - 0.4):
-        rect("activ", x, y, x + RING, y + 0.5)
-        rect("psd", x - 0.03, y, x + RING + 0.03, y + 0.5)
-for x1, y1, x2, y2 in [(0, 0, width, RING), (0, TOP - RING, width, TOP), (0, 0, RING, TOP), (width - RING, 0, width, TOP)]:
-    rect("metal1", x1 + 0.09, y1 + 0.09, x2 - 0.09, y2 - 0.09)
+cell.substrate_ring(2 * AXIS, TOP, RING)
 label("avss", "metal1", AXIS - 1.0, 0.09, AXIS + 1.0, RING - 0.09)
 
 # Cover the devices with one well, pSD and thick-oxide shape each, because the PCells' own shapes leave gaps
@@ -247,148 +193,13 @@ label("out", "metal2", AXIS - 6.1, TRACKS["out"][1] - 0.12, AXIS - 5.7, TRACKS["
 label("out_b", "metal2", AXIS + 5.7, TRACKS["out_b"][1] - 0.12, AXIS + 6.1, TRACKS["out_b"][1] + 0.12)
 
 
-def read_schematic():
-    """Devices of the schematic: name to kind, W, L (um) and nets."""
-    devices, inside = {}, False
-    with open(SCHEMATIC) as file:
-        for text in file:
-            words = text.split(";")[0].split()
-            if not words or words[0].startswith("*"):
-                continue
-            if words[0].lower() == ".subckt":
-                inside = words[1] == CELL
-            elif words[0].lower() == ".ends":
-                inside = False
-            elif inside and words[0][0] in "xX":
-                values = dict(word.split("=") for word in words[6:])
-                size = {key: float(values[key].rstrip("u")) for key in ("w", "l")}
-                devices[words[0]] = {"kind": "PMOS" if "pmos" in words[5] else "NMOS", **size,
-                                     "nets": dict(zip("dgsb", words[1:5]))}
-    return devices
-
-
-def extract():
-    """Devices and nets of the drawn cell, from its layers, as KLayout's netlist extractor finds them."""
-    flat = db.Layout()
-    flat.dbu = layout.dbu
-    cell = flat.create_cell(CELL)
-    cell.copy_tree(top)
-    cell.flatten(True)
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(flat, cell, []))
-    drawn = {name: l2n.make_polygon_layer(flat.layer(*LAYERS[name]), name) for name in LAYERS if name != "thickox"}
-    bulk = l2n.make_polygon_layer(flat.layer(1000, 0), "bulk")
-    derived = {"pgate": drawn["activ"] & drawn["poly"] & drawn["nwell"],
-               "ngate": (drawn["activ"] & drawn["poly"]) - drawn["nwell"],
-               "pdiff": ((drawn["activ"] & drawn["psd"]) & drawn["nwell"]) - drawn["poly"],
-               "ndiff": ((drawn["activ"] - drawn["psd"]) - drawn["nwell"]) - drawn["poly"],
-               "ntie": (drawn["activ"] - drawn["psd"]) & drawn["nwell"],
-               "ptie": (drawn["activ"] & drawn["psd"]) - drawn["nwell"]}
-    for name, region in derived.items():
-        l2n.register(region, name)
-    l2n.extract_devices(db.DeviceExtractorMOS4Transistor("PMOS"),
-                        {"SD": derived["pdiff"], "G": derived["pgate"], "P": drawn["poly"], "W": drawn["nwell"]})
-    l2n.extract_devices(db.DeviceExtractorMOS4Transistor("NMOS"),
-                        {"SD": derived["ndiff"], "G": derived["ngate"], "P": drawn["poly"], "W": bulk})
-    stack = [derived["pdiff"], derived["ndiff"], derived["ntie"], derived["ptie"], drawn["poly"]]
-    for layer in stack:
-        l2n.connect(layer)
-        l2n.connect(layer, drawn["cont"])
-    chain = ["cont", "metal1", "via1", "metal2", "via2", "metal3"]
-    for lower, upper in zip(chain, chain[1:]):
-        l2n.connect(drawn[lower])
-        l2n.connect(drawn[lower], drawn[upper])
-    l2n.connect(drawn["metal3"])
-    l2n.connect(drawn["nwell"])
-    l2n.connect(drawn["nwell"], derived["ntie"])
-    l2n.connect_global(bulk, "substrate")
-    l2n.connect_global(derived["ptie"], "substrate")
-    for metal in METALS:
-        texts = l2n.make_text_layer(flat.layer(LAYERS[metal][0], 25), f"{metal}_text")
-        l2n.connect(drawn[metal], texts)
-    l2n.extract_netlist()
-    circuit = l2n.netlist().circuit_by_name(CELL)
-    layers = [drawn[name] for name in ("poly", "cont", *chain[1:])] + [derived["pdiff"], derived["ndiff"]]
-    return l2n, circuit, layers
-
-
-def match(schematic, devices, names):
-    """Pair each schematic device with a drawn one of the same kind and size, with one-to-one nets throughout."""
-    forward, backward, used, result = dict(names), {value: key for key, value in names.items()}, set(), {}
-    order = sorted(schematic, key=lambda name: -sum(net in names for net in schematic[name]["nets"].values()))
-
-    def bind(pairs):
-        added = []
-        for wanted, found in pairs:
-            if forward.get(wanted, found) != found or backward.get(found, wanted) != wanted:
-                for name in added:
-                    del backward[forward.pop(name)]
-                return None
-            if wanted not in forward:
-                forward[wanted], backward[found] = found, wanted
-                added.append(wanted)
-        return added
-
-    def solve(index):
-        if index == len(order):
-            return True
-        wanted = schematic[order[index]]
-        for number, found in enumerate(devices):
-            if number in used or found["kind"] != wanted["kind"]:
-                continue
-            if abs(found["w"] - wanted["w"]) > 0.001 or abs(found["l"] - wanted["l"]) > 0.001:
-                continue
-            for source, drain in (("s", "d"), ("d", "s")):
-                nets = wanted["nets"]
-                added = bind([(nets["g"], found["g"]), (nets["s"], found[source]), (nets["d"], found[drain]),
-                              (nets["b"], found["b"])])
-                if added is None:
-                    continue
-                used.add(number)
-                result[order[index]] = number
-                if solve(index + 1):
-                    return True
-                used.discard(number)
-                del result[order[index]]
-                for name in added:
-                    del backward[forward.pop(name)]
-        return False
-
-    return (result, forward) if solve(0) else (None, None)
-
-
-def merged(l2n, refs):
-    region = db.Region()
-    for ref in refs:
-        for part in l2n.shapes_of_terminal(ref).values():
-            region += part
-    return region.merged()
-
-
-def net_shapes(l2n, net, layers):
-    return [l2n.shapes_of_net(net, layer, True).merged() for layer in layers]
-
-
 # Extract the drawn cell and match it device by device to the schematic
 print(f"{CELL}: extracting the drawn devices and nets")
-l2n, circuit, layers = extract()
-schematic = read_schematic()
-devices, terminals, named = [], [], {}
-for device in circuit.each_device():
-    kind = device.device_class().name
-    nets = {key: device.net_for_terminal(device.device_class().terminal_id(key.upper())) for key in "sgdb"}
-    devices.append({"kind": kind, "w": device.parameter("W"), "l": device.parameter("L"),
-                    **{key: net.cluster_id for key, net in nets.items()}})
-    terminals.append(device)
-for net in circuit.each_net():
-    for name in net.name.split(","):
-        if name in PORTS:
-            require(name not in named, f"{name} is on more than one net")
-            named[name] = net.cluster_id
-require(len(devices) == len(schematic), f"{len(devices)} devices drawn, {len(schematic)} in the schematic")
-assignment, nets = match(schematic, devices, {port: named[port] for port in PORTS if port in named})
-require(assignment is not None, "the drawn devices and nets do not match the schematic")
-by_id = {net.cluster_id: net for net in circuit.each_net()}
-print(f"{CELL}: {len(devices)} devices and {len(nets)} nets match the schematic")
+_, l2n, circuit, drawn, derived = extract(cell, METALS)
+layers = [drawn[name] for name in ("poly", "cont", "metal1", "via1", "metal2", "via2", "metal3")]
+layers += [derived["pdiff"], derived["ndiff"]]
+schematic = read_schematic(CELL)
+terminals, assignment, nets, by_id = match_drawn(cell, circuit, schematic, PORTS)
 
 # Collect each device's gate and diffusion shapes
 shapes = {}
@@ -444,30 +255,14 @@ def mirror_equal(first, second):
 crossings = {pair: mirror_equal(*pair) for pair in (("out", "out_b"), ("xa", "xb"))}
 
 # Check that every port has a text on a pin box of its metal
-found = {}
-for metal in METALS:
-    number = LAYERS[metal][0]
-    pins = db.Region(top.shapes(layout.layer(number, 2)))
-    for shape in top.shapes(layout.layer(number, 25)).each():
-        if shape.is_text():
-            spot = shape.text.trans.disp
-            touched = pins.interacting(db.Region(db.Box(spot.x - 1, spot.y - 1, spot.x + 1, spot.y + 1)))
-            if not touched.is_empty():
-                found[shape.text.string] = touched.bbox()
-missing = [port for port in PORTS if port not in found]
-require(not missing, f"ports without a pin label on metal: {', '.join(missing)}")
+found = cell.check_ports(PORTS)
 
 # Check that clk_b reaches the top edge on the axis, where the clock shifter's out_b meets it
 require(found["clk_b"].top >= round(TOP / layout.dbu) and found["clk_b"].center().x == round(AXIS / layout.dbu),
         "clk_b must reach the top edge on the axis")
 
 # Write the GDS
-os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-options = db.SaveLayoutOptions()
-options.write_context_info = False
-layout.write(OUTPUT, options)
-box = top.dbbox()
-print(f"{CELL}: wrote {os.path.relpath(OUTPUT, ROOT)}, {box.width():.2f} x {box.height():.2f} um")
+cell.write(digits=2)
 print(f"{CELL}: {len(PAIRS)} pairs mirrored about x = {AXIS} um, XMT and the clk_b and tail nets symmetric")
 for (first, second), (step, moved) in crossings.items():
     print(f"{CELL}: {second} is {first} mirrored, its crossing ({', '.join(moved)}) {step:+.2f} um higher")

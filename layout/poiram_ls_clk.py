@@ -1,19 +1,8 @@
 #!/usr/bin/env python3
 """Clock level shifter layout"""
-import os
-import sys
+from common import METALS as ALL_METALS, Cell, extract, match_drawn, read_schematic
 
-KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
-os.environ.setdefault("KLAYOUT_PATH", KIT)
-sys.path += [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
-
-import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401
-
-ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 CELL = "poiram_ls_clk"
-OUTPUT = os.path.join(ROOT, "build", "layout", f"{CELL}.gds")
-SCHEMATIC = os.path.join(ROOT, "ip", f"{CELL}.spice")
 PORTS = ["in", "out_b", "dvdd", "dvss", "avdd", "avss"]
 
 # Floorplan (um). NMOS hang from ROW_N and PMOS stand on ROW_P. The output inverter's drain sits on the middle
@@ -37,37 +26,10 @@ CROSS_X = ROW_N + 0.65
 LINE_IN_B = ROW_N - 2.41
 LINE_IN = LINE_IN_B - 0.5
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell(CELL)
-if db.Library.library_by_name("SG13_dev") is None:
-    sys.exit(f"{CELL}: the SG13_dev PCell library did not load")
-
-LAYERS = {"activ": (1, 0), "psd": (14, 0), "poly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "via1": (19, 0),
-          "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0), "nwell": (31, 0), "thickox": (44, 0)}
-METALS = ["metal1", "metal2", "metal3"]
-
-
-def rect(name, x1, y1, x2, y2):
-    top.shapes(layout.layer(*LAYERS[name])).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def place(pcell, x, y, **params):
-    cell = layout.create_cell(pcell, "SG13_dev", {key: str(value) for key, value in params.items()})
-    if cell is None:
-        sys.exit(f"{CELL}: no PCell {pcell}")
-    return top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
-
-
-def via(name, x, y, size=0.19):
-    rect(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def label(net, metal, x1, y1, x2, y2):
-    number = LAYERS[metal][0]
-    rect(metal, x1, y1, x2, y2)
-    top.shapes(layout.layer(number, 2)).insert(db.DBox(x1, y1, x2, y2))
-    top.shapes(layout.layer(number, 25)).insert(db.DText(net, db.DTrans(db.DVector((x1 + x2) / 2, (y1 + y2) / 2))))
+cell = Cell(CELL)
+layout = cell.layout
+rect, place, via, label, require = cell.rect, cell.place, cell.via, cell.label, cell.require
+METALS = ALL_METALS[:3]
 
 
 def line(x, y1, y2):
@@ -102,23 +64,9 @@ def contact_below(device):
     return centre, edge - 0.41
 
 
-def require(condition, message):
-    if not condition:
-        sys.exit(f"{CELL}: {message}")
-
-
 # Place the substrate ring
 print(f"{CELL}: placing the substrate ring and the wells")
-place("ptap1", 0, 0, w=f"{WIDTH}u", l=f"{RING}u")
-place("ptap1", 0, HEIGHT - RING, w=f"{WIDTH}u", l=f"{RING}u")
-side_length = round(HEIGHT - 2 * RING - 0.6, 3)
-for x in (0, WIDTH - RING):
-    place("ptap1", x, RING + 0.3, w=f"{RING}u", l=f"{side_length}u")
-    for y in (RING - 0.1, HEIGHT - RING - 0.4):
-        rect("activ", x, y, x + RING, y + 0.5)
-        rect("psd", x - 0.03, y, x + RING + 0.03, y + 0.5)
-for x1, y1, x2, y2 in [(0, 0, WIDTH, RING), (0, HEIGHT - RING, WIDTH, HEIGHT), (0, 0, RING, HEIGHT), (WIDTH - RING, 0, WIDTH, HEIGHT)]:
-    rect("metal1", x1 + 0.09, y1 + 0.09, x2 - 0.09, y2 - 0.09)
+cell.substrate_ring(WIDTH, HEIGHT, RING)
 label("avss", "metal1", 1.0, 0.09, 3.0, RING - 0.09)
 
 # Draw the avdd and dvdd wells, 1.85 um apart because NW.b1 asks 1.8 um between wells on different nets
@@ -215,147 +163,11 @@ rect("metal3", MIDDLE - 0.14, 0, MIDDLE + 0.14, y_out + 0.2)
 label("out_b", "metal3", MIDDLE - 0.14, 0, MIDDLE + 0.14, 0.6)
 
 
-def read_schematic():
-    """Devices of the schematic: name to kind, W, L (um) and nets."""
-    devices, inside = {}, False
-    with open(SCHEMATIC) as file:
-        for text in file:
-            words = text.split(";")[0].split()
-            if not words or words[0].startswith("*"):
-                continue
-            if words[0].lower() == ".subckt":
-                inside = words[1] == CELL
-            elif words[0].lower() == ".ends":
-                inside = False
-            elif inside and words[0][0] in "xX":
-                values = dict(word.split("=") for word in words[6:])
-                size = {key: float(values[key].rstrip("u")) for key in ("w", "l")}
-                devices[words[0]] = {"kind": "PMOS" if "pmos" in words[5] else "NMOS", **size,
-                                     "nets": dict(zip("dgsb", words[1:5]))}
-    return devices
-
-
-def extract():
-    """Devices and nets of the drawn cell, from its layers, as KLayout's netlist extractor finds them."""
-    flat = db.Layout()
-    flat.dbu = layout.dbu
-    cell = flat.create_cell(CELL)
-    cell.copy_tree(top)
-    cell.flatten(True)
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(flat, cell, []))
-    drawn = {name: l2n.make_polygon_layer(flat.layer(*LAYERS[name]), name) for name in LAYERS if name != "thickox"}
-    bulk = l2n.make_polygon_layer(flat.layer(1000, 0), "bulk")
-    derived = {"pgate": drawn["activ"] & drawn["poly"] & drawn["nwell"],
-               "ngate": (drawn["activ"] & drawn["poly"]) - drawn["nwell"],
-               "pdiff": ((drawn["activ"] & drawn["psd"]) & drawn["nwell"]) - drawn["poly"],
-               "ndiff": ((drawn["activ"] - drawn["psd"]) - drawn["nwell"]) - drawn["poly"],
-               "ntie": (drawn["activ"] - drawn["psd"]) & drawn["nwell"],
-               "ptie": (drawn["activ"] & drawn["psd"]) - drawn["nwell"]}
-    for name, region in derived.items():
-        l2n.register(region, name)
-    l2n.extract_devices(db.DeviceExtractorMOS4Transistor("PMOS"),
-                        {"SD": derived["pdiff"], "G": derived["pgate"], "P": drawn["poly"], "W": drawn["nwell"]})
-    l2n.extract_devices(db.DeviceExtractorMOS4Transistor("NMOS"),
-                        {"SD": derived["ndiff"], "G": derived["ngate"], "P": drawn["poly"], "W": bulk})
-    stack = [derived["pdiff"], derived["ndiff"], derived["ntie"], derived["ptie"], drawn["poly"]]
-    for layer in stack:
-        l2n.connect(layer)
-        l2n.connect(layer, drawn["cont"])
-    chain = ["cont", "metal1", "via1", "metal2", "via2", "metal3"]
-    for lower, upper in zip(chain, chain[1:]):
-        l2n.connect(drawn[lower])
-        l2n.connect(drawn[lower], drawn[upper])
-    l2n.connect(drawn["metal3"])
-    l2n.connect(drawn["nwell"])
-    l2n.connect(drawn["nwell"], derived["ntie"])
-    l2n.connect_global(bulk, "substrate")
-    l2n.connect_global(derived["ptie"], "substrate")
-    for metal in METALS:
-        texts = l2n.make_text_layer(flat.layer(LAYERS[metal][0], 25), f"{metal}_text")
-        l2n.connect(drawn[metal], texts)
-    l2n.extract_netlist()
-    circuit = l2n.netlist().circuit_by_name(CELL)
-    return flat, l2n, circuit, drawn, derived
-
-
-def match(schematic, devices, names):
-    """Pair each schematic device with a drawn one of the same kind and size, with one-to-one nets throughout."""
-    forward, backward, used, result = dict(names), {value: key for key, value in names.items()}, set(), {}
-    order = sorted(schematic, key=lambda name: -sum(net in names for net in schematic[name]["nets"].values()))
-
-    def bind(pairs):
-        added = []
-        for wanted, found in pairs:
-            if forward.get(wanted, found) != found or backward.get(found, wanted) != wanted:
-                for name in added:
-                    del backward[forward.pop(name)]
-                return None
-            if wanted not in forward:
-                forward[wanted], backward[found] = found, wanted
-                added.append(wanted)
-        return added
-
-    def solve(index):
-        if index == len(order):
-            return True
-        wanted = schematic[order[index]]
-        for number, found in enumerate(devices):
-            if number in used or found["kind"] != wanted["kind"]:
-                continue
-            if abs(found["w"] - wanted["w"]) > 0.001 or abs(found["l"] - wanted["l"]) > 0.001:
-                continue
-            for source, drain in (("s", "d"), ("d", "s")):
-                nets = wanted["nets"]
-                added = bind([(nets["g"], found["g"]), (nets["s"], found[source]), (nets["d"], found[drain]),
-                              (nets["b"], found["b"])])
-                if added is None:
-                    continue
-                used.add(number)
-                result[order[index]] = number
-                if solve(index + 1):
-                    return True
-                used.discard(number)
-                del result[order[index]]
-                for name in added:
-                    del backward[forward.pop(name)]
-        return False
-
-    return (result, forward) if solve(0) else (None, None)
-
-
-def merged(l2n, refs):
-    region = db.Region()
-    for ref in refs:
-        for part in l2n.shapes_of_terminal(ref).values():
-            region += part
-    return region.merged()
-
-
-def net_shapes(l2n, net, layers):
-    return [l2n.shapes_of_net(net, layer, True).merged() for layer in layers]
-
-
 # Extract the drawn cell and match it device by device to the schematic
 print(f"{CELL}: extracting the drawn devices and nets")
-flat, l2n, circuit, drawn, derived = extract()
-schematic = read_schematic()
-devices, terminals, named = [], [], {}
-for device in circuit.each_device():
-    kind = device.device_class().name
-    nets = {key: device.net_for_terminal(device.device_class().terminal_id(key.upper())) for key in "sgdb"}
-    devices.append({"kind": kind, "w": device.parameter("W"), "l": device.parameter("L"),
-                    **{key: net.cluster_id for key, net in nets.items()}})
-    terminals.append(device)
-for net in circuit.each_net():
-    for name in net.name.split(","):
-        if name in PORTS:
-            require(name not in named, f"{name} is on more than one net")
-            named[name] = net.cluster_id
-require(len(devices) == len(schematic), f"{len(devices)} devices drawn, {len(schematic)} in the schematic")
-assignment, nets = match(schematic, devices, {port: named[port] for port in PORTS if port in named})
-require(assignment is not None, "the drawn devices and nets do not match the schematic")
-by_id = {net.cluster_id: net for net in circuit.each_net()}
-print(f"{CELL}: {len(devices)} devices and {len(nets)} nets match the schematic")
+_, l2n, circuit, drawn, derived = extract(cell, METALS)
+schematic = read_schematic(CELL)
+_, _, nets, by_id = match_drawn(cell, circuit, schematic, PORTS)
 
 # Check that only avss taps the substrate, and that each well sits on its own supply
 ties = {name: l2n.shapes_of_net(by_id[nets[name]], derived["ptie"], True) for name in ("avss", "dvss")}
@@ -366,27 +178,11 @@ for supply in ("dvdd", "avdd"):
 require(schematic["XIN"]["nets"]["s"] == "dvss" and schematic["XIN"]["nets"]["b"] == "avss", "XIN must have its source on dvss and its body on avss")
 
 # Check that every port has a text on a pin box of its metal, and out_b on the bottom edge
-found = {}
-for metal in METALS:
-    number = LAYERS[metal][0]
-    pins = db.Region(top.shapes(layout.layer(number, 2)))
-    for shape in top.shapes(layout.layer(number, 25)).each():
-        if shape.is_text():
-            spot = shape.text.trans.disp
-            touched = pins.interacting(db.Region(db.Box(spot.x - 1, spot.y - 1, spot.x + 1, spot.y + 1)))
-            if not touched.is_empty():
-                found[shape.text.string] = touched.bbox()
-missing = [port for port in PORTS if port not in found]
-require(not missing, f"ports without a pin label on metal: {', '.join(missing)}")
+found = cell.check_ports(PORTS)
 edge = drawn["activ"].bbox()
 require(found["out_b"].bottom <= edge.bottom and found["out_b"].center().x == edge.center().x,
         "out_b must reach the middle of the bottom edge, which faces the latch's clk_b")
 
 # Write the GDS
-os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-options = db.SaveLayoutOptions()
-options.write_context_info = False
-layout.write(OUTPUT, options)
-box = top.dbbox()
-print(f"{CELL}: wrote {os.path.relpath(OUTPUT, ROOT)}, {box.width():.2f} x {box.height():.2f} um")
+cell.write(digits=2)
 print(f"{CELL}: out_b on Metal3 at the middle of the bottom edge, x = {found['out_b'].center().x * layout.dbu:.2f} um")

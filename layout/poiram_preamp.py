@@ -1,18 +1,8 @@
 #!/usr/bin/env python3
 """Preamplifier layout"""
-import os
-import sys
+from common import LAYERS, METALS, VIAS, Cell, db, read_schematic
 
-KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
-os.environ.setdefault("KLAYOUT_PATH", KIT)
-sys.path += [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
-
-import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401
-
-ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 CELL = "poiram_preamp"
-OUTPUT = os.path.join(ROOT, "build", "layout", f"{CELL}.gds")
 PORTS = ["inp", "inn", "outp", "outn", "ibias", "avdd", "avss"]
 
 AXIS = 34.5
@@ -30,41 +20,11 @@ LOADS = [["dummy", "dummy", "XM3", "XM5", "XM4", "dummy"],
 LOAD_PITCH = 8.78
 LOAD_NETS = {"XM3": ("outn", "outn"), "XM4": ("outp", "outp"), "XM5": ("outn", "outp"), "XM6": ("outp", "outn")}
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell(CELL)
-if db.Library.library_by_name("SG13_dev") is None:
-    sys.exit(f"{CELL}: the SG13_dev PCell library did not load")
-
-LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0),
-          "via2": (29, 0), "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0),
-          "topvia1": (125, 0), "topmetal1": (126, 0), "psd": (14, 0), "nwell": (31, 0), "thickox": (44, 0)}
-METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1"]
-VIAS = ["via1", "via2", "via3", "via4", "topvia1"]
+cell = Cell(CELL)
+layout, top = cell.layout, cell.top
+rect, place, via, stack, label, require = cell.rect, cell.place, cell.via, cell.stack, cell.label, cell.require
+contacts = cell.contacts
 CHAIN = ["cont"] + [name for pair in zip(METALS, VIAS) for name in pair] + METALS[-1:]
-
-
-def rect(name, x1, y1, x2, y2):
-    top.shapes(layout.layer(*LAYERS[name])).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def place(pcell, x, y, **params):
-    cell = layout.create_cell(pcell, "SG13_dev", {key: str(value) for key, value in params.items()})
-    if cell is None:
-        sys.exit(f"{CELL}: no PCell {pcell}")
-    return top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
-
-
-def via(name, x, y, size=0.19):
-    rect(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def stack(x, y, low, high):
-    """Stacked vias from Metal<low> to Metal<high>, with pads."""
-    for level in range(low, high):
-        via(VIAS[level - 1], x, y)
-    for level in range(low, high + 1):
-        rect(METALS[level - 1], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
 class Channel:
@@ -108,14 +68,6 @@ def link(x, stops, metal1=(), edge=None):
     heights += list(metal1)
     low, high = min(heights) - 0.2, max(heights) + 0.2
     rect("metal4", x - 0.15, low, x + 0.15, high if edge is None else edge)
-
-
-def contacts(x1, x2, y):
-    """One row of contacts centred at y between x1 and x2."""
-    count = max(1, int((x2 - x1 - 0.14 + 0.2) / 0.36))
-    start = (x1 + x2) / 2 - (count - 1) * 0.18
-    for index in range(count):
-        via("cont", start + index * 0.36, y, 0.16)
 
 
 def mos(kind, x, y, w, l, nets, gate, fingers=1, gate_top=True, strips=None, gates=None, gate_x=None, rail=None):
@@ -173,18 +125,6 @@ def tap(kind, x, y, width, length, channel=None, key=None, at=None):
 def mirror(x, width):
     """Left edge of the mirror image, about the axis, of a device at x of the given width."""
     return 2 * AXIS - x - width
-
-
-def require(condition, message):
-    if not condition:
-        sys.exit(f"{CELL}: {message}")
-
-
-def label(net, metal, x1, y1, x2, y2):
-    number = LAYERS[metal][0]
-    rect(metal, x1, y1, x2, y2)
-    top.shapes(layout.layer(number, 2)).insert(db.DBox(x1, y1, x2, y2))
-    top.shapes(layout.layer(number, 25)).insert(db.DText(net, db.DTrans(db.DVector((x1 + x2) / 2, (y1 + y2) / 2))))
 
 
 # Rows and channels, bottom up
@@ -350,9 +290,9 @@ rect("thickox", 0.0, ROW0 - 1.5, WIDTH, TOP_TAP + 1.3)
 def extract():
     """Devices and nets of a flat copy of the cell, named by the port labels."""
     flat = layout.dup()
-    cell = flat.cell(CELL)
-    cell.flatten(-1, True)
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(flat, cell, []))
+    flat_top = flat.cell(CELL)
+    flat_top.flatten(-1, True)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(flat, flat_top, []))
     layers = {name: l2n.make_polygon_layer(flat.layer(*LAYERS[name]), name)
               for name in ["activ", "poly", "psd"] + CHAIN}
     pdiff, ndiff = layers["activ"] & layers["psd"], layers["activ"] - layers["psd"]
@@ -373,18 +313,6 @@ def extract():
         l2n.connect(layers[metal], l2n.make_text_layer(flat.layer(LAYERS[metal][0], 25), metal + "_text"))
     l2n.extract_netlist()
     return l2n, layers, l2n.netlist().circuit_by_name(CELL)
-
-
-def schematic_widths():
-    """Total W in um of each device of the schematic."""
-    widths = {}
-    with open(os.path.join(ROOT, "ip", f"{CELL}.spice")) as handle:
-        for line in handle:
-            fields = line.split(";")[0].split()
-            sizes = dict(field.split("=", 1) for field in fields if "=" in field)
-            if fields and fields[0].upper().startswith("X") and "w" in sizes:
-                widths[fields[0]] = float(sizes["w"].rstrip("u"))
-    return widths
 
 
 # Extract the drawn devices and nets
@@ -421,7 +349,7 @@ for limiter, pair in (("XMLA", "XM1"), ("XMLB", "XM2")):
     groups[limiter] = [d for d in devices if d[0] == "PMOS" and d[1].startswith("$") and d[2] & pair_nets]
 
 # Check each group's total width against the schematic
-widths = schematic_widths()
+widths = {name: device["w"] for name, device in read_schematic(CELL).items()}
 for name, group in groups.items():
     drawn = sum(d[4] for d in group)
     require(abs(drawn - widths[name]) < 0.005,
@@ -462,25 +390,10 @@ for (name, key), (channel, xs) in tracks.items():
         require(right - left >= 0.61, f"pads at x = {left} and {right} um on {key} in {name} are too close")
 
 # Check that every port has a text on a pin box of its metal
-found = set()
-for metal in METALS:
-    number = LAYERS[metal][0]
-    pins = db.Region(top.shapes(layout.layer(number, 2)))
-    for shape in top.shapes(layout.layer(number, 25)).each():
-        if shape.is_text():
-            spot = shape.text.trans.disp
-            if not pins.interacting(db.Region(db.Box(spot.x - 1, spot.y - 1, spot.x + 1, spot.y + 1))).is_empty():
-                found.add(shape.text.string)
-missing = [port for port in PORTS if port not in found]
-require(not missing, f"ports without a pin label on metal: {', '.join(missing)}")
+cell.check_ports(PORTS)
 
 # Write the GDS
-os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-options = db.SaveLayoutOptions()
-options.write_context_info = False
-layout.write(OUTPUT, options)
-box = top.dbbox()
-print(f"{CELL}: wrote {os.path.relpath(OUTPUT, ROOT)}, {box.width():.1f} x {box.height():.1f} um")
+cell.write()
 for first, second in (("XM1", "XM2"), ("XMLA", "XMLB"), ("XM3", "XM4"), ("XM5", "XM6")):
     print(f"{CELL}: centroid {first} and {second} at ({centroids[first][0]:.3f}, {centroids[first][1]:.3f}) um")
 for net in ("outp", "outn"):

@@ -1,17 +1,8 @@
 #!/usr/bin/env python3
 """Ramp core layout"""
-import os
-import sys
+from common import LAYERS, METALS, VIAS, Cell, db
 
-KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
-os.environ.setdefault("KLAYOUT_PATH", KIT)
-sys.path += [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
-
-import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401
-
-ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
-OUTPUT = os.path.join(ROOT, "build", "layout", "poiram_ramp.gds")
+CELL = "poiram_ramp"
 PORTS = ["ramp", "vctrl", "vcas", "src_en", "src_en_b", "rst", "vrt", "vrb", "avdd", "avss"]
 
 # Mirror row order: D dummy, A reference unit, B source unit
@@ -29,41 +20,10 @@ ROW_MIRROR = 77.5
 BANK = 85.0
 BANK_LEFT = 8.0
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("poiram_ramp")
-if db.Library.library_by_name("SG13_dev") is None:
-    sys.exit("poiram_ramp: the SG13_dev PCell library did not load")
-
-LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0),
-          "via2": (29, 0), "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0),
-          "topvia1": (125, 0), "topmetal1": (126, 0), "nwell": (31, 0), "thickox": (44, 0), "psd": (14, 0)}
-METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1"]
-VIAS = ["via1", "via2", "via3", "via4", "topvia1"]
-
-
-def rect(name, x1, y1, x2, y2):
-    top.shapes(layout.layer(*LAYERS[name])).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def place(pcell, x, y, rotate=False, **params):
-    cell = layout.create_cell(pcell, "SG13_dev", {key: str(value) for key, value in params.items()})
-    if cell is None:
-        sys.exit(f"poiram_ramp: no PCell {pcell}")
-    turn = db.DTrans(db.DTrans.R90, db.DVector(x, y)) if rotate else db.DTrans(db.DVector(x, y))
-    return top.insert(db.DCellInstArray(cell.cell_index(), turn))
-
-
-def via(name, x, y, size=0.19):
-    rect(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def stack(x, y, low, high):
-    """Stacked vias from Metal<low> to Metal<high>, with pads."""
-    for level in range(low, high):
-        via(VIAS[level - 1], x, y)
-    for level in range(low, high + 1):
-        rect(METALS[level - 1], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+cell = Cell(CELL)
+layout, top = cell.layout, cell.top
+rect, place, via, stack, label, require = cell.rect, cell.place, cell.via, cell.stack, cell.label, cell.require
+contacts = cell.contacts
 
 
 # Track registry: (y, net) to the x positions that land on it
@@ -91,14 +51,6 @@ def link(x, band_low, net, band_high=None, y_high=None):
     high = land(band_high, net, x) if band_high else y_high
     stack(x, high, 3 if band_high else 1, 4)
     rect("metal4", x - 0.15, low, x + 0.15, high)
-
-
-def contacts(x1, x2, y):
-    """One row of contacts centred at y between x1 and x2."""
-    count = max(1, int((x2 - x1 - 0.14 + 0.2) / 0.36))
-    start = (x1 + x2) / 2 - (count - 1) * 0.18
-    for index in range(count):
-        via("cont", start + index * 0.36, y, 0.16)
 
 
 def mos(kind, x, y, w, l, nets, gate, fingers=1, gate_below=False, down=None, up=None):
@@ -151,18 +103,6 @@ def tap(kind, x, y, width, length, band=None, net=None):
     place(kind, x, y, w=f"{width}u", l=f"{length}u")
     if band:
         drop(band, net, x + width / 2, y + length / 2)
-
-
-def require(condition, message):
-    if not condition:
-        sys.exit(f"poiram_ramp: {message}")
-
-
-def label(net, metal, x1, y1, x2, y2):
-    number = LAYERS[metal][0]
-    rect(metal, x1, y1, x2, y2)
-    top.shapes(layout.layer(number, 2)).insert(db.DBox(x1, y1, x2, y2))
-    top.shapes(layout.layer(number, 25)).insert(db.DText(net, db.DTrans(db.DVector((x1 + x2) / 2, (y1 + y2) / 2))))
 
 
 # Place C0 as a 4 x 2 array of 1 pF units, and strap the top plates (ramp) on TopMetal1
@@ -334,23 +274,8 @@ centroid = {role: sum(unit.dbbox().center().x for unit in group) / len(group) fo
 require(abs(centroid["A"] - centroid["B"]) < 0.001, f"mirror off centroid: A at {centroid['A']:.3f} um, B at {centroid['B']:.3f} um")
 
 # Check that every port has a text on a pin box of its metal
-found = set()
-for metal in METALS:
-    number = LAYERS[metal][0]
-    pins = db.Region(top.shapes(layout.layer(number, 2)))
-    for shape in top.shapes(layout.layer(number, 25)).each():
-        if shape.is_text():
-            spot = shape.text.trans.disp
-            if not pins.interacting(db.Region(db.Box(spot.x - 1, spot.y - 1, spot.x + 1, spot.y + 1))).is_empty():
-                found.add(shape.text.string)
-missing = [port for port in PORTS if port not in found]
-require(not missing, f"ports without a pin label on metal: {', '.join(missing)}")
+cell.check_ports(PORTS)
 
 # Write the GDS
-os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-options = db.SaveLayoutOptions()
-options.write_context_info = False
-layout.write(OUTPUT, options)
-box = top.dbbox()
-print(f"poiram_ramp: wrote {os.path.relpath(OUTPUT, ROOT)}, {box.width():.1f} x {box.height():.1f} um")
+cell.write()
 print(f"poiram_ramp: mirror centroid A {centroid['A']:.3f} um, B {centroid['B']:.3f} um")

@@ -1,18 +1,10 @@
 #!/usr/bin/env python3
 """Sample-and-hold layout"""
 import math
-import os
-import sys
 
-KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
-os.environ.setdefault("KLAYOUT_PATH", KIT)
-sys.path += [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
+from common import LAYERS, METALS, VIAS, Cell, db
 
-import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401
-
-ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
-OUTPUT = os.path.join(ROOT, "build", "layout", "poiram_sh.gds")
+CELL = "poiram_sh"
 PORTS = ["vin", "vhold", "trk", "trk_b", "avdd", "avss"]
 
 # C_H units on a 27 um pitch, three below and two above, with the switch in the sixth place
@@ -40,50 +32,10 @@ TOP = 54.0
 # Largest distance from the top-plate contact to the edge of a switch or dummy device
 NEAR = 6.0
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("poiram_sh")
-if db.Library.library_by_name("SG13_dev") is None:
-    sys.exit("poiram_sh: the SG13_dev PCell library did not load")
-
-LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "substrate": (40, 0), "metal1": (8, 0),
-          "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0),
-          "via4": (66, 0), "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0), "nwell": (31, 0),
-          "thickox": (44, 0)}
-METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1"]
-VIAS = ["via1", "via2", "via3", "via4", "topvia1"]
-
-
-def rect(name, x1, y1, x2, y2):
-    top.shapes(layout.layer(*LAYERS[name])).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def place(pcell, x, y, **params):
-    cell = layout.create_cell(pcell, "SG13_dev", {key: str(value) for key, value in params.items()})
-    if cell is None:
-        sys.exit(f"poiram_sh: no PCell {pcell}")
-    return top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
-
-
-def via(name, x, y, size=0.19):
-    rect(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def stack(x, y, low, high):
-    """Stacked vias from Metal<low> to Metal<high>, with pads."""
-    for level in range(low, high):
-        via(VIAS[level - 1], x, y)
-    for level in range(low, high + 1):
-        rect(METALS[level - 1], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-
-
-def contacts(x1, x2, y, vertical=False):
-    """One row of contacts centred at y between x1 and x2 (a column at x = y when vertical)."""
-    count = max(1, int((x2 - x1 - 0.14 + 0.2) / 0.36))
-    start = (x1 + x2) / 2 - (count - 1) * 0.18
-    for index in range(count):
-        along = start + index * 0.36
-        via("cont", *((y, along) if vertical else (along, y)), 0.16)
+cell = Cell(CELL)
+layout, top = cell.layout, cell.top
+rect, place, via, stack, label, require = cell.rect, cell.place, cell.via, cell.stack, cell.label, cell.require
+contacts = cell.contacts
 
 
 def mos(kind, x, y, w, fingers, gate_below):
@@ -106,17 +58,6 @@ def gate_to(gate_y, start, track):
     rect("metal1", min(start, x - 0.2), gate_y - 0.17, max(start, x + 0.2), gate_y + 0.17)
     stack(x, gate_y, 1, 2)
 
-
-def require(condition, message):
-    if not condition:
-        sys.exit(f"poiram_sh: {message}")
-
-
-def label(net, metal, x1, y1, x2, y2):
-    number = LAYERS[metal][0]
-    rect(metal, x1, y1, x2, y2)
-    top.shapes(layout.layer(number, 2)).insert(db.DBox(x1, y1, x2, y2))
-    top.shapes(layout.layer(number, 25)).insert(db.DText(net, db.DTrans(db.DVector((x1 + x2) / 2, (y1 + y2) / 2))))
 
 
 # Place C_H and strap the top plates (vhold) on TopMetal1
@@ -264,23 +205,8 @@ require(net_at("metal1", tie.dbbox().center().x, tie.dbbox().center().y) == "avd
 require(net_at("metal1", RING[0] + middle, RING[1] + middle) == "avss", "the guard ring is not on avss")
 
 # Check that every port has a text on a pin box of its metal
-found = set()
-for metal in METALS:
-    number = LAYERS[metal][0]
-    pins = db.Region(top.shapes(layout.layer(number, 2)))
-    for shape in top.shapes(layout.layer(number, 25)).each():
-        if shape.is_text():
-            spot = shape.text.trans.disp
-            if not pins.interacting(db.Region(db.Box(spot.x - 1, spot.y - 1, spot.x + 1, spot.y + 1))).is_empty():
-                found.add(shape.text.string)
-missing = [port for port in PORTS if port not in found]
-require(not missing, f"ports without a pin label on metal: {', '.join(missing)}")
+cell.check_ports(PORTS)
 
 # Write the GDS
-os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-options = db.SaveLayoutOptions()
-options.write_context_info = False
-layout.write(OUTPUT, options)
-box = top.dbbox()
-print(f"poiram_sh: wrote {os.path.relpath(OUTPUT, ROOT)}, {box.width():.1f} x {box.height():.1f} um")
+cell.write()
 print("poiram_sh: distance from the top-plate contact " + ", ".join(f"{name} {value:.2f} um" for name, value in distances.items()))

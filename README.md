@@ -175,7 +175,7 @@ The project needs ngspice 45 with XSPICE and `d_cosim` for Icarus, Icarus Verilo
 | command | what it does |
 |---|---|
 | `make test` | builds the logic and every drawn block's GDS, runs the pytest tests, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
-| `make layout` | draws every block under `layout/` into `build/layout/` with the kit's PCells |
+| `make layout` | draws every block under `layout/` into `build/layout/` with the kit's PCells, each script in a temporary folder of its own; `layout/common.py` holds what the scripts share (the PCell library, rectangles, vias, pin labels, the port check, extraction and matching) and draws nothing itself |
 | `make layout-plot` | draws the layout plots in `doc/plots/` from those GDS files |
 | `make plots` | redraws the datasheet's curves in `doc/plots/` from the last whole `signoff run` of `signoff/poiram.toml` |
 | `make convert` | converts 1.60 V from transistors at tt and prints the code (about 8 CPU minutes) |
