@@ -252,3 +252,8 @@ The plan was reviewed before design by working concrete cases through it, and wa
      - medium
      - The bench reads the operating point from probe devices of the same sizes, held at the extracted devices' terminal voltages, and stops when no margin was read. The planted fault ``preamp_limiter_bias_on_tail`` now changes the layout script as well as the schematic, so the extracted preamplifier carries it.
      - ``preamp_headroom`` on the extracted preamplifier: 123.6, 137.9 and 110.0 mV, as on the schematic. The fault gave a shift of 0.374 LSB at ss, -40 C, AVDD 3.6 V. Recorded in ``doc/notes/preamp_layout.md``.
+   * - R49
+     - Two faults rebuild the layouts (``preamp_limiter_bias_on_tail`` and ``ramp_layout_dropped_tie``), and signoff runs faults side by side. The kit's PCell library writes and deletes files of fixed names in the temporary folder as it loads, so two builds at once could delete each other's files; one did in the CI run of commit 120e289, and the fault counted as not caught.
+     - medium
+     - ``make layout`` gives each layout script a temporary folder of its own (``mktemp -d``) and removes it after.
+     - Eight processes importing the library at once, three times: 3 of 24 failed with the shared folder and 0 of 24 with one folder each. The whole CI run at the end of this change (see the README). Recorded in ``doc/notes/layout_build_race.md``.

@@ -27,3 +27,22 @@ With the reset bench `servo_reset` (six runs of about 40 CPU seconds and the sam
 With the preamplifier, the latch, its clock shifter and the sampler drawn and simulated extracted, the whole `.ci/run` in a clean clone of commit 148ec1f, with an empty HOME and nothing else running, took 48.7 minutes on 8 cores and ended `SIGNOFF PASS` for all six configurations. That is over the 30 minutes aimed at. The extracted blocks add nodes and capacitors to every bench that holds them, and the conversion of `convert_full` took 648 to 684 CPU seconds a corner against 481 to 513 before, `convert` about 40% more, and `servo_settle` about 16 minutes of wall time a corner against 9. The specification's part of the run ended at 40.4 minutes, and the seven faults took 7.2 minutes, since the preamplifier's fault now rebuilds the layouts. The five block configurations run beside `signoff/poiram.toml` (`make signoff`) and ended within its first 20 minutes. A second whole run in a clean clone of commit 4a112a8, which changed only documents, plots and `signoff/pending`, took 45.7 minutes, ended `SIGNOFF PASS` for all six configurations and gave the same figures.
 
 `convert_full` and `servo_settle` now need more than 10 CPU minutes a corner. Both hold rows of the specification (`convert_160`, `servo_settle`), which must stay in `signoff/poiram.toml`, so they were not moved to make targets. The time is open: the servo benches load the ramp with the whole extracted preamplifier, where a reduced load with the same input capacitance would serve, and the conversion decks could run with a coarser time step between the clock edges.
+
+## Where the time of the drawn blocks goes
+
+The landing run of commit 120e289 took 2633 s and failed on the layout build race of the note "Layout builds at once"; a whole `.ci/run` of the same commit in a clean clone on the CI machine, with an empty HOME and `CI=true`, failed the same way and took 44.5 minutes. Summing the wall time of each run folder of that run's `signoff/poiram.toml` gives 314 minutes on 8 cores, so the run is bound by CPU, not by the order of its runs. The largest benches, as that sum:
+
+| bench | runs | wall time, summed |
+|---|---|---|
+| `servo_lock` | 40 | 77.0 min |
+| `servo_settle` | 3 | 47.3 min |
+| `convert_full` | 3 | 38.7 min |
+| `convert` | 3 | 31.3 min |
+| `comp_recovery` | 24 | 27.2 min |
+| `comp_offset` | 40 | 26.1 min |
+| `model` | 3 | 25.5 min |
+| `ctrl_cosim` | 3 | 12.1 min |
+
+The extracted preamplifier is the largest part. Magic extracts every finger of a multi-finger device as a device of its own, so the preamplifier's 20 schematic devices become 124 (102 fingers and 22 dummies), and ngspice evaluates each. Timed on one thread on a quiet machine, the nominal `servo_lock` run at tt took 111 CPU seconds on the netlist of CI, and 71.5 s with the preamplifier's parallel fingers joined back into one device each (a scratch copy of the run's netlist, made to measure this and not used elsewhere). Its lock error was 0.079 mV in both. ngspice's `rusage` gave 80% of that run's time to loading the devices. With the schematic preamplifier and the extracted ramp core, `signoff sim` of the same run took 66 s of wall time.
+
+So the drawn preamplifier costs the benches that hold it about a third of their time, and no setting of the benches takes that back while each finger is a device. Fewer, wider fingers in the limiters (16 each) and the cascodes (10 each) would remove 36 devices, about 13% of the `servo_lock` run by the figures above; this was not drawn. `convert_full` and `servo_settle` stay over 10 CPU minutes a corner and hold the specification's rows `convert_160` and `servo_settle`, so they stay in CI, and the whole run stays over the 30 minutes aimed at.
