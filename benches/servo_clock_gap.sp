@@ -103,12 +103,15 @@ while frame le 35
   end
   meas tran v_end find v(ramp) at=$&t_sample
   meas tran v_top find v(vrt_src) at=$&t_sample
-  let t_strobe = t_sample + 45n
-  meas tran v_valid find v(valid) at=$&t_strobe
+* A frame strobes valid once, after its sample and before the next frame's count 0 (R0 to
+* R63), in R5 with the logic's latency of 5 when the comparator never trips. The strobe is
+* found by its rising edge, so the deck does not depend on the latency.
+  let t_strobe = -1
+  meas tran t_strobe when v(valid)=$&logic_half rise=1 td=$&t_sample
   let end_error_mv = (v_end - v_top) * 1000
   let after_gap = frame - 17
   let strobed = 0
-  if v_valid gt logic_half
+  if t_strobe gt t_sample and t_strobe lt t_sample + 650n
     let strobed = 1
   end
   echo "frame $&after_gap after the gap: ramp end error $&end_error_mv mV, valid $&strobed"

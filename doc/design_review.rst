@@ -257,3 +257,13 @@ The plan was reviewed before design by working concrete cases through it, and wa
      - medium
      - ``make layout`` gives each layout script a temporary folder of its own (``mktemp -d``) and removes it after.
      - Eight processes importing the library at once, three times: 3 of 24 failed with the shared folder and 0 of 24 with one folder each. The whole CI run at the end of this change (see the README). Recorded in ``doc/notes/layout_build_race.md``.
+   * - R50
+     - ``signoff/long/poiram_long.toml`` kept the layout key of the ramp core alone after the preamplifier, the latch, its clock shifter and the sampler were drawn, so ``make crossings``, ``make transfer``, ``make out-of-span`` and ``make clock-gap`` would have simulated those blocks from their schematics, and without the estimated wire loads that had left the shared decks.
+     - medium
+     - The long configuration has the same five layout keys as ``signoff/poiram.toml``.
+     - ``make crossings``, ``make comp-offset-200``, ``make out-of-span``, ``make clock-gap`` and ``make transfer`` on the drawn blocks, each recorded in its note (``corner_crossings.md``, ``comparator_offset.md``, ``out_of_span.md``, ``servo_clock_gap.md``, ``transfer.md``).
+   * - R51
+     - ``servo_clock_gap`` read ``valid`` at R3, where a frame without a crossing strobed with the logic's latency of 3. With the latency of 5 the strobe moved to R5, so the deck saw no strobe at all and its count of strobes in frames off lock could not count one.
+     - low
+     - The deck finds each frame's strobe by its rising edge between the sample and the next frame's count 0.
+     - ``make clock-gap`` at tt: the stop's frame strobes (``strobes_off = 1``), the settling frames do not, the 17th conversion does. Recorded in ``doc/notes/servo_clock_gap.md``.

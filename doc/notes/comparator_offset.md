@@ -43,3 +43,13 @@ With the preamplifier's limiters biased from a replica of the held side (note "C
 
 Both parts took 58 CPU minutes on 3 cores, beside other runs.
 
+
+With the preamplifier, the latch, its clock shifter and the sampler drawn and extracted (`make comp-offset-200 JOBS=3` on commit 2dd0b54, beside other long runs; signoff lists only the bias and the down-shifter as schematics):
+
+| comparator | held input | samples | offset sigma | range | run |
+|---|---|---|---|---|---|
+| extracted | 0.30 V | 40 (CI) | 2.50 mV | | whole CI run on commit 148ec1f |
+| extracted | 0.30 V | 200 | 2.57 mV | -8.12 to 6.47 mV, mean -0.53 mV | `make comp-offset-200 JOBS=3` |
+| extracted | 1.60 V | 40 | 2.61 mV | -4.95 to 6.53 mV | `make comp-offset-200 JOBS=3` |
+
+The extracted netlist makes each finger a device of its own, so the same seeds give a new set of draws. The 200-sample sigma of 2.57 mV is a little under the 2.77 to 2.96 mV of the schematic runs above, and under the specification's 4 mV and the 3.6 mV of the margin row.

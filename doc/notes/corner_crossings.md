@@ -75,3 +75,27 @@ After the preamplifier's limiters took their bias from a replica of the held sid
 | `poiram_ramp` | `ramp_inl` | INL, endpoint fit, extracted | 2.5 mV | 0.247 mV | 0.145 mV | 0.252 mV | 0.122 mV | yes |
 
 Every block worked at every crossing and met its rows, so no crossing became a row of its own. The two commands took 5 minutes on 4 cores, with two other runs beside them.
+
+## Rerun on the drawn blocks
+
+Until this run, `signoff/long/poiram_long.toml` carried the layout key of the ramp core alone, so the runs outside CI simulated the preamplifier, the latch, its clock shifter and the sampler from their schematics, and, since the estimated wire loads had left the shared decks when those blocks were drawn, without any wiring on their nets. The configuration now has the same five layout keys as `signoff/poiram.toml`. `make crossings JOBS=2` then ran on commit 2dd0b54 with those keys added (the change that records this run) and every drawn block extracted (signoff's own line lists only the bias, the op-amp, the control shifters and the down-shifter as schematics), beside three other long runs on 8 cores.
+
+| block | bench | figure | limit | hot_low | cold_high | ss_bcs | ff_wcs | met |
+|---|---|---|---|---|---|---|---|---|
+| `poiram_bias` | `bias_startup` | start-up time | 20 us | 2.04 us | 1.61 us | 1.83 us | 1.85 us | yes |
+| `poiram_bias` | `bias_startup` | bias current | at least 1 uA | 2.80 uA | 1.66 uA | 2.22 uA | 2.08 uA | yes |
+| `poiram_opamp` | `opamp_loop` | phase margin | at least 60 deg | 75.8 deg | 82.5 deg | 78.5 deg | 80.0 deg | yes |
+| `poiram_servo` | `servo_step` | step over error, high and low | 0.25 to 0.40 | 0.334, 0.335 | 0.332, 0.333 | 0.335, 0.334 | 0.333, 0.332 | yes |
+| `poiram_preamp` | `preamp_headroom` | least margin | at least 0 mV | 103.2 mV | 144.0 mV | 133.5 mV | 115.0 mV | yes |
+| `poiram_latch`, `poiram_ls_clk`, `poiram_ls_down` | `comp_polarity` | wrong decisions | 0 | 0 | 0 | 0 | 0 | yes |
+| same | `comp_polarity` | latch clock edge to `comp` | 4.5 ns | 2.28 ns | 2.12 ns | 2.58 ns | 1.76 ns | yes |
+| comparator chain | `comp_offset` | offset, nominal devices | none | -0.73 mV | -0.62 mV | -0.38 mV | -1.26 mV | |
+| `poiram_ls_clk` | `ls_up_crossing` | delay at 100 MHz | 2.5 ns | 0.74 ns | 1.29 ns | 1.17 ns | 0.59 ns | yes |
+| `poiram_ls_clk` | `ls_up_crossing` | duty cycle | 40 to 60% | 49.4% | 55.6% | 54.3% | 48.7% | yes |
+| `poiram_ls_up` | `ls_up_crossing` | control shifter delay | 2.5 ns | 0.96 ns | 1.44 ns | 1.41 ns | 0.70 ns | yes |
+| `poiram_sh` with the comparator | `hold_coupling` | `vhold` change at 1.75 V | 0.3 LSB | 0.246 LSB | 0.185 LSB | 0.228 LSB | 0.197 LSB | yes |
+| comparator chain | `comp_recovery` | worst decision shift, six cases, and cycle shift | 0.2 LSB, 1 | +0.001 LSB, 0 | -0.083 LSB, 0 | -0.004 LSB, 0 | +0.002 LSB, 0 | yes |
+| comparator chain | `comp_recovery` | comparator delay, 0.30 and 1.75 V at one LSB a period | | 3.13, 3.15 periods | 3.43, 3.45 periods | 2.88, 2.89 periods | 3.65, 3.66 periods | |
+| `poiram_ramp` | `ramp_inl` | INL, endpoint fit, extracted | 2.5 mV | 0.156 mV | 0.176 mV | 0.222 mV | 0.083 mV | yes |
+
+Every block met its rows at every crossing. Against the schematic run above, the drawn latch and shifter add 0.35 to 0.51 ns from the clock to `comp`, of which the shifter's own delay is up to 0.13 ns (at cold_high and ss_bcs), and the drawn sampler with the drawn comparator moves `vhold` at 1.75 V by 0.18 to 0.25 LSB instead of 0.07 to 0.11 LSB; hot_low is the closest to the 0.3 LSB limit, 0.054 LSB under it, as `hold_coupling_top` at fast is in CI (0.252 LSB). The largest recovery shift, -0.083 LSB, is at cold_high with a 0.30 V input and four LSB a period, as the CI run's worst case at slow. The comparator's delay stays under four periods at one LSB a period at every crossing; at four LSB a period it reaches 4.25 periods at cold_high with the held input at 1.75 V, which moves that decision by no whole cycle (`cycle_shift` 0).

@@ -43,3 +43,27 @@ Run once at tt, schematic, with the servo after R17. The command was `signoff si
 The ramp end is back within 4 mV of VRT seven frames after the stop's frame, at the sixth conversion after the second reset (`relock_frames = 7`, `relock_conversions = 6`), well inside the 16 frames without `valid`.
 
 Note that the frame that holds the stop still strobes `valid` (`strobes_off = 1`), with its ramp 147 mV high. Its conversion is wrong, and `servo_init` cannot suppress it, because the pulse arrives after the stop. This is why the clock must run whenever `rst_n` is high. A stop under `rst_n` parks the sequence at R32 and starts no conversion. That case was not run.
+
+## Rerun on the drawn blocks
+
+`make clock-gap` ran again at tt on commit 2dd0b54, with the layout keys of every drawn block added to `signoff/long/poiram_long.toml` (the ramp core and the preamplifier, the two drawn blocks this deck holds, extracted) and the logic's latency of 5.
+
+The first attempt printed `valid 0` for every frame, the stop's frame included, and `strobes_off = 0`. The deck read `valid` at a fixed time, 45 ns after each sample, which is R3, where a frame without a crossing strobed while the logic's latency was 3. With the latency of 5 that strobe comes in R5, so the deck read `valid` between strobes and its `strobes_off` could never count one. The deck now finds the strobe by its rising edge between the sample and the next frame's count 0, whatever the latency, and the bench lists `t_strobe` as a measure that may fail, since the settling frames have no strobe.
+
+The second run took 19 minutes of wall time beside other long runs:
+
+| frame after the stop's frame | ramp end minus VRT | `valid` |
+|---|---|---|
+| 0 (clock stopped) | +146.6 mV | 1 |
+| 1 (integrator reset) | +701.5 mV | 0 |
+| 2 (conversion 1) | +711.9 mV | 0 |
+| 3 | +224.8 mV | 0 |
+| 4 | +73.4 mV | 0 |
+| 5 | +24.3 mV | 0 |
+| 6 | +8.1 mV | 0 |
+| 7 (conversion 6) | +2.7 mV | 0 |
+| 8 to 12 | +0.95 to +0.08 mV | 0 |
+| 13 to 17 | +0.07 mV | 0 |
+| 18 (conversion 17) | +0.07 mV | 1 |
+
+`relock_frames = 7`, `relock_conversions = 6` and `strobes_off = 1` (the stop's frame), as in the first run; the ramp settles 0.07 mV above VRT instead of within 0.003 mV of it, which is the lock point of the extracted ramp core and preamplifier with this deck's servo.
