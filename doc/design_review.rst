@@ -261,7 +261,7 @@ The plan was reviewed before design by working concrete cases through it, and wa
      - ``signoff/long/poiram_long.toml`` kept the layout key of the ramp core alone after the preamplifier, the latch, its clock shifter and the sampler were drawn, so ``make crossings``, ``make transfer``, ``make out-of-span`` and ``make clock-gap`` would have simulated those blocks from their schematics, and without the estimated wire loads that had left the shared decks.
      - medium
      - The long configuration has the same five layout keys as ``signoff/poiram.toml``.
-     - ``make crossings``, ``make comp-offset-200``, ``make out-of-span``, ``make clock-gap`` and ``make transfer`` on the drawn blocks, each recorded in its note (``corner_crossings.md``, ``comparator_offset.md``, ``out_of_span.md``, ``servo_clock_gap.md``, ``transfer.md``).
+     - ``make crossings``, ``make out-of-span``, ``make clock-gap`` and ``make transfer`` on the drawn blocks (signoff's own line lists only undrawn blocks as schematics), each recorded in its note (``corner_crossings.md``, ``out_of_span.md``, ``servo_clock_gap.md``, ``transfer.md``).
    * - R51
      - ``servo_clock_gap`` read ``valid`` at R3, where a frame without a crossing strobed with the logic's latency of 3. With the latency of 5 the strobe moved to R5, so the deck saw no strobe at all and its count of strobes in frames off lock could not count one.
      - low

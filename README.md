@@ -91,7 +91,7 @@ Every conversion in the table follows a full frame: the ramp starts at VRT with 
 
 An empty cell is a corner that the row does not run, and a block configuration's row gives the worst of its corners. The 1.60 V conversion is the specification's row at tt and a row of the project's own at slow and fast. Every row of the specification and every row of the project's own is met. The seven planted faults were each caught in that run: the reset switch's guard ring left out of the ramp core (`latchup_tie_distance`), a reset that closes `samp` and `sbot` while `xfer` falls (`servo_reset_transfer`), the transfer switch moved to C2's bottom plate (`servo_sign_high` and `servo_sign_low`), the cascode bias's last resistor segment returned to avss, which moves the model's source current (`source_current_loss`), the preamplifier's limiter bias hung from the tail instead of the held-side replica in the schematic and the layout alike (`comparator_recovery_crossing`), and a ramp of 1024 periods in the logic (`logic_bench`). `signoff run` ended `SIGNOFF PASS` for all six configurations. The run took 48.7 minutes on 8 cores (a second whole run on commit 4a112a8, after document changes only, took 45.7 minutes and gave the same figures), over the 30 minutes aimed at, because the extracted blocks slow the conversion, servo and model benches by about 40% (`doc/notes/ci_time.md`). The logic's latency of 5 takes back two periods of the comparator's delay, and with the drawn comparator the codes sit 1.1 LSB below to 0.9 LSB above the ideal ones, 0.1 LSB below on average (`doc/notes/code_offset.md`).
 
-What is not met yet, and every part of the specification that is not built yet, is listed in `signoff/pending`, which CI prints. Today it holds three items: from a run outside CI, 10 of the 33 transfer levels have an endpoint INL more than 0.5 LSB from the model's (see the runs outside CI below), the model takes the ramp node's capacitance at one held input, so it has no lock to the previous frame's input, and the two-step fine conversion is not built yet.
+What is not met yet, and every part of the specification that is not built yet, is listed in `signoff/pending`, which CI prints. Today it holds three items: from a run outside CI on the drawn blocks, 16 of the 33 transfer levels have an endpoint INL more than 0.5 LSB from the model's (see the runs outside CI below), the model takes the ramp node's capacitance at one held input, so it has no lock to the previous frame's input, and the two-step fine conversion is not built yet.
 
 ![Ramp error against its endpoint line at tt, slow and fast, extracted blocks](doc/plots/ramp_error.png)
 
@@ -106,22 +106,23 @@ The ramp core is 109 um by 118 um. C0 fills the lower half, the reset row with t
 | run | command | result | source |
 |---|---|---|---|
 | 1 ms of `rst_n` with vctrl preset, at fast and tt | `make reset-drift` | vctrl drifts by -0.558 mV at fast and 85 C and by +0.010 mV at tt | schematic |
-| comparator offset, 200 samples at 0.30 V and 40 at 1.60 V | `make comp-offset-200` | 2.77 mV and 2.61 mV sigma | schematic |
-| eleven conversions over the span at tt, slow and fast, each after a full frame at the same input, beside the model | `make transfer` | with the schematic comparator and the earlier latency of 3, every code within 2.64 LSB of ideal, 1.234 V included; endpoint INL peak -0.81, -0.63 and +0.60 LSB at tt, slow and fast, the model's -0.69 LSB; 10 of the 33 levels more than 0.5 LSB from the model's INL, listed with their cause in `signoff/pending` | extracted core and model |
-| 1.80 V conversion after a frame at 1.80 V | `make out-of-span` | code 1023 with its strobe in R3, with the logic's earlier latency of 3 (R5 now) | extracted core |
-| 1 us clock stop at count 500, then `servo_init` | `make clock-gap` | back within 4 mV at the 6th conversion; run on the first release's comparator and not rerun | schematic |
-| each block's shortest bench at four crossings of the ranges, the comparator's recovery included | `make crossings` | every row met, rerun on the replica-biased preamplifier before the comparator was drawn; worst recovery shift -0.019 LSB | extracted core and schematics |
+| comparator offset, 200 samples at 0.30 V and 40 at 1.60 V | `make comp-offset-200` | 2.57 mV and 2.61 mV sigma | extracted blocks |
+| eleven conversions over the span at tt, slow and fast, each after a full frame at the same input, beside the model | `make transfer` | every code within 1.09 LSB of ideal, -0.58 to +0.36 LSB at tt; endpoint INL peak -0.88, +0.60 and +0.60 LSB at tt, slow and fast; 16 of the 33 levels more than 0.5 LSB from the model's INL, listed with their cause in `signoff/pending` | extracted blocks and model |
+| 1.80 V conversion after a frame at 1.80 V | `make out-of-span` | code 1023, strobed | extracted blocks |
+| 1 us clock stop at count 500, then `servo_init` | `make clock-gap` | back within 4 mV at the 6th conversion; the stop's own frame still strobes `valid`, its ramp 147 mV high | extracted blocks |
+| each block's shortest bench at four crossings of the ranges, the comparator's recovery included | `make crossings` | every row met; `vhold` change at 1.75 V up to 0.246 LSB (hot_low), worst recovery shift -0.083 LSB (cold_high) | extracted blocks |
 
-Each is recorded in `doc/notes/` with the command and its figures.
+Each is recorded in `doc/notes/` with the command and its figures. The rows marked "extracted blocks" ran with every drawn block extracted: `make comp-offset-200` on commit 120e289 from `signoff/poiram.toml`, and the others on commit 2dd0b54 with the drawn blocks' layout keys added to `signoff/long/poiram_long.toml`, which until then had the ramp core's alone. `servo_drift` holds no drawn block.
 
-The transfer's endpoint INL from `make transfer` on commit 74cb284 (extracted ramp core, schematics of the other blocks, in LSB), beside the model's for the same inputs without noise; the errors against ideal and the ten levels more than 0.5 LSB from the model are in `doc/notes/transfer.md`:
+The transfer's endpoint INL from `make transfer` on commit 2dd0b54 (every drawn block extracted, in LSB), beside the model's for the same inputs without noise; the errors against ideal and the sixteen levels more than 0.5 LSB from the model's are in the datasheet and `doc/notes/transfer.md`.
 
 | input | 0.27 V | 0.41 V | 0.58 V | 0.73 V | 0.92 V | 1.07 V | 1.234 V | 1.26 V | 1.44 V | 1.62 V | 1.71 V |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | +0.43 | +0.38 | -0.01 | +0.29 | -0.11 | -0.06 | -0.81 | -0.69 | -0.56 | 0 |
-| slow | 0 | -0.47 | -0.40 | +0.31 | -0.26 | -0.56 | -0.39 | -0.13 | +0.13 | -0.63 | 0 |
-| fast | 0 | +0.53 | +0.60 | +0.31 | -0.26 | +0.44 | -0.39 | -0.13 | +0.13 | +0.38 | 0 |
-| model | 0 | +0.43 | +0.38 | -0.01 | +0.29 | -0.11 | -0.06 | +0.19 | -0.69 | -0.56 | 0 |
+| tt | 0 | -0.47 | -0.40 | -0.69 | -0.26 | -0.56 | -0.39 | -0.12 | -0.88 | -0.62 | 0 |
+| slow | 0 | +0.53 | +0.60 | +0.31 | -0.26 | +0.44 | -0.39 | -0.12 | +0.12 | +0.38 | 0 |
+| fast | 0 | +0.53 | +0.60 | +0.31 | -0.26 | +0.44 | -0.39 | -0.12 | +0.12 | +0.38 | 0 |
+| model, tt and slow | 0 | +0.43 | +0.38 | -0.01 | +0.28 | -0.11 | -0.06 | -0.81 | -0.69 | -0.56 | 0 |
+| model, fast | 0 | -0.57 | +0.38 | -0.01 | +0.28 | -0.11 | -0.06 | -0.81 | -0.69 | -0.56 | 0 |
 
 ## Blocks
 

@@ -181,7 +181,7 @@ The ramp end minus VRT over the 16 conversions that follow the integrator reset 
 
 ![Comparator offset histogram, 40 samples at tt](plots/comparator_offset.png)
 
-The comparator offset of the 40 fixed-seed mismatch samples at tt, with the held input at 0.30 V, is shown from the `comp_offset` runs of the CI run above (extracted preamplifier and latch). The sigma is the sample standard deviation. A 200-sample run outside CI (`make comp-offset-200` on commit 9b39bf4) gave 2.77 mV at 0.30 V, and 40 samples at 1.60 V gave 2.61 mV (schematic).
+The comparator offset of the 40 fixed-seed mismatch samples at tt, with the held input at 0.30 V, is shown from the `comp_offset` runs of the CI run above (extracted preamplifier and latch). The sigma is the sample standard deviation. A 200-sample run outside CI (`make comp-offset-200` on commit 120e289, every drawn block extracted) gave 2.57 mV at 0.30 V, and 40 samples at 1.60 V gave 2.61 mV.
 
 ![Input-referred noise by source at each corner](plots/noise_breakdown.png)
 
@@ -221,31 +221,30 @@ The converter's behavioural model (`model/poiram_model.py`, NumPy and SciPy) mak
 
 ## Transfer over the span
 
-`make transfer` converts eleven inputs spread over the span, off a regular grid, in the whole converter at tt, slow and fast (extracted ramp core, schematics of the other blocks, the logic's earlier latency of 3, no mismatch), each in the frame after a full frame at the same input, and sets each code's endpoint INL beside the model's codes for the same inputs without noise. Errors are code minus ideal code, INL the error less the line through the 0.27 V and 1.71 V errors, both in LSB. The figures are from the run on commit 74cb284.
+`make transfer` converts eleven inputs spread over the span, off a regular grid, in the whole converter at tt, slow and fast (every drawn block extracted, the other blocks from their schematics, the logic's latency of 5, no mismatch), each in the frame after a full frame at the same input, and sets each code's endpoint INL beside the model's codes for the same inputs without noise. Errors are code minus ideal code, INL the error less the line through the 0.27 V and 1.71 V errors, both in LSB. The figures are from the run on commit 2dd0b54 with the drawn blocks' layout keys in the long configuration (`doc/notes/transfer.md`).
 
-| input | tt error, INL | slow error, INL | fast error, INL | model INL |
+| input | tt error, INL | slow error, INL | fast error, INL | model INL, tt, slow, fast |
 |---|---|---|---|---|
-| 0.27 V | +1.36, 0 | +2.36, 0 | +1.36, 0 | 0 |
-| 0.41 V | +1.88, +0.43 | +1.88, -0.47 | +1.88, +0.53 | +0.43 |
-| 0.58 V | +1.94, +0.38 | +1.94, -0.40 | +1.94, +0.60 | +0.38 |
-| 0.73 V | +1.64, -0.01 | +2.64, +0.31 | +1.64, +0.31 | -0.01 |
-| 0.92 V | +2.06, +0.29 | +2.06, -0.26 | +1.06, -0.26 | +0.29 |
-| 1.07 V | +1.76, -0.11 | +1.76, -0.56 | +1.76, +0.44 | -0.11 |
-| 1.234 V | +1.91, -0.06 | +1.91, -0.39 | +0.91, -0.39 | -0.06 |
-| 1.26 V | +1.18, -0.81 | +2.18, -0.13 | +1.18, -0.13 | +0.19 |
-| 1.44 V | +1.42, -0.69 | +2.42, +0.13 | +1.42, +0.13 | -0.69 |
-| 1.62 V | +1.66, -0.56 | +1.66, -0.63 | +1.66, +0.38 | -0.56 |
-| 1.71 V | +2.28, 0 | +2.28, 0 | +1.28, 0 | 0 |
+| 0.27 V | +0.36, 0 | +0.36, 0 | -0.64, 0 | 0, 0, 0 |
+| 0.41 V | -0.12, -0.47 | +0.88, +0.53 | -0.12, +0.53 | +0.43, +0.43, -0.57 |
+| 0.58 V | -0.06, -0.40 | +0.94, +0.60 | -0.06, +0.60 | +0.38, +0.38, +0.38 |
+| 0.73 V | -0.36, -0.69 | +0.64, +0.31 | -0.36, +0.31 | -0.01, -0.01, -0.01 |
+| 0.92 V | +0.06, -0.26 | +0.06, -0.26 | -0.94, -0.26 | +0.28, +0.28, +0.28 |
+| 1.07 V | -0.24, -0.56 | +0.76, +0.44 | -0.24, +0.44 | -0.11, -0.11, -0.11 |
+| 1.234 V | -0.09, -0.39 | -0.09, -0.39 | -1.09, -0.39 | -0.06, -0.06, -0.06 |
+| 1.26 V | +0.18, -0.12 | +0.18, -0.12 | -0.82, -0.12 | -0.81, -0.81, -0.81 |
+| 1.44 V | -0.58, -0.88 | +0.42, +0.12 | -0.58, +0.12 | -0.69, -0.69, -0.69 |
+| 1.62 V | -0.34, -0.62 | +0.66, +0.38 | -0.34, +0.38 | -0.56, -0.56, -0.56 |
+| 1.71 V | +0.28, 0 | +0.28, 0 | -0.72, 0 | 0, 0, 0 |
 
-Every code is within 2.64 LSB of ideal. At tt each code but that of 1.26 V is the model's plus one, and those INL agree within 0.001 LSB. Over the three corners, 10 of the 33 levels lie 0.55 to 1.00 LSB from the model's INL. A single conversion is a whole code, and the comparator's delay, which the model does not carry, moves some levels into the next code; at each corner the eleven errors lie within a window of about one LSB, so the transfer shows no bend that one conversion can resolve. These ten levels are listed as not met (below and in `doc/notes/transfer.md`). The transfer of the first release was taken in first frames from rest.
+Every code is within 1.09 LSB of ideal, and the errors centre near zero at tt (-0.58 to +0.36 LSB). Over the three corners, 16 of the 33 levels lie 0.55 to 1.10 LSB from the model's INL. A single conversion is a whole code, and the comparator's delay beyond the model's two periods and the `vhold` coupling, which the model does not carry, move some levels into the next code; at each corner the eleven errors lie within a window of about one LSB, so the transfer shows no bend that one conversion can resolve. These sixteen levels are listed as not met (below and in `doc/notes/transfer.md`). The transfer of the first release was taken in first frames from rest.
 
 ## What is not met or not run
 
 | item | state |
 |---|---|
 | sign-off | `signoff run` ends `SIGNOFF PASS` on `signoff/poiram.toml` and on the five block configurations. |
-| transfer on the drawn blocks | `make transfer` has not been rerun since the comparator and the sampler were drawn and the latency moved to 5, so its table is from the schematic comparator. |
-| transfer against the model | In `make transfer`, 10 of the 33 levels have an endpoint INL 0.55 to 1.00 LSB from the model's, against the project's 0.5 LSB. The model has no comparator delay and no held-voltage coupling. This item stands in `signoff/pending`. |
+| transfer against the model | In `make transfer` on the drawn blocks, 16 of the 33 levels have an endpoint INL 0.55 to 1.10 LSB from the model's, against the project's 0.5 LSB. The model has a comparator delay of two whole periods against the drawn comparator's 2.9 to 3.7, and no held-voltage coupling. This item stands in `signoff/pending`. |
 | model and the held input | The model takes the ramp node's capacitance with the preamplifier's other input at 1.0 V, so it has no lock to the previous frame's input. The transistor benches measure that lock. This item stands in `signoff/pending`. |
 | model's servo | The model locks the ramp end 0.37 to 0.48 mV below VRT, while `servo_settle` ends 0.03 to 0.77 mV from it. The difference is not explained yet (design review R20). |
 | two-step mode | The two-step fine conversion is not built yet. This item stands in `signoff/pending`. |
@@ -253,6 +252,6 @@ Every code is within 2.64 LSB of ideal. At tt each code but that of 1.26 V is th
 | layout | The ramp core, the preamplifier, the latch, its clock shifter and the sample-and-hold are drawn (DRC clean in the kit's deck without antenna rules, LVS match). The bias, the op-amp, the servo, the other level shifters and the macro's top level have no layout yet, and the wires between blocks are in no figure. |
 | extraction | The drawn blocks are extracted with capacitance only, without wire resistance. |
 | power | No DVDD power figure is reported. The latch clock runs in every cycle, R0 to R63 included. |
-| corners | The AVDD power, the comparator offset and the servo lock with mismatch run at tt only. Each block's shortest bench, the comparator's recovery included, ran outside CI at four crossings of the supply, temperature and process ranges on the schematic comparator, and every row was met there; it has not been rerun on the drawn blocks. The 1 us clock stop (`make clock-gap`) was run on the first release's comparator and not rerun. |
+| corners | The AVDD power, the comparator offset and the servo lock with mismatch run at tt only. Each block's shortest bench, the comparator's recovery included, ran outside CI at four crossings of the supply, temperature and process ranges with every drawn block extracted (`make crossings`), and every row was met there; `vhold` moved by up to 0.246 LSB at 1.75 V (hot_low), against the 0.3 LSB row. The 1 us clock stop (`make clock-gap`) ran at tt only. |
 
 You can rerun one bench with `signoff sim signoff/poiram.toml BENCH --corner CORNER`, and redraw the curves from a whole run with `python3 scripts/plot_datasheet.py`.

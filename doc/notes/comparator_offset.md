@@ -44,7 +44,7 @@ With the preamplifier's limiters biased from a replica of the held side (note "C
 Both parts took 58 CPU minutes on 3 cores, beside other runs.
 
 
-With the preamplifier, the latch, its clock shifter and the sampler drawn and extracted (`make comp-offset-200 JOBS=3` on commit 2dd0b54, beside other long runs; signoff lists only the bias and the down-shifter as schematics):
+With the preamplifier, the latch, its clock shifter and the sampler drawn and extracted (`make comp-offset-200 JOBS=3` on commit 120e289, beside other long runs; signoff lists only the bias and the down-shifter as schematics):
 
 | comparator | held input | samples | offset sigma | range | run |
 |---|---|---|---|---|---|

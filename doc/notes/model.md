@@ -14,7 +14,7 @@ The model (`model/poiram_model.py`) integrates the ramp from the source current 
 | ramp source noise | sigma(k) = sigma_end sqrt(k / 1023) | `benches/noise.sp` with `scripts/noise_estimate.py` |
 | sampler pedestal | p(Vin) added to the held input, linear between the bench's seven levels from 0.25 to 1.75 V and constant beyond them | `benches/sh_pedestal.sp`, the `pedestal_LLL_lsb` lines |
 | kT/C | sqrt(kT/C_H) on the held input, sqrt(kT/C(VRB)) on the ramp's start | C_H from `benches/noise.sp`, C(VRB) from the ramp-node deck |
-| logic | the latch decides at count k, two synchroniser flip-flops follow, and the code is the count read less a latency of 3 | `rtl/poiram_ctrl.sv` |
+| logic | the ramp passes the held input at count k, the comparator decides two periods later, the latch and two synchroniser flip-flops follow, and the code is the count read less the logic's latency of 5 | `rtl/poiram_ctrl.sv` |
 
 C0 is read alone from eight MIM units in the same deck. Cvar is the difference between the runs with and without the varactor, and Cother is the rest (the steering drain, the reset switch and its dummy, C2, the preamplifier's input and the extracted wiring). The core without the varactor is the same netlist with that one device removed (`strip_varactor` of `scripts/ramp_no_varactor.py`). No parameter comes from the ramp waveform that the model is compared with. The model takes only the transistor ramp's trimmed vctrl, so that both ramps run at the same source current.
 

@@ -74,3 +74,25 @@ At tt every transistor code but that of 1.26 V is the model's plus one, and thos
 None of them is a bend in the transfer. Each transistor code is the model's plus zero, one or two: the transistor codes sit 0.9 to 2.6 LSB above ideal because the comparator decides late on the rising ramp (see the note "Comparator power"), and the model has no such delay. Its `vhold` coupling of up to 0.13 LSB, which the model also leaves out, moves the point where that delay carries a level into the next code. A single conversion is a whole code, so a level whose place inside its code lies near that point comes out one code apart from the model, and its endpoint INL then differs by up to 1 LSB once the line through the two end levels is taken off. At each corner the eleven errors lie within a window of about one LSB (1.10, 0.98 and 1.03 LSB at tt, slow and fast), which is what a constant delay and the quantization of single conversions give, so no level departs from a straight transfer by more than one conversion can resolve. The code density, which averages over the whole of each code, is left to the model.
 
 To close these misses the model needs the comparator's decision delay on a ramp of one LSB a period, taken from a block run of the comparator at each corner, and the held-voltage change, taken from `hold_coupling`. Neither is in the model yet, and the misses stay listed in `signoff/pending`.
+
+## Rerun on the drawn blocks
+
+`make transfer JOBS=3 TRANSFER_JOBS=1` ran on commit 2dd0b54 with the layout keys of every drawn block added to `signoff/long/poiram_long.toml` (the change that records this run): the ramp core, the preamplifier, the latch, its clock shifter and the sampler extracted, the logic's latency of 5, and the model fitted in `signoff/poiram.toml` at the same corners. Each cell gives the code, its error and its endpoint INL in LSB; "miss" marks a level whose INL lies more than 0.5 LSB from the model's.
+
+| input | ideal code | tt | slow | fast | model INL, tt, slow, fast |
+|---|---|---|---|---|---|
+| 0.27 V | 13.64 | 14, +0.36, +0.000 | 14, +0.36, +0.000 | 13, -0.64, +0.000 | +0.000, +0.000, +0.000 |
+| 0.41 V | 109.12 | 109, -0.12, -0.472 (miss) | 110, +0.88, +0.528 | 109, -0.12, +0.528 (miss) | +0.431, +0.431, -0.569 |
+| 0.58 V | 225.06 | 225, -0.06, -0.403 (miss) | 226, +0.94, +0.597 | 225, -0.06, +0.597 | +0.382, +0.382, +0.382 |
+| 0.73 V | 327.36 | 327, -0.36, -0.694 (miss) | 328, +0.64, +0.306 | 327, -0.36, +0.306 | -0.014, -0.014, -0.014 |
+| 0.92 V | 456.94 | 457, +0.06, -0.264 (miss) | 457, +0.06, -0.264 (miss) | 456, -0.94, -0.264 (miss) | +0.285, +0.285, +0.285 |
+| 1.07 V | 559.24 | 559, -0.24, -0.556 | 560, +0.76, +0.444 (miss) | 559, -0.24, +0.444 (miss) | -0.111, -0.111, -0.111 |
+| 1.234 V | 671.09 | 671, -0.09, -0.394 | 671, -0.09, -0.394 | 670, -1.09, -0.394 | -0.064, -0.064, -0.064 |
+| 1.26 V | 688.82 | 689, +0.18, -0.125 (miss) | 689, +0.18, -0.125 (miss) | 688, -0.82, -0.125 (miss) | -0.812, -0.812, -0.812 |
+| 1.44 V | 811.58 | 811, -0.58, -0.875 | 812, +0.42, +0.125 (miss) | 811, -0.58, +0.125 (miss) | -0.688, -0.688, -0.688 |
+| 1.62 V | 934.34 | 934, -0.34, -0.625 | 935, +0.66, +0.375 (miss) | 934, -0.34, +0.375 (miss) | -0.562, -0.562, -0.562 |
+| 1.71 V | 995.72 | 996, +0.28, +0.000 | 996, +0.28, +0.000 | 995, -0.72, +0.000 | +0.000, +0.000, +0.000 |
+
+Every code is within 1.09 LSB of ideal (1.234 V at fast); the errors run from -0.58 to +0.36 LSB at tt, -0.09 to +0.94 LSB at slow and -1.09 to -0.06 LSB at fast, where they ran +0.9 to +2.6 LSB before the latency moved to 5. The endpoint INL peaks at -0.875, +0.597 and +0.597 LSB at tt, slow and fast. `vhold` moved by 0.014 to 0.212 LSB between hold and the crossing over the 33 conversions. The conversions took 3645, 3763 and 3686 CPU seconds at tt, slow and fast (against about 2700 on the schematic comparator), beside up to six other long runs on 8 cores, and `scripts/transfer_compare.py` ended the target with its listed misses, as it must while any level misses.
+
+Sixteen of the 33 levels now lie 0.55 to 1.10 LSB from the model's INL, against ten before. The model still carries a comparator delay of two whole periods, while `comp_recovery` measures 2.9 to 3.7 periods on the drawn comparator at one LSB a period over the corners and crossings, and it leaves out the `vhold` coupling, which the drawn sampler and comparator raise to 0.21 LSB. A single conversion is a whole code, so a fraction of a period or of an LSB that the model lacks moves a level into the next code or not, and the endpoint fit turns that into an INL step of up to one LSB; at each corner the eleven errors still lie within a window of about one LSB, and no bend shows. The misses stay listed in `signoff/pending` with these figures.
