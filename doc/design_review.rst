@@ -256,7 +256,7 @@ The plan was reviewed before design by working concrete cases through it, and wa
      - Two faults rebuild the layouts (``preamp_limiter_bias_on_tail`` and ``ramp_layout_dropped_tie``), and signoff runs faults side by side. The kit's PCell library writes and deletes files of fixed names in the temporary folder as it loads, so two builds at once could delete each other's files; one did in the CI run of commit 120e289, and the fault counted as not caught.
      - medium
      - ``make layout`` gives each layout script a temporary folder of its own (``mktemp -d``) and removes it after.
-     - Eight processes importing the library at once, three times: 3 of 24 failed with the shared folder and 0 of 24 with one folder each. The whole CI run at the end of this change (see the README). Recorded in ``doc/notes/layout_build_race.md``.
+     - Eight processes importing the library at once, three times: 3 of 24 failed with the shared folder and 0 of 24 with one folder each. The whole CI run on commit f1f0e80 caught all seven faults. Recorded in ``doc/notes/layout_build_race.md``.
    * - R50
      - ``signoff/long/poiram_long.toml`` kept the layout key of the ramp core alone after the preamplifier, the latch, its clock shifter and the sampler were drawn, so ``make crossings``, ``make transfer``, ``make out-of-span`` and ``make clock-gap`` would have simulated those blocks from their schematics, and without the estimated wire loads that had left the shared decks.
      - medium

@@ -89,7 +89,7 @@ Every conversion in the table follows a full frame: the ramp starts at VRT with 
 | `vhold` change at 1.75 V on the extracted sampler alone (own) | 0.3 LSB | | 0.12 LSB (worst) | | `signoff/sh.toml` | extracted sampler |
 | LU.b and wide-metal spacing violations over every drawn block (own) | 0 | 0, 0 | | | `layout_rules` | layout |
 
-An empty cell is a corner that the row does not run, and a block configuration's row gives the worst of its corners. The 1.60 V conversion is the specification's row at tt and a row of the project's own at slow and fast. Every row of the specification and every row of the project's own is met. The seven planted faults were each caught in that run: the reset switch's guard ring left out of the ramp core (`latchup_tie_distance`), a reset that closes `samp` and `sbot` while `xfer` falls (`servo_reset_transfer`), the transfer switch moved to C2's bottom plate (`servo_sign_high` and `servo_sign_low`), the cascode bias's last resistor segment returned to avss, which moves the model's source current (`source_current_loss`), the preamplifier's limiter bias hung from the tail instead of the held-side replica in the schematic and the layout alike (`comparator_recovery_crossing`), and a ramp of 1024 periods in the logic (`logic_bench`). `signoff run` ended `SIGNOFF PASS` for all six configurations. The run took 48.7 minutes on 8 cores (a second whole run on commit 4a112a8, after document changes only, took 45.7 minutes and gave the same figures), over the 30 minutes aimed at, because the extracted blocks slow the conversion, servo and model benches by about 40% (`doc/notes/ci_time.md`). The logic's latency of 5 takes back two periods of the comparator's delay, and with the drawn comparator the codes sit 1.1 LSB below to 0.9 LSB above the ideal ones, 0.1 LSB below on average (`doc/notes/code_offset.md`).
+An empty cell is a corner that the row does not run, and a block configuration's row gives the worst of its corners. The 1.60 V conversion is the specification's row at tt and a row of the project's own at slow and fast. Every row of the specification and every row of the project's own is met. The seven planted faults were each caught in that run: the reset switch's guard ring left out of the ramp core (`latchup_tie_distance`), a reset that closes `samp` and `sbot` while `xfer` falls (`servo_reset_transfer`), the transfer switch moved to C2's bottom plate (`servo_sign_high` and `servo_sign_low`), the cascode bias's last resistor segment returned to avss, which moves the model's source current (`source_current_loss`), the preamplifier's limiter bias hung from the tail instead of the held-side replica in the schematic and the layout alike (`comparator_recovery_crossing`), and a ramp of 1024 periods in the logic (`logic_bench`). `signoff run` ended `SIGNOFF PASS` for all six configurations. The run took 48.7 minutes on 8 cores (a second whole run on commit 4a112a8, after document changes only, took 45.7 minutes and gave the same figures, and a third on commit f1f0e80, with the layout build fix, the shared layout code and the runs outside CI on the drawn blocks, took 52.2 minutes, ended `SIGNOFF PASS` for all six configurations and gave the same figures), over the 30 minutes aimed at, because the extracted blocks slow the conversion, servo and model benches by about 40% (`doc/notes/ci_time.md`). The logic's latency of 5 takes back two periods of the comparator's delay, and with the drawn comparator the codes sit 1.1 LSB below to 0.9 LSB above the ideal ones, 0.1 LSB below on average (`doc/notes/code_offset.md`).
 
 What is not met yet, and every part of the specification that is not built yet, is listed in `signoff/pending`, which CI prints. Today it holds three items: from a run outside CI on the drawn blocks, 16 of the 33 transfer levels have an endpoint INL more than 0.5 LSB from the model's (see the runs outside CI below), the model takes the ramp node's capacitance at one held input, so it has no lock to the previous frame's input, and the two-step fine conversion is not built yet.
 

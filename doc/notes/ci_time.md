@@ -46,3 +46,5 @@ The landing run of commit 120e289 took 2633 s and failed on the layout build rac
 The extracted preamplifier is the largest part. Magic extracts every finger of a multi-finger device as a device of its own, so the preamplifier's 20 schematic devices become 124 (102 fingers and 22 dummies), and ngspice evaluates each. Timed on one thread on a quiet machine, the nominal `servo_lock` run at tt took 111 CPU seconds on the netlist of CI, and 71.5 s with the preamplifier's parallel fingers joined back into one device each (a scratch copy of the run's netlist, made to measure this and not used elsewhere). Its lock error was 0.079 mV in both. ngspice's `rusage` gave 80% of that run's time to loading the devices. With the schematic preamplifier and the extracted ramp core, `signoff sim` of the same run took 66 s of wall time.
 
 So the drawn preamplifier costs the benches that hold it about a third of their time, and no setting of the benches takes that back while each finger is a device. Fewer, wider fingers in the limiters (16 each) and the cascodes (10 each) would remove 36 devices, about 13% of the `servo_lock` run by the figures above; this was not drawn. `convert_full` and `servo_settle` stay over 10 CPU minutes a corner and hold the specification's rows `convert_160` and `servo_settle`, so they stay in CI, and the whole run stays over the 30 minutes aimed at.
+
+With the layout build fix (note "Layout builds at once"), the whole `.ci/run` in a clean clone of commit f1f0e80, with an empty HOME and `CI=true` and nothing else running, ended `SIGNOFF PASS` for all six configurations and gave every row the same figure as the runs above. It took 52.2 minutes: the specification's part of `signoff/poiram.toml` 2590 s and its seven faults 476 s, against 2392 s and 208 s (the latter cut short by the failed build) in the run on commit 120e289.

@@ -15,3 +15,5 @@ Eight processes that only import the library, started at once and three times ov
 ## Fix
 
 `make layout` runs each layout script with `TMPDIR` set to a new folder from `mktemp -d`, and removes it after the script. No two builds then share the library's files. The layouts themselves do not change.
+
+The whole `.ci/run` in a clean clone of commit f1f0e80, with the fix, caught all seven faults and ended `SIGNOFF PASS` for all six configurations.
