@@ -182,7 +182,7 @@ def extract(cell, metals):
         texts = l2n.make_text_layer(flat.layer(LAYERS[metal][0], TEXT), f"{metal}_text")
         l2n.connect(drawn[metal], texts)
     l2n.extract_netlist()
-    return flat, l2n, l2n.netlist().circuit_by_name(cell.name), drawn, derived
+    return l2n, l2n.netlist().circuit_by_name(cell.name), drawn, derived
 
 
 def match(schematic, devices, names):

@@ -195,7 +195,7 @@ label("out_b", "metal2", AXIS + 5.7, TRACKS["out_b"][1] - 0.12, AXIS + 6.1, TRAC
 
 # Extract the drawn cell and match it device by device to the schematic
 print(f"{CELL}: extracting the drawn devices and nets")
-_, l2n, circuit, drawn, derived = extract(cell, METALS)
+l2n, circuit, drawn, derived = extract(cell, METALS)
 layers = [drawn[name] for name in ("poly", "cont", "metal1", "via1", "metal2", "via2", "metal3")]
 layers += [derived["pdiff"], derived["ndiff"]]
 schematic = read_schematic(CELL)

@@ -165,7 +165,7 @@ label("out_b", "metal3", MIDDLE - 0.14, 0, MIDDLE + 0.14, 0.6)
 
 # Extract the drawn cell and match it device by device to the schematic
 print(f"{CELL}: extracting the drawn devices and nets")
-_, l2n, circuit, drawn, derived = extract(cell, METALS)
+l2n, circuit, drawn, derived = extract(cell, METALS)
 schematic = read_schematic(CELL)
 _, _, nets, by_id = match_drawn(cell, circuit, schematic, PORTS)
 
