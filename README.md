@@ -145,7 +145,7 @@ The transfer's endpoint INL from `make transfer` on commit 2dd0b54 (every drawn 
 
 | port | domain | direction | use |
 |---|---|---|---|
-| `vin` | AVDD | in | input, 0.25 to 1.75 V |
+| `vin` | AVDD | in | input, 0.25 to 1.75 V; every conversion figure is with a 1 kOhm source |
 | `vrb`, `vrt` | AVDD | in | bottom and top references, 0.25 V and 1.75 V |
 | `clk` | DVDD | in | 100 MHz counter and latch clock |
 | `rst_n` | DVDD | in | asynchronous reset, synchronised inside |

@@ -28,7 +28,7 @@ The analog blocks use sg13_hv MOS on AVDD, and the conversion control runs on DV
 
 | port | domain | direction | description |
 |---|---|---|---|
-| `vin` | AVDD | in | input, 0.25 to 1.75 V, loaded by C_H (5 pF) while it is tracked |
+| `vin` | AVDD | in | input, 0.25 to 1.75 V, loaded by C_H (5 pF) while it is tracked from R0 to R50 (500 ns); every conversion figure is with a 1 kOhm source |
 | `vrb` | AVDD | in | bottom reference, 0.25 V, the ramp's start level |
 | `vrt` | AVDD | in | top reference, 1.75 V, the servo's target for the ramp end |
 | `clk` | DVDD | in | 100 MHz counter and comparator clock |
